@@ -1,0 +1,59 @@
+PDK_ROOT ?= /opt/pdk
+CONFIG := signoff/isetta.toml
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+CORNER ?= tt_027C_1v80
+BENCH ?= vf
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: all setup build synth cosim unit signoff test run sim pending clean
+
+all: build
+
+# SETUP
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# BUILD
+build: synth cosim
+
+synth: build/fdc/isetta_fdc.spice
+
+build/fdc/isetta_fdc.spice: rtl/isetta_fdc.sv flow/synth_cells.ys tools/cells_to_spice.py
+	mkdir -p build/fdc
+	ln -sfn $(LIBERTY) build/fdc/
+	yosys -q -l build/fdc/synth.log -s flow/synth_cells.ys
+	python3 tools/cells_to_spice.py build/fdc/isetta_fdc.v $@
+
+cosim: build/cosim/isetta_fdc.vvp
+
+build/cosim/isetta_fdc.vvp: rtl/isetta_fdc.sv benches/isetta_fdc_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -s isetta_fdc_cosim -o $@ benches/isetta_fdc_cosim.sv rtl/isetta_fdc.sv
+
+# TESTS
+unit:
+	python3 -m pytest -q tests
+
+# Every configuration is run whole; OPEN (all misses listed) exits 0, FAIL and ERROR do not.
+signoff: build
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: unit signoff
+
+# DESIGN RUNS
+run: build
+	signoff sim $(CONFIG) top --corner $(CORNER)
+
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

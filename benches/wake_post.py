@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import counts  # noqa: E402
+import periods  # noqa: E402
+
+RAW_FILE = "wake.raw"
+SPAN = 12e6              # the specification's least span
+SETTLE_BAND = 0.01 * SPAN
+SETTLED_TIME = 1e-6      # settled values are fitted over this much at the end of the run
+WINDOW_PERIODS = 4
+START_TOLERANCE = 0.1
+STALL_PERIODS = 2        # longest gap between rising edges in the settled fit, in periods
+GUARD_CYCLES = 2         # after the first clock edge that follows valid
+MIN_CYCLES = 200
+
+
+class PostError(ValueError):
+    pass
+
+
+@dataclass
+class Wake:
+    enable: float
+    valid: float
+    settled: dict        # ring to Hz over the end of the run
+    fd_settle: float
+    starts: dict         # ring to start time
+    count: counts.Tally
+
+    @property
+    def fd(self):
+        return self.settled["A"] - self.settled["B"]
+
+    def figures(self):
+        return {
+            "wake_ns": (max(self.valid, self.fd_settle) - self.enable) * 1e9,
+            "start_ns": (max(self.starts.values()) - self.enable) * 1e9,
+            "count_error_pct": self.count.error_pct,
+        }
+
+
+def measure(run_dir, vdd):
+    run = counts.read_run(Path(run_dir) / RAW_FILE, vdd)
+    enable = run.enable_rise()
+    valid = run.valid_rise(enable)
+    fit_start = run.end - SETTLED_TIME
+    if fit_start <= enable:
+        raise PostError(f"the run ends {counts.ns(run.end - enable)} after en rises, "
+                        f"too soon for a settled fit over {counts.ns(SETTLED_TIME)}")
+
+    # settled frequencies and start-up
+    rises = {ring: [periods.inside(edges, enable, run.end) for edges in phases]
+             for ring, phases in run.rises.items()}
+    settled, starts, tracks = {}, {}, {}
+    for ring, phases in rises.items():
+        try:
+            settled[ring] = counts.ring_frequency(phases, fit_start, run.end)
+            starts[ring] = counts.start_time(phases, settled[ring], START_TOLERANCE)
+        except periods.MeasureError as err:
+            raise PostError(f"ring {ring}: {err}") from None
+        # A ring that stops inside the fit still has enough whole periods for it.
+        gap = counts.longest_gap(phases, fit_start, run.end)
+        if gap > STALL_PERIODS / settled[ring]:
+            raise PostError(f"ring {ring}: a phase has no rising edge for {counts.ns(gap)} "
+                            f"in the last {counts.ns(SETTLED_TIME)}")
+        tracks[ring] = counts.window_track(phases, WINDOW_PERIODS)
+
+    # differential frequency
+    stamps, fd = counts.difference_track(*tracks["A"], *tracks["B"])
+    try:
+        fd_settle = counts.settle_time(stamps, fd, settled["A"] - settled["B"], SETTLE_BAND)
+    except periods.MeasureError as err:
+        raise PostError(f"fd does not settle: {err}") from None
+
+    # count window
+    first = int(np.searchsorted(run.clock, valid, "right")) + GUARD_CYCLES
+    last = len(run.words.times) - 1 - counts.LATENCY
+    if last - first < MIN_CYCLES:
+        raise PostError(f"{max(last - first, 0)} whole clock cycles after valid, "
+                        f"at least {MIN_CYCLES} needed")
+    count = run.tally(first, last)
+    return Wake(enable, valid, settled, fd_settle, starts, count)
+
+
+def table(wake):
+    count = wake.count
+    rows = [
+        f"en rises            {wake.enable * 1e9:12.3f} ns",
+        f"valid rises         {wake.valid * 1e9:12.3f} ns",
+        f"fd settles          {wake.fd_settle * 1e9:12.3f} ns",
+        f"ring A starts       {wake.starts['A'] * 1e9:12.3f} ns",
+        f"ring B starts       {wake.starts['B'] * 1e9:12.3f} ns",
+        f"ring A settled      {wake.settled['A'] / 1e6:12.5f} MHz",
+        f"ring B settled      {wake.settled['B'] / 1e6:12.5f} MHz",
+        f"fd settled          {wake.fd / 1e6:+12.5f} MHz",
+        f"cycles counted      {count.cycles:12d}",
+        f"mean code           {count.mean_code:+12.5f}",
+        f"counts per cycle    {count.mean_count:+12.5f}",
+    ]
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the wake bench from wake.raw.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder holding wake.raw (default: SIGNOFF_DIR)")
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"),
+                        help="supply in volts (default: SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.dir is None:
+            raise PostError("no run folder: set SIGNOFF_DIR or pass --dir")
+        if args.vdd is None:
+            raise PostError("no supply: set SIGNOFF_VDD or pass --vdd")
+        vdd = float(args.vdd)
+        if not 0 < vdd < 5:
+            raise PostError(f"supply of {vdd} V is not plausible")
+        wake = measure(args.dir, vdd)
+    except (ValueError, OSError) as err:
+        print(f"wake_post: {err}", file=sys.stderr)
+        return 1
+
+    print(table(wake))
+    print()
+    for name, value in wake.figures().items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

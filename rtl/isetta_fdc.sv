@@ -1,0 +1,88 @@
+// Frequency-to-digital converter that counts ring A minus ring B phase transitions per clock.
+
+module isetta_fdc #(
+  parameter int BLANK_CYCLES = 60
+) (
+  input  logic       clk,
+  input  logic       en,
+  input  logic [6:0] ring_a,
+  input  logic [6:0] ring_b,
+  output logic [3:0] code,
+  output logic       valid
+);
+
+  localparam int COUNT_BITS = $clog2(BLANK_CYCLES + 1);
+
+  // The first word after blanking needs one loaded previous sample.
+  if (BLANK_CYCLES < 1) begin : g_blank_check
+    $error("BLANK_CYCLES must be at least 1");
+  end
+
+  logic [1:0]            enable_sync;
+  logic                  run;          // internal reset, active low
+  logic [6:0]            last_a;
+  logic [6:0]            last_b;
+  logic [COUNT_BITS-1:0] blank_count;
+  logic                  blank_done;
+  logic [2:0]            count_a;
+  logic [2:0]            count_b;
+  logic [3:0]            difference;
+
+  function automatic logic [2:0] popcount(input logic [6:0] bits);
+    logic [2:0] sum;
+    sum = '0;
+    for (int i = 0; i < 7; i++)
+      sum = sum + 3'(bits[i]);
+    return sum;
+  endfunction
+
+  // ENABLE SYNCHRONISER
+  // Asserted at once when en falls and released two edges after it rises.
+  always_ff @(posedge clk or negedge en)
+    if (!en)
+      enable_sync <= '0;
+    else
+      enable_sync <= {enable_sync[0], 1'b1};
+
+  assign run = enable_sync[1];
+
+  // PREVIOUS SAMPLES
+  always_ff @(posedge clk or negedge run)
+    if (!run) begin
+      last_a <= '0;
+      last_b <= '0;
+    end else begin
+      last_a <= ring_a;
+      last_b <= ring_b;
+    end
+
+  // TRANSITION COUNT
+  assign count_a    = popcount(ring_a ^ last_a);
+  assign count_b    = popcount(ring_b ^ last_b);
+  assign difference = {1'b0, count_a} - {1'b0, count_b};
+
+  // BLANKING
+  assign blank_done = (blank_count == COUNT_BITS'(BLANK_CYCLES));
+
+  always_ff @(posedge clk or negedge run)
+    if (!run)
+      blank_count <= '0;
+    else if (!blank_done)
+      blank_count <= blank_count + 1'b1;
+
+  // Cleared through run so that valid drops as soon as en falls, even with the clock stopped.
+  always_ff @(posedge clk or negedge run)
+    if (!run)
+      valid <= 1'b0;
+    else
+      valid <= valid | blank_done;
+
+  // OUTPUT WORD
+  // Synchronous reset only, so that the word never changes between clock edges.
+  always_ff @(posedge clk)
+    if (!run)
+      code <= '0;
+    else
+      code <= blank_done ? difference : code;
+
+endmodule

@@ -1,0 +1,297 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+import periods
+
+HYSTERESIS = 0.2     # of vdd, about the vdd/2 threshold of every digital net
+LOW_LEVEL = 0.3      # of vdd, a level read between LOW_LEVEL and HIGH_LEVEL is no logic level
+HIGH_LEVEL = 0.7
+READ_DELAY = 3e-9    # after each rising edge of gclk
+LATENCY = 1          # edges from the end of a counted interval to the edge that brings its word
+CODE_BITS = 4
+CODE_LIMIT = 7
+CODE_RANGE = 1.68    # the specification's full-scale code range, in counts per clock
+PHASES = 7
+
+ENABLE = "v(en)"
+CLOCK = "v(gclk)"
+VALID = "v(valid)"
+CODE = [f"v(code{bit})" for bit in range(CODE_BITS)]
+TOP = "xtop"
+RINGS = {ring: [f"v({TOP}.{prefix}{phase})" for phase in range(1, PHASES + 1)]
+         for ring, prefix in (("A", "ra"), ("B", "rb"))}
+
+
+class WordError(periods.MeasureError):
+    pass
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.3f} ns"
+
+
+# EDGES AND LEVELS
+
+def rising_edges(time, signal, vdd):
+    return periods.crossings(time, signal, vdd / 2, HYSTERESIS * vdd)
+
+
+def transitions(time, signal, vdd):
+    """Rising and falling crossings of vdd/2 together, in time order."""
+    rises, falls = periods.edges(time, signal, vdd / 2, HYSTERESIS * vdd)
+    return np.sort(np.concatenate([rises, falls]))
+
+
+def levels(time, signal, at, vdd):
+    """Logic level at the given times: 1, 0, or -1 where the signal is between the bands."""
+    time = np.asarray(time, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if len(at) and (at.min() < time[0] or at.max() > time[-1]):
+        raise periods.MeasureError(
+            f"a read time lies outside the run of {ns(time[0])} to {ns(time[-1])}")
+    value = np.interp(at, time, np.asarray(signal, dtype=float))
+    return np.where(value >= HIGH_LEVEL * vdd, 1, np.where(value <= LOW_LEVEL * vdd, 0, -1))
+
+
+# WORDS
+
+@dataclass
+class Words:
+    times: np.ndarray  # read times, one a clock edge
+    bits: np.ndarray   # one row a word, least significant bit first, levels as from levels()
+    valid: np.ndarray  # level of valid at each read time
+
+    @property
+    def code(self):
+        """Two's complement value of each word, read as if every bit were at a level."""
+        weights = 2 ** np.arange(CODE_BITS)
+        weights[-1] = -weights[-1]
+        return (self.bits == 1) @ weights
+
+    def check(self, index):
+        """Reason why the word at index is not a whole valid word, or None."""
+        at = ns(self.times[index])
+        middle = np.flatnonzero(self.bits[index] == -1)
+        if len(middle):
+            return f"code{middle[0]} is between logic levels at {at}"
+        if self.valid[index] != 1:
+            state = "between logic levels" if self.valid[index] == -1 else "low"
+            return f"valid is {state} at {at}"
+        if abs(self.code[index]) > CODE_LIMIT:
+            return f"word {self.code[index]} at {at} is outside -{CODE_LIMIT}..+{CODE_LIMIT}"
+        return None
+
+
+def read_words(time, bits, valid, clock, vdd, delay=READ_DELAY):
+    """The word after each rising clock edge, read delay later, for every edge whose read
+    time lies inside the run; word k belongs to clock edge k."""
+    if len(bits) != CODE_BITS:
+        raise ValueError(f"{len(bits)} code bits given, {CODE_BITS} needed")
+    clock = np.asarray(clock, dtype=float)
+    times = clock[clock + delay <= time[-1]] + delay
+    return Words(times, np.column_stack([levels(time, bit, times, vdd) for bit in bits]),
+                 levels(time, valid, times, vdd))
+
+
+# COUNT ERROR
+
+def interval_counts(events, clock):
+    """Entry k counts the events in (clock[k-1], clock[k]]; entry 0 those up to clock[0]."""
+    index = np.searchsorted(clock, events, side="left")
+    return np.bincount(index, minlength=len(clock) + 1)[:len(clock)]
+
+
+@dataclass(frozen=True)
+class Tally:
+    first: int      # clock edge that opens the window
+    last: int       # clock edge that closes it
+    code_sum: int
+    count_a: int    # restored-phase transitions of ring A between the two edges
+    count_b: int
+
+    @property
+    def cycles(self):
+        return self.last - self.first
+
+    @property
+    def counted(self):
+        return self.count_a - self.count_b
+
+    @property
+    def mean_code(self):
+        return self.code_sum / self.cycles
+
+    @property
+    def mean_count(self):
+        return self.counted / self.cycles
+
+    @property
+    def error_pct(self):
+        return 100.0 * abs(self.code_sum - self.counted) / self.cycles / CODE_RANGE
+
+
+def tally(words, clock, transitions_a, transitions_b, first, last):
+    """Sum of the words that count the intervals from clock edge first to clock edge last,
+    against the transitions of the two rings between those edges.
+
+    The interval ending at edge k is counted by the word of edge k + LATENCY, so the last
+    interval needs a word read LATENCY edges after the window.
+    """
+    clock = np.asarray(clock, dtype=float)
+    if first < 0 or last >= len(clock) or last <= first:
+        raise periods.MeasureError(
+            f"count window from clock edge {first} to {last} is not inside the "
+            f"{len(clock)} edges of gclk")
+    read = np.arange(first + 1, last + 1) + LATENCY
+    if read[-1] >= len(words.times):
+        raise periods.MeasureError(
+            f"the word that counts up to the gclk edge at {ns(clock[last])} "
+            f"is read after the end of the run")
+    for index in read:
+        reason = words.check(index)
+        if reason is not None:
+            raise WordError(f"count window {ns(clock[first])} to {ns(clock[last])}: {reason}")
+
+    def between(events):
+        events = np.asarray(events, dtype=float)
+        return int(np.count_nonzero((events > clock[first]) & (events <= clock[last])))
+
+    return Tally(first, last, int(words.code[read].sum()), between(transitions_a),
+                 between(transitions_b))
+
+
+def window_edges(clock, start, stop):
+    """First clock edge at or after start and last at or before stop, as indices."""
+    clock = np.asarray(clock, dtype=float)
+    first = int(np.searchsorted(clock, start, "left"))
+    return first, int(np.searchsorted(clock, stop, "right")) - 1
+
+
+# RING FREQUENCY, START-UP AND SETTLING
+
+def ring_frequency(rises, start, stop, min_periods=3):
+    """Mean of the phases' own fits over the whole periods inside [start, stop]."""
+    return float(np.mean([periods.fit_frequency(edges, start, stop, min_periods)
+                          for edges in rises]))
+
+
+def longest_gap(rises, start, stop):
+    """Longest time inside [start, stop] in which some phase has no rising edge."""
+    gaps = [np.diff(np.concatenate([[start], periods.inside(edges, start, stop), [stop]])).max()
+            for edges in rises]
+    return float(max(gaps))
+
+
+def window_track(rises, whole_periods=4):
+    """Ring frequency in consecutive windows of whole periods, each stamped with its end.
+
+    The rising edges of every phase are merged, and a window spans whole_periods times as
+    many of them as there are phases. Its frequency is the mean of the phases' own fits
+    inside it, or NaN where a phase has too few periods there, as while a ring starts.
+    """
+    merged = np.sort(np.concatenate(rises))
+    bounds = merged[::whole_periods * len(rises)]
+    freqs = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        try:
+            freqs.append(ring_frequency(rises, start, stop, whole_periods - 1))
+        except periods.TooFewPeriods:
+            freqs.append(np.nan)
+    return bounds[1:], np.array(freqs)
+
+
+def difference_track(stamps_a, freqs_a, stamps_b, freqs_b):
+    """f_A - f_B at the end of every window of either ring, from each ring's latest window,
+    from the first time both rings have one."""
+    stamps = np.union1d(stamps_a, stamps_b)
+    latest_a = np.searchsorted(stamps_a, stamps, "right") - 1
+    latest_b = np.searchsorted(stamps_b, stamps, "right") - 1
+    both = (latest_a >= 0) & (latest_b >= 0)
+    return stamps[both], (np.asarray(freqs_a)[latest_a[both]]
+                          - np.asarray(freqs_b)[latest_b[both]])
+
+
+def settle_time(stamps, values, target, band):
+    """First stamp from which every value lies within target +- band (NaN lies outside)."""
+    values = np.asarray(values, dtype=float)
+    within = np.abs(values - target) <= band
+    if len(within) == 0:
+        raise periods.MeasureError("no value to settle")
+    if not within[-1]:
+        raise periods.MeasureError(
+            f"still {values[-1]:g} at {ns(stamps[-1])}, outside {target:g} +- {band:g}")
+    outside = np.flatnonzero(~within)
+    return float(stamps[0] if len(outside) == 0 else stamps[outside[-1] + 1])
+
+
+def start_time(rises, freq, tolerance=0.1):
+    """End of the first whole period from which every single period of every phase, rising
+    edge to rising edge, lies within tolerance of freq."""
+    ends = np.concatenate([edges[1:] for edges in rises])
+    good = np.concatenate([np.abs(1.0 / np.diff(edges) / freq - 1) <= tolerance
+                           for edges in rises])
+    if len(ends) == 0:
+        raise periods.MeasureError("no whole period")
+    order = np.argsort(ends, kind="stable")
+    ends, good = ends[order], good[order]
+    if not good[-1]:
+        raise periods.MeasureError(
+            f"the period ending at {ns(ends[-1])} is still more than {tolerance:.0%} "
+            f"from {freq / 1e6:g} MHz")
+    bad = np.flatnonzero(~good)
+    return float(ends[0] if len(bad) == 0 else ends[bad[-1] + 1])
+
+
+# RUNS
+
+@dataclass
+class Run:
+    time: np.ndarray
+    enable: tuple        # rising and falling edges of en
+    clock: np.ndarray    # rising edges of gclk
+    valid: np.ndarray    # rising edges of valid
+    words: Words
+    rises: dict          # ring to one array of rising edges a phase
+    transitions: dict    # ring to every transition of its phases, in time order
+
+    @property
+    def end(self):
+        return float(self.time[-1])
+
+    def enable_rise(self):
+        """Time of the one rising edge of en, which must then stay high."""
+        rises, falls = self.enable
+        if len(rises) != 1:
+            raise periods.MeasureError(f"en rises {len(rises)} times, the bench needs once")
+        if np.any(falls > rises[0]):
+            raise periods.MeasureError(f"en falls at {ns(falls[falls > rises[0]][0])}")
+        return float(rises[0])
+
+    def valid_rise(self, after):
+        later = self.valid[self.valid > after]
+        if len(later) == 0:
+            raise periods.MeasureError(f"valid does not rise after {ns(after)}")
+        return float(later[0])
+
+    def tally(self, first, last):
+        return tally(self.words, self.clock, self.transitions["A"], self.transitions["B"],
+                     first, last)
+
+
+def read_run(path, vdd):
+    """Edges and words of the converter from a transient raw file of a whole-circuit bench."""
+    plot = periods.read_raw(path)
+    time = plot.time
+    clock = rising_edges(time, plot.vector(CLOCK), vdd)
+    words = read_words(time, [plot.vector(name) for name in CODE], plot.vector(VALID),
+                       clock, vdd)
+    rises, changes = {}, {}
+    for ring, names in RINGS.items():
+        waves = [plot.vector(name) for name in names]
+        rises[ring] = [rising_edges(time, wave, vdd) for wave in waves]
+        changes[ring] = np.sort(np.concatenate([transitions(time, wave, vdd)
+                                                for wave in waves]))
+    enable = periods.edges(time, plot.vector(ENABLE), vdd / 2, HYSTERESIS * vdd)
+    return Run(time, enable, clock, rising_edges(time, plot.vector(VALID), vdd), words,
+               rises, changes)

@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry is a design failure met while building the circuit, with its cause and the fix. Runs
+named here are scratch sweeps of one ring at the named corner unless a bench is named.
+
+## Ring stalls at ss, -40 C, 1.62 V with standard-Vt devices
+
+- What failed: with nfet_01v8 and pfet_01v8 stages, both rings stopped at every input at ss and
+  -40 C. All seven nodes settled near 1.0 V with about 60 nA through the ring.
+- Cause: the PMOS threshold there is about 0.93 V and the NMOS needs about 0.95 V above its
+  source (threshold plus body effect), with the source at 0.35 to 0.5 V. This is more than the
+  1.62 V supply, so both devices sit off at mid-rail and the ring has no gain. It is the
+  headroom case R1 of the design review, worse than estimated because of the PMOS.
+- Fix: pfet_01v8_lvt (L 0.35 um) and nfet_01v8_lvt (L 0.5 um, where its threshold is lowest)
+  in every stage, the NMOS in an isolated p-well with its body on its source. The ring then runs
+  at ss and -40 C with the pin up to 0.8 V.
+
+## Tuning gain too low with R_s / (R_i + R_s) = 0.6
+
+- What failed: with R_i = 28 kohm and R_s = 42 kohm the tuning gain was 0.54 /V of the centre
+  frequency at typical and 0.35 to 0.45 /V at ff, which gave a span under 12 MHz once the
+  centre was set for the fastest-ring row.
+- Cause: each stage's switching point follows its own source voltage, so the share of the
+  input that reaches the source sets the gain almost alone.
+- Fix: R_s = 7 R_i, the ratio 7/8, built from one resistor unit so that the ratio holds by
+  construction. The stronger low-Vt devices keep ss and -40 C running with the higher source
+  level.
+
+## Source-node capacitors made the frequency follow the transistors
+
+- What failed: a 100 to 300 fF capacitor on each source node raised the tuning gain at typical
+  but spread the centre frequency from 30 MHz at ss to 100 MHz at ff.
+- Cause: with the source held by a capacitor the stage becomes a supply-controlled inverter,
+  whose delay follows the transistors and the supply instead of the resistors.
+- Fix: no capacitor on the source nodes. The NMOS works as a switch into the resistor network,
+  so the falling edge is set by the resistors and the load capacitor.
+
+## Kick held high in power-down opens a path from the pin
+
+- What failed: the first control scheme held the kick device on for the whole of power-down.
+- Cause: with the node held at 0 V and the other nodes floating up to the source level, the
+  first stage's NMOS sees its gate above its drain and conducts from the pin through R_i, about
+  30 uA at 0.6 V.
+- Fix: the kick is a pulse that starts when ``en`` rises and ends after the rails are up. In
+  power-down it is off, and the nodes float up to the source level with no path to vss.
