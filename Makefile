@@ -46,11 +46,15 @@ signoff: build
 test: unit signoff
 
 # DESIGN RUNS
+SAMPLES ?= 0
+
+# The staircase table is the post script's log of the top bench.
 run: build
-	signoff sim $(CONFIG) top --corner $(CORNER)
+	signoff sim $(CONFIG) top --corner $(CORNER) --samples 0
+	@cat build/signoff/isetta.sim.top/spec/top/$(CORNER)/post.log
 
 sim: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 pending:
 	@cat signoff/pending

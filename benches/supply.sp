@@ -8,7 +8,7 @@ vinp inp_drv 0 0.6
 vinn inn_drv 0 0.6
 rinp inp_drv inp 500
 rinn inn_drv inn 500
-ven en_drv 0 PWL(0 0 500n 0 500.1n {vdd})
+ven en_drv 0 PWL(0 0 300n 0 300.1n {vdd})
 ren en_drv en 50
 vclk clk_drv 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclk clk_drv clk 50
@@ -26,17 +26,17 @@ cvalid valid 0 5f
 
 .include ../ip/isetta_top.spice
 
-.tran 0.1n 1.9u
+.tran 0.1n 1.5u
 
 * POWER-DOWN
-.meas tran idd_off avg i(vsup) from=150n to=450n
-.meas tran iinp_off avg i(vinp) from=150n to=450n
-.meas tran iinn_off avg i(vinn) from=150n to=450n
+.meas tran idd_off avg i(vsup) from=100n to=280n
+.meas tran iinp_off avg i(vinp) from=100n to=280n
+.meas tran iinn_off avg i(vinn) from=100n to=280n
 .meas tran idd_pd_na param='-idd_off*1e9'
 .meas tran iin_pd_na param='max(abs(iinp_off), abs(iinn_off))*1e9'
 
 * CONVERTING AT MID-SCALE
-.meas tran idd_on avg i(vsup) from=1.4u to=1.9u
+.meas tran idd_on avg i(vsup) from=1.0u to=1.5u
 .meas tran idd_active_ua param='-idd_on*1e6'
 .meas tran valid_at when v(valid)={vdd/2} rise=1
 .end

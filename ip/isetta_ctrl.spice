@@ -21,7 +21,8 @@ xtn1 nbot ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xtn2 ramped_n ramp nbot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtn3 nbot ramped_n vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xkick en_n ramped_n vss vss vdd vdd kick sky130_fd_sc_hd__or2_1
+* The kick is a pulse from en rising until the ramp has crossed, and off in power-down.
+xkick en_int ramped_n vss vss vdd vdd kick sky130_fd_sc_hd__and2_1
 
 * CLOCK ENABLE
 * The synchronizer and the hold latch keep the first gate open until the clock gate has closed.
