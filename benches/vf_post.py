@@ -18,7 +18,7 @@ import vf_plan  # noqa: E402
 RAW_FILE = "vf.raw"
 PHASES = 7
 HYSTERESIS = 0.2  # of vdd, about the vdd/2 threshold of the restored phases
-MIN_PERIODS = 3
+MIN_PERIODS = 2  # the slowest ring, near 12 MHz at ss and -40 C, shows two in every 300 ns window
 RAIL_MIN_PERIODS = 2
 RINGS = {"A": ("pa", "ra"), "B": ("pb", "rb")}  # raw and restored node prefixes
 

@@ -249,7 +249,7 @@ def test_environment_gives_folder_and_supply(tmp_path):
 
 # Every phase with the same count of whole periods in the window, 20 MHz.
 @pytest.mark.parametrize("index, whole, accepted", [
-    (4, 3, True), (4, 2, False), (25, 3, True), (25, 2, False), (30, 2, True), (30, 1, None)])
+    (4, 2, True), (4, 1, False), (25, 2, True), (25, 1, False), (30, 2, True), (30, 1, None)])
 def test_fewest_periods_per_kind_of_step(index, whole, accepted):
     step = PLAN[index]
     rises = [step.window_start + 7e-9 + phase * 1e-9 + np.arange(whole + 1) * 50e-9

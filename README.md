@@ -40,7 +40,46 @@ rises. A positive vid speeds ring A and slows ring B, and fd = f_A − f_B.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists, with junction areas and estimated wire loads, in
+one `signoff run signoff/isetta.toml` of commit bdd6556 in a clean clone. The exceptions are the
+ss and -40 C figures of `vf`, which were read from that run's `vf.raw` by the current post script
+(see the failure notes). Nothing has been drawn or extracted yet, and the model does not exist
+yet. Rows marked *pending* stand in `signoff/pending`.
+
+| figure | value | limit | corner | view | bench |
+|---|---|---|---|---|---|
+| differential span | 16.6 MHz (worst 13.9 MHz at ss, 85 C) | at least 12 MHz | every corner | schematic | `vf` |
+| nonlinearity, % of span | 0.010% (worst 0.037% at ff, 85 C) | at most 0.2% | every corner | schematic | `vf` |
+| nonlinearity under mismatch | 0.015% worst of 8 seeds | at most 0.35% | typical | schematic | `vf` |
+| even bow, % of span | 0.0054% worst of 8 seeds | 0.13% (design target) | typical | schematic | `vf` |
+| offset at zero input | −0.00007% | within ±0.1% | every corner | schematic | `vf` |
+| offset under mismatch, one sigma | 0.42% | none (reported before trim) | typical | schematic | `vf` |
+| fastest ring over full scale | 34.5 MHz (52.2 and 52.9 MHz at ff) | at most 45 MHz | every corner | schematic | `vf`, *pending* at ff |
+| shortest restored high or low time | 13.0 ns (8.6 and 8.5 ns at ff) | at least 10.3 ns (project row) | every corner | schematic | `vf`, *pending* at ff |
+| fastest ring with a pin at a rail | 45.1 MHz (66.1 MHz at ff, −40 C) | 45 MHz (target, not a row) | every corner | schematic | `vf` |
+| highest ring low level | 0.65 V (0.69 V at ff, 85 C) | below the restorer threshold (0.98 V at ss, −40 C) | every corner | schematic | `vf` |
+| active supply current, mid-scale | 234.8 µA | at most 280 µA | typical | schematic, logic as cells | `supply` |
+| power-down supply current | 19.5 nA | at most 100 nA | typical | schematic, logic as cells | `supply` |
+| input pin current in power-down | 0.03 nA (worst 9.04 nA at ff, 85 C) | at most 10 nA | every corner | schematic | `supply` |
+| wake-up to valid codes | 642.6 ns (worst 768.0 ns at ss, −40 C) | at most 1000 ns | every corner | schematic, logic in co-simulation | `wake` |
+| ring start-up | 169.6 ns (worst 246.5 ns at ss, −40 C) | at most 300 ns | every corner | schematic, logic in co-simulation | `wake` |
+| count error after wake, +0.8 of full scale | 0% at tt and ss (39% and 55% at ff) | at most 1% | every corner | schematic, logic in co-simulation | `wake`, *pending* at ff |
+| count error over the staircase | 0% | at most 1% | typical | schematic, logic in co-simulation | `top` |
+| unknown outputs after reset | 0 | 0 | none (Icarus) | RTL | `fdc_reset` |
+| SNDR, SFDR, model agreement | not built | 46 dB, 56 dB (stretch), 1% | worst, typical, every | model | *pending* |
+| logic bench, routing and slack | not built | 0, 0, no negative slack | — | flow | *pending* |
+
+The staircase bench gives these mean codes at typical (`make run`):
+
+| vid | −0.24 V | −0.12 V | 0 | +0.12 V | +0.24 V |
+|---|---|---|---|---|---|
+| mean code | −0.9425 | −0.4646 | 0.0000 | +0.4545 | +0.9293 |
+
+What was not run: the crossing runs at the corners of the specification's ranges, the recorded
+runs of a 5 ns `en` pulse and of recovery from a stalled ring, and any layout. The reset test
+counts unknown outputs only, so a missing reset on the first synchroniser stage or on the
+previous-sample registers does not show in it (blanking hides both), and the logic's own bench
+is still to come.
 
 ## Using it
 

@@ -43,3 +43,34 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   30 uA at 0.6 V.
 - Fix: the kick is a pulse that starts when ``en`` rises and ends after the rails are up. In
   power-down it is off, and the nodes float up to the source level with no path to vss.
+
+## Fast corners run the rings over 45 MHz and lose counts
+
+- What failed: in the first whole ``signoff run`` (schematic), ``vf`` gave a fastest ring of
+  52.2 MHz at ff and 85 C and 52.9 MHz at ff and -40 C, and a shortest restored pulse of 8.6 and
+  8.5 ns. ``wake`` then counted 39% and 55% of the full-scale code range wrong at those corners.
+- Cause: the sizing sweeps used typical resistors and capacitors at the ff corner, while the
+  locked ff corners take both low. The falling edge is set by the resistors and the load
+  capacitor, so the centre moved from about 40 MHz to 48 MHz. A phase then stays low for less
+  than one clock period and two of its transitions fall between samples (design review S1).
+- Fix: none yet. The rows stand in the pending list with these figures. Step 2 works the centre
+  frequency and its corner spread, for example a load that does not follow the capacitor corner
+  and a lower centre, with the span at ss and 85 C (13.9 MHz) as the other bound.
+
+## V-F post script refused the slowest ring at ss, -40 C
+
+- What failed: ``vf`` at ss and -40 C gave no figures. The post script found only two whole
+  periods of ring A in the 300 ns window at -0.3 V and stopped.
+- Cause: ring A runs at 11.8 MHz there, so whether a window holds three whole periods depended on
+  where its edges fell.
+- Fix: the fit takes two whole periods (three crossings) of each of the seven phases. Read that
+  way, the same run gives a span of 15.4 MHz and a nonlinearity of 0.014% at that corner.
+
+## Operating point of the supply bench falls back to a transient
+
+- What failed: signoff notes that the operating point of ``supply`` converged only by ngspice's
+  transient fallback.
+- Cause: not isolated yet. The likely nodes are the logic's latches and the control block's
+  Schmitt trigger, which are bistable with en low.
+- Fix: none yet. The power-down window starts 100 ns into the run, and the figure (19.5 nA at
+  typical) is well under the limit, but a settled start is to be shown in step 2.
