@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ sys.path.insert(0, str(BENCHES.parent / "tools"))
 sys.path.insert(0, str(BENCHES))
 
 import counts  # noqa: E402
+import runfolder  # noqa: E402
 import top_plan  # noqa: E402
 
 RAW_FILE = "top.raw"
@@ -73,22 +72,9 @@ def table(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the staircase bench from top.raw.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder holding top.raw (default: SIGNOFF_DIR)")
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply in volts (default: SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
-
     try:
-        if args.dir is None:
-            raise PostError("no run folder: set SIGNOFF_DIR or pass --dir")
-        if args.vdd is None:
-            raise PostError("no supply: set SIGNOFF_VDD or pass --vdd")
-        vdd = float(args.vdd)
-        if not 0 < vdd < 5:
-            raise PostError(f"supply of {vdd} V is not plausible")
-        results = measure(args.dir, vdd)
+        folder, vdd = runfolder.folder_and_supply("Figures of the staircase bench from top.raw.", "top.raw", argv)
+        results = measure(folder, vdd)
     except (ValueError, OSError) as err:
         print(f"top_post: {err}", file=sys.stderr)
         return 1

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,6 +11,7 @@ sys.path.insert(0, str(BENCHES))
 
 import linearity  # noqa: E402
 import periods  # noqa: E402
+import runfolder  # noqa: E402
 import vf_plan  # noqa: E402
 
 RAW_FILE = "vf.raw"
@@ -166,22 +165,9 @@ def table(results, line, span):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the V-F bench from vf.raw.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder holding vf.raw (default: SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply in volts (default: SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
-
     try:
-        if args.dir is None:
-            raise PostError("no run folder: set SIGNOFF_DIR or pass --dir")
-        if args.vdd is None:
-            raise PostError("no supply: set SIGNOFF_VDD or pass --vdd")
-        vdd = float(args.vdd)
-        if not 0 < vdd < 5:
-            raise PostError(f"supply of {vdd} V is not plausible")
-        results, line, span, figures = measure(args.dir, vdd)
+        folder, vdd = runfolder.folder_and_supply("Figures of the V-F bench from vf.raw.", "vf.raw", argv)
+        results, line, span, figures = measure(folder, vdd)
     except (ValueError, OSError) as err:
         print(f"vf_post: {err}", file=sys.stderr)
         return 1

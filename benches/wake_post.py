@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import counts  # noqa: E402
 import periods  # noqa: E402
+import runfolder  # noqa: E402
 
 RAW_FILE = "wake.raw"
 SPAN = 12e6              # the specification's least span
@@ -110,22 +109,9 @@ def table(wake):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the wake bench from wake.raw.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder holding wake.raw (default: SIGNOFF_DIR)")
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply in volts (default: SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
-
     try:
-        if args.dir is None:
-            raise PostError("no run folder: set SIGNOFF_DIR or pass --dir")
-        if args.vdd is None:
-            raise PostError("no supply: set SIGNOFF_VDD or pass --vdd")
-        vdd = float(args.vdd)
-        if not 0 < vdd < 5:
-            raise PostError(f"supply of {vdd} V is not plausible")
-        wake = measure(args.dir, vdd)
+        folder, vdd = runfolder.folder_and_supply("Figures of the wake bench from wake.raw.", "wake.raw", argv)
+        wake = measure(folder, vdd)
     except (ValueError, OSError) as err:
         print(f"wake_post: {err}", file=sys.stderr)
         return 1
