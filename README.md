@@ -41,10 +41,10 @@ rises. A positive vid speeds ring A and slows ring B, and fd = f_A − f_B.
 ## Results
 
 All figures come from the schematic netlists, with junction areas and estimated wire loads, in
-one `signoff run signoff/isetta.toml` of commit bdd6556 in a clean clone. The exceptions are the
-ss and -40 C figures of `vf`, which were read from that run's `vf.raw` by the current post script
-(see the failure notes). Nothing has been drawn or extracted yet, and the model does not exist
-yet. Rows marked *pending* stand in `signoff/pending`.
+one `signoff run signoff/isetta.toml` of commit 9aaa71b in a clean clone laid out as CI lays it
+(SIGNOFF OPEN, 58 minutes for the specification table on 8 cores). Nothing has been drawn or
+extracted yet, and the model does not exist yet. Rows marked *pending* stand in
+`signoff/pending`.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ yet. Rows marked *pending* stand in `signoff/pending`.
 | wake-up to valid codes | 642.6 ns (worst 768.0 ns at ss, −40 C) | at most 1000 ns | every corner | schematic, logic in co-simulation | `wake` |
 | ring start-up | 169.6 ns (worst 246.5 ns at ss, −40 C) | at most 300 ns | every corner | schematic, logic in co-simulation | `wake` |
 | count error after wake, +0.8 of full scale | 0% at tt and ss (39% and 55% at ff) | at most 1% | every corner | schematic, logic in co-simulation | `wake`, *pending* at ff |
-| count error over the staircase | 0% | at most 1% | typical | schematic, logic in co-simulation | `top` |
+| count error over the staircase | 0.60% (one count at a window edge) | at most 1% | typical | schematic, logic in co-simulation | `top` |
 | unknown outputs after reset | 0 | 0 | none (Icarus) | RTL | `fdc_reset` |
 | SNDR, SFDR, model agreement | not built | 46 dB, 56 dB (stretch), 1% | worst, typical, every | model | *pending* |
 | logic bench, routing and slack | not built | 0, 0, no negative slack | — | flow | *pending* |
@@ -73,7 +73,8 @@ The staircase bench gives these mean codes at typical (`make run`):
 
 | vid | −0.24 V | −0.12 V | 0 | +0.12 V | +0.24 V |
 |---|---|---|---|---|---|
-| mean code | −0.9425 | −0.4646 | 0.0000 | +0.4545 | +0.9293 |
+| mean code | −0.9425 | −0.4545 | 0.0000 | +0.4545 | +0.9293 |
+| ring transitions A − B per cycle | −0.9425 | −0.4646 | 0.0000 | +0.4545 | +0.9293 |
 
 What was not run: the crossing runs at the corners of the specification's ranges, the recorded
 runs of a 5 ns `en` pulse and of recovery from a stalled ring, and any layout. The reset test

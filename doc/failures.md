@@ -74,3 +74,14 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   Schmitt trigger, which are bistable with en low.
 - Fix: none yet. The power-down window starts 100 ns into the run, and the figure (19.5 nA at
   typical) is well under the limit, but a settled start is to be shown in step 2.
+
+## One count lost at a window edge of the staircase
+
+- What failed: nothing failed, but ``top`` at typical gave 0.60% at the -0.4 step in the run of
+  commit 9aaa71b, where an earlier scratch run of the same bench gave 0%.
+- Cause: a restored-phase transition fell within the samplers' decision time of the clock edge
+  that closes the count window. The post script gives it to one cycle and the flop to the other,
+  so the window's sum differs by one count, which over 99 cycles is 0.6%. Two such edges in one
+  window would read 1.2% and fail the row with no conversion error.
+- Fix: none yet. Step 2 moves each window's end to a clock edge with no restored-phase transition
+  within a guard time of it, which keeps every count inside the window.
