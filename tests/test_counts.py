@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import counts  # noqa: E402
@@ -526,20 +525,10 @@ def test_missing_vector_raises(tmp_path, name):
         counts.read_run(path, VDD)
 
 
-# Written by ngspice 45 with the write command, binary, from sources only:
-#   .subckt blk gclk vdd
-#   vra1 ra1 0 PULSE(0 1.8 13n 0.2n 0.2n 14.8n 30n)
-#   vrb7 rb7 0 PULSE(0 1.8 21n 0.2n 0.2n 17.8n 36n)
-#   .ends
-#   ven en 0 PWL(0 0 5n 0 5.1n 1.8)
-#   vgclk gclk 0 PULSE(0 1.8 8n 0.1n 0.1n 4.9n 10n)
-#   vvalid valid 0 PWL(0 0 48.3n 0 48.4n 1.8)
-#   vcode0 code0 0 PULSE(0 1.8 18.3n 0.1n 0.1n 9.9n 20n)
-#   xtop gclk vdd blk
-#   tran 0.1n 100n
-#   write ngspice_subckt.raw v(en) v(gclk) v(valid) v(code0) v(xtop.ra1) v(xtop.rb7)
-def test_vector_names_of_a_real_ngspice_file():
-    plot = periods.read_raw(CASES / "ngspice_subckt.raw")
+# Written by ngspice 45 with the write command from the kit-free deck subckt_names.sp in
+# tests/cases, whose ring phases sit inside instance xtop as in the whole-circuit benches.
+def test_vector_names_of_a_real_ngspice_file(raw_cases):
+    plot = periods.read_raw(raw_cases / "ngspice_subckt.raw")
     assert plot.names == ["time", counts.ENABLE, counts.CLOCK, counts.VALID, counts.CODE[0],
                           counts.RINGS["A"][0], counts.RINGS["B"][6]]
     assert plot.names[5:] == ["v(xtop.ra1)", "v(xtop.rb7)"]

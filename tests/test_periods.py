@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import periods  # noqa: E402
@@ -198,12 +197,12 @@ def pulse_source(time):
     return np.interp(time, np.array(corners) * 1e-9, levels)
 
 
-# Written by ngspice 45 from an RC driven by PULSE(0 1.8 10n 2n 2n 20n 50n), tran 0.5n 100n,
-# with the write command (binary and ascii) and with -r in batch mode.
+# Written by ngspice 45 from the decks rc_reference.sp (write, binary and ascii) and rc_batch.sp
+# (-r in batch mode) in tests/cases.
 @pytest.mark.parametrize("name", ["ngspice_rc_binary.raw", "ngspice_rc_ascii.raw",
                                   "ngspice_rc_batch.raw"])
-def test_real_ngspice_file(name):
-    plot = periods.read_raw(CASES / name)
+def test_real_ngspice_file(raw_cases, name):
+    plot = periods.read_raw(raw_cases / name)
     assert plot.names == ["time", "v(a)", "v(b)"]
     assert plot.plotname == "Transient Analysis"
     assert plot.data.shape == (233, 3)
@@ -223,17 +222,17 @@ def test_real_ngspice_file(name):
     assert charged == pytest.approx(expected, rel=1e-3)
 
 
-def test_real_binary_and_ascii_agree():
-    binary = periods.read_raw(CASES / "ngspice_rc_binary.raw").data
-    ascii_ = periods.read_raw(CASES / "ngspice_rc_ascii.raw").data
+def test_real_binary_and_ascii_agree(raw_cases):
+    binary = periods.read_raw(raw_cases / "ngspice_rc_binary.raw").data
+    ascii_ = periods.read_raw(raw_cases / "ngspice_rc_ascii.raw").data
     np.testing.assert_allclose(ascii_, binary, rtol=1e-14, atol=1e-20)
 
 
 @pytest.mark.parametrize("name", ["truncated_binary.raw", "truncated_ascii.raw",
                                   "garbled_header.raw"])
-def test_damaged_file_raises(name):
+def test_damaged_file_raises(raw_cases, name):
     with pytest.raises(periods.RawFileError):
-        periods.read_raw(CASES / name)
+        periods.read_raw(raw_cases / name)
 
 
 def test_missing_file_raises(tmp_path):
