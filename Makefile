@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 CONFIG := signoff/isetta.toml
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
@@ -6,7 +7,7 @@ CORNER ?= tt_027C_1v80
 BENCH ?= vf
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all setup build synth cosim unit signoff test run sim pending clean
+.PHONY: all setup build synth cosim layout unit signoff test run sim pending clean
 
 all: build
 
@@ -30,6 +31,14 @@ cosim: build/cosim/isetta_fdc.vvp
 build/cosim/isetta_fdc.vvp: rtl/isetta_fdc.sv benches/isetta_fdc_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -Wall -Wno-timescale -s isetta_fdc_cosim -o $@ benches/isetta_fdc_cosim.sv rtl/isetta_fdc.sv
+
+# LAYOUT
+# The core's GDS is drawn by its script and never committed.
+layout: build/layout/isetta_core.gds
+
+build/layout/isetta_core.gds: layout/isetta_core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/isetta_core.py $@
 
 # TESTS
 unit:
