@@ -7,7 +7,7 @@ CORNER ?= tt_027C_1v80
 BENCH ?= vf
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all setup build synth cosim layout unit signoff test run sim pending clean
+.PHONY: all setup build synth cosim stimulus layout unit signoff test run sim pending clean
 
 all: build
 
@@ -16,7 +16,7 @@ setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # BUILD
-build: synth cosim
+build: synth cosim stimulus
 
 synth: build/fdc/isetta_fdc.spice
 
@@ -32,6 +32,12 @@ build/cosim/isetta_fdc.vvp: rtl/isetta_fdc.sv benches/isetta_fdc_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -Wall -Wno-timescale -s isetta_fdc_cosim -o $@ benches/isetta_fdc_cosim.sv rtl/isetta_fdc.sv
 
+# The bench stimuli are written from their step plans and never committed.
+stimulus: build/stimulus/vf_stimulus.spice build/stimulus/top_stimulus.spice
+
+build/stimulus/%_stimulus.spice: benches/%_plan.py
+	python3 $< $@
+
 # LAYOUT
 # The core's GDS is drawn by its script and never committed.
 layout: build/layout/isetta_core.gds
@@ -46,6 +52,7 @@ unit:
 
 # Every configuration is run whole; OPEN (all misses listed) exits 0, FAIL and ERROR do not.
 signoff: build
+	@test -n "$(filter-out $(LIMITS),$(CONFIGS))" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -1,5 +1,5 @@
 isetta top: whole circuit across full scale, -0.8 to +0.8 in five steps
-.include top_stimulus.spice
+.include ../build/stimulus/top_stimulus.spice
 
 * SUPPLY AND DRIVE
 vsup vdd 0 {vdd}
@@ -23,11 +23,11 @@ cvalid valid 0 5f
 .include ../ip/isetta_top.spice
 .include isetta_fdc_cosim.spice
 
-.save v(en) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
+.save v(en) v(inp_drv) v(inn_drv) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
 .tran 0.1n {top_stop}
 
 .control
 run
-write top.raw v(en) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
+write top.raw v(en) v(inp_drv) v(inn_drv) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
 .endc
 .end

@@ -13,32 +13,39 @@ import runfolder  # noqa: E402
 import top_plan  # noqa: E402
 
 RAW_FILE = "top.raw"
-GUARD_CYCLES = 2        # after the first clock edge that follows valid, in the first step
+DRIVES = ["v(inp_drv)", "v(inn_drv)"]
 EN_TOLERANCE = 1e-9     # between the planned and the simulated en edge
+DRIVE_TOLERANCE = 1e-6  # volts between the planned and the simulated drive
+END_GUARD = 1e-9        # no restored-phase transition this close to a window's end edges
 
 
 class PostError(ValueError):
     pass
 
 
-def check_stimulus():
-    expected = top_plan.stimulus_text()
-    try:
-        committed = top_plan.STIMULUS.read_text()
-    except OSError as err:
-        raise PostError(f"cannot read {top_plan.STIMULUS}: {err.strerror}") from None
-    if committed != expected:
-        raise PostError(
-            f"{top_plan.STIMULUS.name} does not match the plan in top_plan.py, "
-            "so the windows would not be those simulated; rerun benches/top_plan.py")
+def check_drive(run, plan, vdd):
+    """The drive levels inside every window are those of the plan."""
+    for step in plan:
+        start = step.start + top_plan.EDGE
+        chosen = (run.time >= start) & (run.time <= step.stop)
+        for name, level in (("v(inp_drv)", step.inp), ("v(inn_drv)", step.inn)):
+            found = run.vectors[name][chosen]
+            if len(found) == 0 or np.max(np.abs(found - level)) > DRIVE_TOLERANCE:
+                raise PostError(
+                    f"step {step.index + 1}: {name} is not at {level:g} V through the step, "
+                    "so the stimulus was not written from this plan; rerun make build")
 
 
-def window(run, step, valid):
+def window(run, step, enable):
+    """Clock edges of a step's count window. The first step counts from the first word with
+    valid high, and the others from their settling time. Each end is moved inwards to an edge
+    with no transition near it."""
+    first, last = counts.window_edges(run.clock, step.window_start or 0.0, step.stop)
     if step.from_valid:
-        first = int(np.searchsorted(run.clock, valid, "right")) + GUARD_CYCLES
-        last = counts.window_edges(run.clock, 0.0, step.stop)[1]
+        first = run.valid_edge(enable) - 1 - counts.LATENCY
     else:
-        first, last = counts.window_edges(run.clock, step.window_start, step.stop)
+        first = run.quiet_edge(first, END_GUARD, +1)
+    last = run.quiet_edge(last, END_GUARD, -1)
     if last - first < top_plan.MIN_CYCLES:
         raise PostError(f"step {step.index + 1} ({step.vid:+.2f} V) has "
                         f"{max(last - first, 0)} whole clock cycles in its window, "
@@ -47,9 +54,9 @@ def window(run, step, valid):
 
 
 def measure(run_dir, vdd):
-    check_stimulus()
     plan = top_plan.steps()
-    run = counts.read_run(Path(run_dir) / RAW_FILE, vdd)
+    run = counts.read_run(Path(run_dir) / RAW_FILE, vdd, DRIVES)
+    check_drive(run, plan, vdd)
     if run.time[0] > 0 or run.end < top_plan.stop_time() * (1 - 1e-9):
         raise PostError(f"time axis covers {counts.ns(run.time[0])} to {counts.ns(run.end)}, "
                         f"the bench needs 0 to {counts.ns(top_plan.stop_time())}")
@@ -57,8 +64,15 @@ def measure(run_dir, vdd):
     if abs(enable - (top_plan.EN_RISE + top_plan.EN_EDGE / 2)) > EN_TOLERANCE:
         raise PostError(f"en rises at {counts.ns(enable)}, the plan has "
                         f"{counts.ns(top_plan.EN_RISE)}")
-    valid = run.valid_rise(enable)
-    return [(step, run.tally(*window(run, step, valid))) for step in plan]
+    return [(step, run.tally(*window(run, step, enable))) for step in plan]
+
+
+def code_range(results):
+    """Code from -1 to +1 of full scale, from the outermost steps, in counts per clock."""
+    low = min(results, key=lambda item: item[0].vid)
+    high = max(results, key=lambda item: item[0].vid)
+    return (high[1].mean_code - low[1].mean_code) / (high[0].vid - low[0].vid) \
+        * 2 * top_plan.FULL_SCALE
 
 
 def table(results):
@@ -83,6 +97,7 @@ def main(argv=None):
     print()
     worst = max(count.error_pct for _, count in results)
     print(f"count_error_pct = {worst:.9g}")
+    print(f"code_range = {code_range(results):.9g}")
     return 0
 
 

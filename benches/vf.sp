@@ -1,42 +1,17 @@
-isetta vf: tuning curve of the core with its restorers and clocked samplers
-.include vf_stimulus.spice
+isetta vf: tuning curve of the whole circuit through its restorers and clocked samplers
+.include ../build/stimulus/vf_stimulus.spice
 
 * SUPPLY AND DRIVE
 * Each pin is driven through 500 ohm. Clock and enable come through 50 ohm with 100 ps edges.
 vsup vdd 0 {vdd}
 rinp inp_drv inp 500
 rinn inn_drv inn 500
-ven en_drv 0 PWL(0 0 20n 0 20.1n {vdd})
 ren en_drv en 50
 vclk clk_drv 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclk clk_drv clk 50
 
-* CONTROL AND SUPPLY
-xctrl clk en gclk en_fdc sleep iso kick vdd 0 isetta_ctrl
-xheada vdd vddr_a sleep 0 isetta_header
-xheadb vdd vddr_b sleep 0 isetta_header
-
-* RINGS
-xcore inp inn iso kick vddr_a vddr_b pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4 pb5 pb6 pb7 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd 0 isetta_core
-xwells sa1 sa2 sa3 sa4 sa5 sa6 sa7 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd isetta_wells
-
-* RESTORERS AND SAMPLERS
-xra1 pa1 ra1 vdd 0 isetta_restore
-xra2 pa2 ra2 vdd 0 isetta_restore
-xra3 pa3 ra3 vdd 0 isetta_restore
-xra4 pa4 ra4 vdd 0 isetta_restore
-xra5 pa5 ra5 vdd 0 isetta_restore
-xra6 pa6 ra6 vdd 0 isetta_restore
-xra7 pa7 ra7 vdd 0 isetta_restore
-xrb1 pb1 rb1 vdd 0 isetta_restore
-xrb2 pb2 rb2 vdd 0 isetta_restore
-xrb3 pb3 rb3 vdd 0 isetta_restore
-xrb4 pb4 rb4 vdd 0 isetta_restore
-xrb5 pb5 rb5 vdd 0 isetta_restore
-xrb6 pb6 rb6 vdd 0 isetta_restore
-xrb7 pb7 rb7 vdd 0 isetta_restore
-xsample gclk ra1 ra2 ra3 ra4 ra5 ra6 ra7 rb1 rb2 rb3 rb4 rb5 rb6 rb7 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 vdd 0 isetta_sampler
-xwires pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ra1 ra2 ra3 ra4 ra5 ra6 ra7 rb1 rb2 rb3 rb4 rb5 rb6 rb7 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 gclk 0 isetta_wires
+* CIRCUIT
+xtop inp inn clk en qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 gclk en_fdc vdd 0 isetta_top
 
 * LOGIC LOAD
 * The sampled phases see one gate each in the logic, and en_fdc the reset pins of its flops.
@@ -56,11 +31,27 @@ xloadb6 qb6 0 0 vdd vdd loadb6 sky130_fd_sc_hd__inv_1
 xloadb7 qb7 0 0 vdd vdd loadb7 sky130_fd_sc_hd__inv_1
 cenfdc en_fdc 0 40f
 
-.save v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7) v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
-.tran 0.1n {vf_stop}
+* RESTORER SWITCHING POINT
+* A spare restorer on a ramp over the whole run, through about a ring stage's output resistance,
+* with the wire and one idle flop on its output as on the others.
+rramp ramp_drv ramp 10k
+cramp ramp 0 8f
+xswitch ramp switched vdd 0 isetta_restore
+cswitched switched 0 6f
+xswload 0 switched 0 0 vdd vdd swload sky130_fd_sc_hd__dfxtp_1
+
+.include ../ip/isetta_top.spice
+
+.save v(en) v(inp_drv) v(inn_drv) v(ramp) v(switched)
++ v(xtop.pa1) v(xtop.pa2) v(xtop.pa3) v(xtop.pa4) v(xtop.pa5) v(xtop.pa6) v(xtop.pa7)
++ v(xtop.pb1) v(xtop.pb2) v(xtop.pb3) v(xtop.pb4) v(xtop.pb5) v(xtop.pb6) v(xtop.pb7)
++ v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7)
++ v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
+* The step is capped at 0.5 ns, not at the 0.1 ns print step, to keep the run near 40,000 points.
+.tran 0.1n {vf_stop} 0 0.5n
 
 .control
 run
-write vf.raw v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7) v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
+write vf.raw v(en) v(inp_drv) v(inn_drv) v(ramp) v(switched) v(xtop.pa1) v(xtop.pa2) v(xtop.pa3) v(xtop.pa4) v(xtop.pa5) v(xtop.pa6) v(xtop.pa7) v(xtop.pb1) v(xtop.pb2) v(xtop.pb3) v(xtop.pb4) v(xtop.pb5) v(xtop.pb6) v(xtop.pb7) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
 .endc
 .end

@@ -9,6 +9,7 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES.parent / "tools"))
 sys.path.insert(0, str(BENCHES))
 
+import counts  # noqa: E402
 import linearity  # noqa: E402
 import periods  # noqa: E402
 import runfolder  # noqa: E402
@@ -19,7 +20,10 @@ PHASES = 7
 HYSTERESIS = 0.2  # of vdd, about the vdd/2 threshold of the restored phases
 MIN_PERIODS = 2  # the slowest ring, near 12 MHz at ss and -40 C, shows two in every 300 ns window
 RAIL_MIN_PERIODS = 2
-RINGS = {"A": ("pa", "ra"), "B": ("pb", "rb")}  # raw and restored node prefixes
+SETTLE_PCT = 0.02  # largest change of a ring between the halves of its window, % of span
+START_TOLERANCE = 0.1
+DRIVE_TOLERANCE = 1e-6  # volts between the planned and the simulated drive
+RINGS = {"A": ("xtop.pa", "xtop.ra"), "B": ("xtop.pb", "xtop.rb")}  # raw and restored prefixes
 
 
 class PostError(ValueError):
@@ -29,42 +33,57 @@ class PostError(ValueError):
 @dataclass
 class StepResult:
     step: vf_plan.Step
-    freq: dict = field(default_factory=dict)  # ring to Hz, 0 when stalled
+    freq: dict = field(default_factory=dict)     # ring to Hz, 0 when stalled
+    halves: dict = field(default_factory=dict)   # ring to Hz in the earlier and later half
     stalled: list = field(default_factory=list)
 
     @property
     def fd(self):
         return self.freq["A"] - self.freq["B"]
 
+    def drift(self, ring):
+        if ring not in self.halves:
+            return 0.0
+        early, late = self.halves[ring]
+        return late - early
+
 
 # WAVEFORMS
 
-def check_stimulus():
-    expected = vf_plan.stimulus_text()
-    try:
-        committed = vf_plan.STIMULUS.read_text()
-    except OSError as err:
-        raise PostError(f"cannot read {vf_plan.STIMULUS}: {err.strerror}") from None
-    if committed != expected:
-        raise PostError(
-            f"{vf_plan.STIMULUS.name} does not match the plan in vf_plan.py, "
-            "so the windows would not be those simulated; rerun benches/vf_plan.py")
+@dataclass
+class Waves:
+    time: np.ndarray
+    vectors: dict
+
+    def __getitem__(self, name):
+        return self.vectors[name]
 
 
 def load(run_dir, plan):
     plot = periods.read_raw(Path(run_dir) / RAW_FILE)
     time = plot.time
     stop = plan[-1].stop
-    if time[0] > plan[0].window_start or time[-1] < stop * (1 - 1e-9):
+    if time[0] > 0 or time[-1] < stop * (1 - 1e-9):
         raise PostError(
             f"time axis covers {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, "
             f"the bench needs 0 to {stop * 1e9:g} ns")
-    raw, restored = {}, {}
-    for ring, (raw_prefix, restored_prefix) in RINGS.items():
-        raw[ring] = [plot.vector(f"v({raw_prefix}{phase})") for phase in range(1, PHASES + 1)]
-        restored[ring] = [plot.vector(f"v({restored_prefix}{phase})")
-                          for phase in range(1, PHASES + 1)]
-    return time, raw, restored
+    names = ["v(en)", "v(inp_drv)", "v(inn_drv)", "v(ramp)", "v(switched)"]
+    names += [f"v({prefix}{phase})" for prefixes in RINGS.values() for prefix in prefixes
+              for phase in range(1, PHASES + 1)]
+    return Waves(time, {name: plot.vector(name) for name in names})
+
+
+def check_drive(waves, plan, vdd):
+    """The drive levels inside every window are those of the plan."""
+    for step in plan:
+        planned = [vdd if level == vf_plan.SUPPLY else level for level in (step.inp, step.inn)]
+        for name, level in zip(("v(inp_drv)", "v(inn_drv)"), planned):
+            chosen = (waves.time >= step.window_start) & (waves.time <= step.stop)
+            found = waves[name][chosen]
+            if len(found) == 0 or np.max(np.abs(found - level)) > DRIVE_TOLERANCE:
+                raise PostError(
+                    f"step {step.label}: {name} is not at {level:g} V through its window, "
+                    "so the stimulus was not written from this plan; rerun make build")
 
 
 # FREQUENCIES
@@ -82,22 +101,68 @@ def ring_frequency(rises, step, ring):
     return float(np.mean(freqs))
 
 
+def ring_halves(rises, step):
+    early, late = zip(*[periods.half_fits(edges, step.window_start, step.stop)
+                        for edges in rises])
+    return float(np.mean(early)), float(np.mean(late))
+
+
+def transition_gap(rises, falls, start, stop, freq):
+    """Shortest time between consecutive transitions of a ring's phases, in T/14."""
+    merged = np.sort(np.concatenate([periods.inside(edges, start, stop)
+                                     for edges in list(rises) + list(falls)]))
+    if len(merged) < 2:
+        raise PostError(f"fewer than two transitions in {start * 1e9:g} to {stop * 1e9:g} ns")
+    return float(np.diff(merged).min() * 2 * PHASES * freq)
+
+
+def switching_point(waves, vdd):
+    rises = periods.crossings(waves.time, waves["v(switched)"], vdd / 2, HYSTERESIS * vdd)
+    if len(rises) != 1:
+        raise PostError(f"the spare restorer switches {len(rises)} times on the ramp, "
+                        "expected once")
+    return float(np.interp(rises[0], waves.time, waves["v(ramp)"]))
+
+
+def startup(waves, edges, results, vdd):
+    """Start-up from en at the lead's input, against that input's own step."""
+    enable, _ = periods.edges(waves.time, waves["v(en)"], vdd / 2, HYSTERESIS * vdd)
+    if len(enable) != 1:
+        raise PostError(f"en rises {len(enable)} times, the bench needs once")
+    reference = [result for result in results
+                 if result.step.kind == "full" and abs(result.step.vid - vf_plan.LEAD_VID) < 1e-9]
+    if len(reference) != 1:
+        raise PostError(f"the plan has no full-scale step at {vf_plan.LEAD_VID:+g} V")
+    started = []
+    for ring in RINGS:
+        rises = [periods.inside(rise, enable[0], vf_plan.LEAD) for rise, _ in edges[ring]]
+        try:
+            started.append(counts.start_time(rises, reference[0].freq[ring], START_TOLERANCE))
+        except periods.MeasureError as err:
+            raise PostError(f"ring {ring} in the lead: {err}") from None
+    return max(started) - enable[0]
+
+
 def measure(run_dir, vdd):
-    check_stimulus()
     plan = vf_plan.steps()
-    time, raw, restored = load(run_dir, plan)
+    waves = load(run_dir, plan)
+    check_drive(waves, plan, vdd)
     level, band = vdd / 2, HYSTERESIS * vdd
-    edges = {ring: [periods.edges(time, wave, level, band) for wave in waves]
-             for ring, waves in restored.items()}
+    edges = {ring: [periods.edges(waves.time, waves[f"v({restored}{phase})"], level, band)
+                    for phase in range(1, PHASES + 1)]
+             for ring, (_, restored) in RINGS.items()}
 
     results = []
     for step in plan:
         result = StepResult(step)
         for ring in RINGS:
-            freq = ring_frequency([rise for rise, _ in edges[ring]], step, ring)
+            rises = [rise for rise, _ in edges[ring]]
+            freq = ring_frequency(rises, step, ring)
             if freq is None:
                 result.stalled.append(ring)
                 freq = 0.0
+            elif step.kind != "rail":
+                result.halves[ring] = ring_halves(rises, step)
             result.freq[ring] = freq
         results.append(result)
 
@@ -105,7 +170,7 @@ def measure(run_dir, vdd):
     near = [result for result in results if result.step.kind == "near"]
     rail = [result for result in results if result.step.kind == "rail"]
 
-    # linearity over full scale
+    # linearity: the line through full scale, the deviation over every point
     x = np.array([result.step.vid for result in full])
     fd = np.array([result.fd for result in full])
     line = linearity.fit_line(x, fd)
@@ -114,32 +179,52 @@ def measure(run_dir, vdd):
     near_fd = np.array([result.fd for result in near])
     zero = full[int(np.argmin(np.abs(x)))]
 
-    # raw low levels
-    lows = {ring: max(periods.window_min(time, wave, result.step.window_start, result.step.stop)
-                      for result in full for wave in raw[ring])
-            for ring in RINGS}
+    # settling inside each window
+    drifts = [(abs(linearity.percent_of_span(result.drift(ring), span)), result, ring)
+              for result in full + near for ring in RINGS]
+    worst, result, ring = max(drifts, key=lambda item: item[0])
+    if worst > SETTLE_PCT:
+        raise PostError(f"step {result.step.label}: ring {ring} moves {worst:.4f}% of span "
+                        f"between the halves of its window, more than {SETTLE_PCT}%")
 
-    # restored pulse widths
-    pulses = []
+    # raw low levels
+    lows = {ring: max(periods.window_min(waves.time, waves[f"v({raw}{phase})"],
+                                         result.step.window_start, result.step.stop)
+                      for result in full for phase in range(1, PHASES + 1))
+            for ring, (raw, _) in RINGS.items()}
+    switch = switching_point(waves, vdd)
+
+    # restored pulse widths and transition spacing
+    pulses, gaps = [], []
     for result in full + near:
+        step = result.step
         for ring in RINGS:
             for rise, fall in edges[ring]:
-                pulses.extend(periods.shortest_pulses(rise, fall, result.step.window_start,
-                                                      result.step.stop))
+                pulses.extend(periods.shortest_pulses(rise, fall, step.window_start, step.stop))
+            if step.kind == "full":
+                rises, falls = zip(*edges[ring])
+                gaps.append(transition_gap(rises, falls, step.window_start, step.stop,
+                                           result.freq[ring]))
 
     figures = {
         "span_mhz": span / 1e6,
-        "nl_pct": linearity.nonlinearity_pct(x, fd, span),
+        "nl_pct": linearity.deviation_pct(np.concatenate([x, near_x]),
+                                          np.concatenate([fd, near_fd]), line, span),
         "nl_even_pct": linearity.even_bow_pct(x, fd - line(x), span),
         "offset_pct": linearity.offset_pct(x, fd, span),
         "near_zero_pct": linearity.deviation_pct(near_x, near_fd, line, span),
+        "settle_pct": worst,
         "fmax_mhz": max(max(result.freq.values()) for result in full) / 1e6,
         "fmax_rail_mhz": max(max(result.freq.values()) for result in rail) / 1e6,
         "fa0_mhz": zero.freq["A"] / 1e6,
         "fb0_mhz": zero.freq["B"] / 1e6,
         "low_a_v": lows["A"],
         "low_b_v": lows["B"],
+        "restorer_vsw_v": switch,
+        "restorer_margin_v": switch - max(lows.values()),
         "pulse_min_ns": min(pulses) * 1e9,
+        "gap_min": min(gaps),
+        "start_n08_ns": startup(waves, edges, results, vdd) * 1e9,
     }
     return results, line, span, figures
 
@@ -148,25 +233,29 @@ def measure(run_dir, vdd):
 
 def table(results, line, span):
     rows = [f"{'step':>4}  {'input':<18}{'f_A MHz':>11}{'f_B MHz':>11}{'fd MHz':>11}"
-            f"{'dev % span':>12}  note"]
+            f"{'dev % span':>12}{'drift %':>9}  note"]
     for result in results:
         step = result.step
         if step.kind == "rail":
-            deviation = ""
+            deviation = drift = ""
         else:
             deviation = f"{linearity.percent_of_span(result.fd - line(step.vid), span):+.4f}"
+            drift = max(abs(linearity.percent_of_span(result.drift(ring), span))
+                        for ring in RINGS)
+            drift = f"{drift:.4f}"
         note = " ".join(f"{ring} stalled" for ring in result.stalled)
         if not note and step.kind != "full":
             note = step.kind
         rows.append(f"{step.index:>4}  {step.label:<18}{result.freq['A'] / 1e6:>11.5f}"
                     f"{result.freq['B'] / 1e6:>11.5f}{result.fd / 1e6:>+11.5f}"
-                    f"{deviation:>12}  {note}".rstrip())
+                    f"{deviation:>12}{drift:>9}  {note}".rstrip())
     return "\n".join(rows)
 
 
 def main(argv=None):
     try:
-        folder, vdd = runfolder.folder_and_supply("Figures of the V-F bench from vf.raw.", "vf.raw", argv)
+        folder, vdd = runfolder.folder_and_supply("Figures of the V-F bench from vf.raw.",
+                                                  RAW_FILE, argv)
         results, line, span, figures = measure(folder, vdd)
     except (ValueError, OSError) as err:
         print(f"vf_post: {err}", file=sys.stderr)

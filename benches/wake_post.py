@@ -3,8 +3,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import counts  # noqa: E402
@@ -18,8 +16,8 @@ SETTLED_TIME = 1e-6      # settled values are fitted over this much at the end o
 WINDOW_PERIODS = 4
 START_TOLERANCE = 0.1
 STALL_PERIODS = 2        # longest gap between rising edges in the settled fit, in periods
-GUARD_CYCLES = 2         # after the first clock edge that follows valid
 MIN_CYCLES = 200
+INPUT_FRACTION = 0.8     # of full scale, with the zero offset that vf holds
 
 
 class PostError(ValueError):
@@ -44,7 +42,13 @@ class Wake:
             "wake_ns": (max(self.valid, self.fd_settle) - self.enable) * 1e9,
             "start_ns": (max(self.starts.values()) - self.enable) * 1e9,
             "count_error_pct": self.count.error_pct,
+            "code_range": self.code_range,
         }
+
+    @property
+    def code_range(self):
+        """Code from -1 to +1 of full scale, in counts per clock."""
+        return self.count.mean_code * 2 / INPUT_FRACTION
 
 
 def measure(run_dir, vdd):
@@ -80,8 +84,8 @@ def measure(run_dir, vdd):
     except periods.MeasureError as err:
         raise PostError(f"fd does not settle: {err}") from None
 
-    # count window
-    first = int(np.searchsorted(run.clock, valid, "right")) + GUARD_CYCLES
+    # count window, from the first word with valid high
+    first = run.valid_edge(enable) - 1 - counts.LATENCY
     last = len(run.words.times) - 1 - counts.LATENCY
     if last - first < MIN_CYCLES:
         raise PostError(f"{max(last - first, 0)} whole clock cycles after valid, "
@@ -104,6 +108,7 @@ def table(wake):
         f"cycles counted      {count.cycles:12d}",
         f"mean code           {count.mean_code:+12.5f}",
         f"counts per cycle    {count.mean_count:+12.5f}",
+        f"code range          {wake.code_range:+12.5f}",
     ]
     return "\n".join(rows)
 

@@ -2,22 +2,26 @@
 * stage's source node. Extraction gives no well junctions, so these estimates stay after the core
 * is drawn. The deep n-well is on vdd, because on the ring rail it would forward-bias the
 * junctions from the pins in power-down.
+* The kit's pw2dn diode stops ngspice's transient (timestep too small) through its near-zero series
+* resistance, so each junction is its capacitance at 1.2 V of reverse bias, taken from that diode
+* at typical (16 um2 and 16 um, 8.7 fF) and scaled with the kit's corner of its area term.
 .subckt isetta_wells sa1 sa2 sa3 sa4 sa5 sa6 sa7 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd
+.param cwell={8.7f*sw_pw_dnw_cj/0.0003824}
 * RING A
-xwa1 sa1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16 $ 4 x 4 um well, 9 fF at 0.9 V
-xwa2 sa2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwa3 sa3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwa4 sa4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwa5 sa5 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwa6 sa6 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwa7 sa7 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
+cwa1 sa1 vdd {cwell}
+cwa2 sa2 vdd {cwell}
+cwa3 sa3 vdd {cwell}
+cwa4 sa4 vdd {cwell}
+cwa5 sa5 vdd {cwell}
+cwa6 sa6 vdd {cwell}
+cwa7 sa7 vdd {cwell}
 
 * RING B
-xwb1 sb1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwb2 sb2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwb3 sb3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwb4 sb4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwb5 sb5 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwb6 sb6 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
-xwb7 sb7 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=16 perim=16
+cwb1 sb1 vdd {cwell}
+cwb2 sb2 vdd {cwell}
+cwb3 sb3 vdd {cwell}
+cwb4 sb4 vdd {cwell}
+cwb5 sb5 vdd {cwell}
+cwb6 sb6 vdd {cwell}
+cwb7 sb7 vdd {cwell}
 .ends isetta_wells

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -12,6 +12,7 @@ LATENCY = 1          # edges from the end of a counted interval to the edge that
 CODE_BITS = 4
 CODE_LIMIT = 7
 CODE_RANGE = 1.68    # the specification's full-scale code range, in counts per clock
+SAMPLE_GUARD = 0.3e-9  # a transition this close to a clock edge may fall either side of it
 PHASES = 7
 
 ENABLE = "v(en)"
@@ -109,6 +110,7 @@ class Tally:
     code_sum: int
     count_a: int    # restored-phase transitions of ring A between the two edges
     count_b: int
+    miscount: int   # least sum over cycles of |word - transitions| that the edges allow
 
     @property
     def cycles(self):
@@ -128,15 +130,40 @@ class Tally:
 
     @property
     def error_pct(self):
-        return 100.0 * abs(self.code_sum - self.counted) / self.cycles / CODE_RANGE
+        return 100.0 * self.miscount / self.cycles / CODE_RANGE
 
 
-def tally(words, clock, transitions_a, transitions_b, first, last):
-    """Sum of the words that count the intervals from clock edge first to clock edge last,
-    against the transitions of the two rings between those edges.
+def least_miscount(codes, low, high):
+    """Least sum of |code - count| over the cycles, where the running count difference at each
+    edge may lie anywhere in [low, high] because of the transitions within the guard of it.
+
+    codes[k] counts the interval from edge k to edge k + 1, and low and high hold one entry an
+    edge. Each edge's choice is its own, so the residual (running code less running count) only
+    has to visit one interval an edge, and moving it as little and as late as possible is the
+    least total movement.
+    """
+    running = np.concatenate([[0], np.cumsum(codes)])
+    lower, upper = running - np.asarray(high), running - np.asarray(low)
+    total, bottom, top = 0, lower[0], upper[0]
+    for floor, ceiling in zip(lower[1:], upper[1:]):
+        if ceiling < bottom:
+            total += bottom - ceiling
+            bottom = top = ceiling
+        elif floor > top:
+            total += floor - top
+            bottom = top = floor
+        else:
+            bottom, top = max(bottom, floor), min(top, ceiling)
+    return int(total)
+
+
+def tally(words, clock, transitions_a, transitions_b, first, last, guard=SAMPLE_GUARD):
+    """The words that count the intervals from clock edge first to clock edge last, against the
+    transitions of the two rings between those edges, cycle by cycle.
 
     The interval ending at edge k is counted by the word of edge k + LATENCY, so the last
-    interval needs a word read LATENCY edges after the window.
+    interval needs a word read LATENCY edges after the window. A transition within guard of a
+    clock edge may fall on either side of it.
     """
     clock = np.asarray(clock, dtype=float)
     if first < 0 or last >= len(clock) or last <= first:
@@ -153,12 +180,34 @@ def tally(words, clock, transitions_a, transitions_b, first, last):
         if reason is not None:
             raise WordError(f"count window {ns(clock[first])} to {ns(clock[last])}: {reason}")
 
-    def between(events):
-        events = np.asarray(events, dtype=float)
-        return int(np.count_nonzero((events > clock[first]) & (events <= clock[last])))
+    edges = clock[first:last + 1]
+    events_a = np.sort(np.asarray(transitions_a, dtype=float))
+    events_b = np.sort(np.asarray(transitions_b, dtype=float))
 
-    return Tally(first, last, int(words.code[read].sum()), between(transitions_a),
-                 between(transitions_b))
+    def upto(events, times):
+        return np.searchsorted(events, times, side="right")
+
+    low = upto(events_a, edges - guard) - upto(events_b, edges + guard)
+    high = upto(events_a, edges + guard) - upto(events_b, edges - guard)
+    codes = words.code[read]
+
+    def between(events):
+        return int(upto(events, clock[last]) - upto(events, clock[first]))
+
+    return Tally(first, last, int(codes.sum()), between(events_a), between(events_b),
+                 least_miscount(codes, low, high))
+
+
+def quiet_edge(clock, events, index, guard, step):
+    """The clock edge nearest index, going by step (+1 or -1), with no event within guard."""
+    clock = np.asarray(clock, dtype=float)
+    events = np.sort(np.asarray(events, dtype=float))
+    while 0 <= index < len(clock):
+        near = np.searchsorted(events, [clock[index] - guard, clock[index] + guard])
+        if near[0] == near[1]:
+            return index
+        index += step
+    raise periods.MeasureError(f"no clock edge clear of transitions by {ns(guard)}")
 
 
 def window_edges(clock, start, stop):
@@ -254,6 +303,7 @@ class Run:
     words: Words
     rises: dict          # ring to one array of rising edges a phase
     transitions: dict    # ring to every transition of its phases, in time order
+    vectors: dict = field(default_factory=dict)
 
     @property
     def end(self):
@@ -278,9 +328,18 @@ class Run:
         return tally(self.words, self.clock, self.transitions["A"], self.transitions["B"],
                      first, last)
 
+    def valid_edge(self, after):
+        """Index of the clock edge that raised valid, the last one before valid rises."""
+        return int(np.searchsorted(self.clock, self.valid_rise(after), "left")) - 1
 
-def read_run(path, vdd):
-    """Edges and words of the converter from a transient raw file of a whole-circuit bench."""
+    def quiet_edge(self, index, guard, step):
+        events = np.concatenate([self.transitions["A"], self.transitions["B"]])
+        return quiet_edge(self.clock, events, index, guard, step)
+
+
+def read_run(path, vdd, extra=()):
+    """Edges and words of the converter from a transient raw file of a whole-circuit bench,
+    with the extra vectors as they are."""
     plot = periods.read_raw(path)
     time = plot.time
     clock = rising_edges(time, plot.vector(CLOCK), vdd)
@@ -294,4 +353,4 @@ def read_run(path, vdd):
                                                 for wave in waves]))
     enable = periods.edges(time, plot.vector(ENABLE), vdd / 2, HYSTERESIS * vdd)
     return Run(time, enable, clock, rising_edges(time, plot.vector(VALID), vdd), words,
-               rises, changes)
+               rises, changes, {name: plot.vector(name) for name in extra})

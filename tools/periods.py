@@ -264,6 +264,23 @@ def fit_frequency(rises, start, stop, min_periods=3):
     return 1.0 / period
 
 
+def half_fits(rises, start, stop, min_periods=2):
+    """Frequencies over the earlier and the later half of the whole periods inside [start, stop].
+
+    Each half takes the floor of half the periods, so with an odd count the middle period is
+    left out. Their difference shows a ring that is still settling.
+    """
+    times = inside(rises, start, stop)
+    periods = len(times) - 1
+    if periods < min_periods or periods < 2:
+        raise TooFewPeriods(
+            f"{max(periods, 0)} whole periods in {start * 1e9:g} to {stop * 1e9:g} ns, "
+            f"at least {max(min_periods, 2)} needed")
+    half = periods // 2
+    return (fit_frequency(times[:half + 1], start, stop, 1),
+            fit_frequency(times[periods - half:], start, stop, 1))
+
+
 def pulse_widths(rises, falls, start, stop):
     """High and low times of the whole pulses inside [start, stop]."""
     rises = inside(rises, start, stop)

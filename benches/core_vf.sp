@@ -1,0 +1,69 @@
+isetta core_vf: tuning curve of the core, rails through their headers, phases into the restorers
+.include core_vf_stimulus.spice
+
+* SUPPLY AND DRIVE
+* The pins see 500 ohm each. Sleep, iso and kick come through 1 kohm, about a kit inverter's
+* output, with 200 ps edges.
+vsup vdd 0 {vdd}
+rinp inp_drv inp 500
+rinn inn_drv inn 500
+rsleep sleep_drv sleep 1k
+riso iso_drv iso 1k
+rkick kick_drv kick 1k
+
+* RAILS
+xheada vdd vddr_a sleep 0 isetta_header
+xheadb vdd vddr_b sleep 0 isetta_header
+
+* CORE
+xcore inp inn iso kick vddr_a vddr_b pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4 pb5 pb6 pb7 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd 0 isetta_core
+xwells sa1 sa2 sa3 sa4 sa5 sa6 sa7 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd isetta_wells
+
+* RESTORERS
+xra1 pa1 ra1 vdd 0 isetta_restore
+xra2 pa2 ra2 vdd 0 isetta_restore
+xra3 pa3 ra3 vdd 0 isetta_restore
+xra4 pa4 ra4 vdd 0 isetta_restore
+xra5 pa5 ra5 vdd 0 isetta_restore
+xra6 pa6 ra6 vdd 0 isetta_restore
+xra7 pa7 ra7 vdd 0 isetta_restore
+xrb1 pb1 rb1 vdd 0 isetta_restore
+xrb2 pb2 rb2 vdd 0 isetta_restore
+xrb3 pb3 rb3 vdd 0 isetta_restore
+xrb4 pb4 rb4 vdd 0 isetta_restore
+xrb5 pb5 rb5 vdd 0 isetta_restore
+xrb6 pb6 rb6 vdd 0 isetta_restore
+xrb7 pb7 rb7 vdd 0 isetta_restore
+
+* WIRE LOADS
+* The ring nodes and restored phases take the macro's estimates. The sampled phases and the
+* clock are not in this bench, so their capacitors sit on ground.
+xwires pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ra1 ra2 ra3 ra4 ra5 ra6 ra7 rb1 rb2 rb3 rb4 rb5 rb6 rb7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 isetta_wires
+
+* FLOP INPUTS
+* D pin of sky130_fd_sc_hd__dfxtp_1, 1.68 fF in the kit's typical Liberty
+cfa1 ra1 0 1.68f
+cfa2 ra2 0 1.68f
+cfa3 ra3 0 1.68f
+cfa4 ra4 0 1.68f
+cfa5 ra5 0 1.68f
+cfa6 ra6 0 1.68f
+cfa7 ra7 0 1.68f
+cfb1 rb1 0 1.68f
+cfb2 rb2 0 1.68f
+cfb3 rb3 0 1.68f
+cfb4 rb4 0 1.68f
+cfb5 rb5 0 1.68f
+cfb6 rb6 0 1.68f
+cfb7 rb7 0 1.68f
+
+* A fixed TMAX keeps the run near 10,000 points. The edges are refined by the error control,
+* and frequencies are fitted from interpolated crossings.
+.save v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
+.tran 0.1n {vf_stop} 0 0.5n
+
+.control
+run
+write core_vf.raw v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
+.endc
+.end
