@@ -1,5 +1,5 @@
 isetta core_vf: tuning curve of the core, rails through their headers, phases into the restorers
-.include core_vf_stimulus.spice
+.include ../build/stimulus/core_vf_stimulus.spice
 
 * SUPPLY AND DRIVE
 * The pins see 500 ohm each. Sleep, iso and kick come through 1 kohm, about a kit inverter's
@@ -59,11 +59,11 @@ cfb7 rb7 0 1.68f
 
 * A fixed TMAX keeps the run near 10,000 points. The edges are refined by the error control,
 * and frequencies are fitted from interpolated crossings.
-.save v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
+.save v(inp_drv) v(inn_drv) v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
 .tran 0.1n {vf_stop} 0 0.5n
 
 .control
 run
-write core_vf.raw v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
+write core_vf.raw v(inp_drv) v(inn_drv) v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
 .endc
 .end

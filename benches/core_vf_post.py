@@ -18,20 +18,24 @@ PHASES = 7
 HYSTERESIS = 0.2  # of vdd, about the vdd/2 threshold of the restored phases
 MIN_PERIODS = 2
 RINGS = ("a", "b")
+DRIVE_TOLERANCE = 1e-6  # volts
 
 
 class PostError(ValueError):
     pass
 
 
-def check_stimulus():
-    try:
-        committed = core_vf_plan.STIMULUS.read_text()
-    except OSError as err:
-        raise PostError(f"cannot read {core_vf_plan.STIMULUS}: {err.strerror}") from None
-    if committed != core_vf_plan.stimulus_text():
-        raise PostError(f"{core_vf_plan.STIMULUS.name} does not match core_vf_plan.py; "
-                        "rerun benches/core_vf_plan.py")
+def check_drive(plot, plan):
+    """The pins are driven at the plan's levels through every window."""
+    for step in plan:
+        chosen = (plot.time >= step.window_start) & (plot.time <= step.stop)
+        for name, level in (("v(inp_drv)", core_vf_plan.COMMON + step.vid / 2),
+                            ("v(inn_drv)", core_vf_plan.COMMON - step.vid / 2)):
+            found = plot.vector(name)[chosen]
+            if len(found) == 0 or np.max(np.abs(found - level)) > DRIVE_TOLERANCE:
+                raise PostError(f"{name} is not at {level:g} V through the window of the "
+                                f"{step.vid * 1e3:+.0f} mV step, so the stimulus was not "
+                                "written from this plan; rerun make build")
 
 
 def ring_frequencies(run_dir, vdd, plan):
@@ -40,6 +44,7 @@ def ring_frequencies(run_dir, vdd, plan):
     if time[0] > plan[0].window_start or time[-1] < plan[-1].stop * (1 - 1e-9):
         raise PostError(f"time axis covers {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, "
                         f"the bench needs 0 to {plan[-1].stop * 1e9:g} ns")
+    check_drive(plot, plan)
 
     freqs = {}
     for ring in RINGS:
@@ -58,7 +63,6 @@ def ring_frequencies(run_dir, vdd, plan):
 
 
 def measure(run_dir, vdd):
-    check_stimulus()
     plan = core_vf_plan.steps()
     freqs = ring_frequencies(run_dir, vdd, plan)
     x = np.array([step.vid for step in plan])

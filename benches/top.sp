@@ -27,6 +27,8 @@ cvalid valid 0 5f
 .tran 0.1n {top_stop}
 
 .control
+* XSPICE devices would lower trtol to 1 for the whole circuit, and with it the time step.
+set xtrtol=7
 run
 write top.raw v(en) v(inp_drv) v(inn_drv) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
 .endc

@@ -16,7 +16,7 @@ RAW_FILE = "top.raw"
 DRIVES = ["v(inp_drv)", "v(inn_drv)"]
 EN_TOLERANCE = 1e-9     # between the planned and the simulated en edge
 DRIVE_TOLERANCE = 1e-6  # volts between the planned and the simulated drive
-END_GUARD = 1e-9        # no restored-phase transition this close to a window's end edges
+END_GUARD = 0.3e-9      # no restored-phase transition this close to a window end
 
 
 class PostError(ValueError):

@@ -143,6 +143,22 @@ def startup(waves, edges, results, vdd):
     return max(started) - enable[0]
 
 
+def fastest(results):
+    """Fastest ring over the given steps, in Hz."""
+    return max(max(result.freq.values()) for result in results)
+
+
+def shortest_pulse(edges, results):
+    """Shortest whole high or low time of any restored phase in the windows of the steps."""
+    pulses = []
+    for result in results:
+        step = result.step
+        for phases in edges.values():
+            for rise, fall in phases:
+                pulses.extend(periods.shortest_pulses(rise, fall, step.window_start, step.stop))
+    return min(pulses)
+
+
 def measure(run_dir, vdd):
     plan = vf_plan.steps()
     waves = load(run_dir, plan)
@@ -194,17 +210,13 @@ def measure(run_dir, vdd):
             for ring, (raw, _) in RINGS.items()}
     switch = switching_point(waves, vdd)
 
-    # restored pulse widths and transition spacing
-    pulses, gaps = [], []
-    for result in full + near:
-        step = result.step
+    # transition spacing
+    gaps = []
+    for result in full:
         for ring in RINGS:
-            for rise, fall in edges[ring]:
-                pulses.extend(periods.shortest_pulses(rise, fall, step.window_start, step.stop))
-            if step.kind == "full":
-                rises, falls = zip(*edges[ring])
-                gaps.append(transition_gap(rises, falls, step.window_start, step.stop,
-                                           result.freq[ring]))
+            rises, falls = zip(*edges[ring])
+            gaps.append(transition_gap(rises, falls, result.step.window_start, result.step.stop,
+                                       result.freq[ring]))
 
     figures = {
         "span_mhz": span / 1e6,
@@ -214,15 +226,15 @@ def measure(run_dir, vdd):
         "offset_pct": linearity.offset_pct(x, fd, span),
         "near_zero_pct": linearity.deviation_pct(near_x, near_fd, line, span),
         "settle_pct": worst,
-        "fmax_mhz": max(max(result.freq.values()) for result in full) / 1e6,
-        "fmax_rail_mhz": max(max(result.freq.values()) for result in rail) / 1e6,
+        "fmax_mhz": fastest(full) / 1e6,
+        "fmax_rail_mhz": fastest(rail) / 1e6,
         "fa0_mhz": zero.freq["A"] / 1e6,
         "fb0_mhz": zero.freq["B"] / 1e6,
         "low_a_v": lows["A"],
         "low_b_v": lows["B"],
         "restorer_vsw_v": switch,
         "restorer_margin_v": switch - max(lows.values()),
-        "pulse_min_ns": min(pulses) * 1e9,
+        "pulse_min_ns": shortest_pulse(edges, full + near) * 1e9,
         "gap_min": min(gaps),
         "start_n08_ns": startup(waves, edges, results, vdd) * 1e9,
     }

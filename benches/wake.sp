@@ -5,7 +5,7 @@ vinp inp_drv 0 0.72
 vinn inn_drv 0 0.48
 rinp inp_drv inp 500
 rinn inn_drv inn 500
-ven en_drv 0 PWL(0 0 100n 0 100.1n {vdd})
+ven en_drv 0 PWL(0 0 20n 0 20.1n {vdd})
 ren en_drv en 50
 vclk clk_drv 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclk clk_drv clk 50
@@ -25,9 +25,12 @@ cvalid valid 0 5f
 .include isetta_fdc_cosim.spice
 
 .save v(en) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
-.tran 0.1n 3u
+* The step is capped at 0.5 ns, not at the 0.1 ns print step, which would set the run length.
+.tran 0.1n 2.8u 0 0.5n
 
 .control
+* XSPICE devices would lower trtol to 1 for the whole circuit, and with it the time step.
+set xtrtol=7
 run
 write wake.raw v(en) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
 .endc

@@ -22,8 +22,9 @@ xkick p1 kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 .subckt isetta_stage in out vddr s vdd vss
 xp out in vddr vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low Vt for overlap at 1.62 V, -40 C
 xn out in s s sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, so the resistors set the fall
-* The load is thin-oxide gate capacitance, whose corner moves against the resistors' (more
-* capacitance at ff, less at ss). A MIM load follows the resistors and spread the fastest ring
-* at ff to 53 MHz. The node stays above the device's threshold for most of the slow falling edge.
-xc vss out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 of gate sets the centre frequency
+* The load is thin-oxide gate capacitance, which the kit holds at one value over its corners, so
+* that the node capacitance no longer follows the resistors to ff. A MIM load followed them and
+* took the fastest ring at ff to 53 MHz. Four 1 um fingers keep the channel's charging time well
+* under the edge where the node crosses the device's threshold near the bottom of its swing.
+xc vss out vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=4 ad=1.36 as=2.18 pd=10.2 ps=16.1 $ 15 um2 of gate sets the centre frequency
 .ends isetta_stage

@@ -113,6 +113,7 @@ class Bench:
     valid_drop: object = None                      # clock edge from which valid is low again
     dropped_pulse: object = None                   # (ring, phase, rise index) left out
     extra_pulse: object = None                     # (ring, phase, rise, fall) added
+    drives: dict = field(default_factory=dict)     # more vectors as corners in volts
 
     def __post_init__(self):
         self.phases = {ring: ring_phases(knots) for ring, knots in self.rings.items()}
@@ -182,8 +183,11 @@ class Bench:
                     extra = self.extra_pulse[2:]
                 shapes[name] = phase_corners(self.phases[ring][index], self.stop, drop, extra)
 
-        time = np.unique(np.concatenate([times for times, _ in shapes.values()]))
-        return time, {name: VDD * np.interp(time, *shape) for name, shape in shapes.items()}
+        time = np.unique(np.concatenate([times for times, _ in shapes.values()]
+                                        + [times for times, _ in self.drives.values()]))
+        vectors = {name: VDD * np.interp(time, *shape) for name, shape in shapes.items()}
+        vectors.update({name: np.interp(time, *shape) for name, shape in self.drives.items()})
+        return time, vectors
 
     def write(self, path, drop=(), cut=None):
         time, vectors = self.waves()
@@ -311,6 +315,29 @@ def tally_of(bench, tmp_path, first, last):
     return run.tally(first, last)
 
 
+def reference_miscount(codes, low, high):
+    """Least sum of |code - count| by dynamic programming over every running count each edge
+    allows, as a check on the tracking in counts.least_miscount."""
+    costs = {value: 0 for value in range(low[0], high[0] + 1)}
+    for code, floor, ceiling in zip(codes, low[1:], high[1:]):
+        costs = {value: min(cost + abs(code - (value - before)) for before, cost in costs.items())
+                 for value in range(floor, ceiling + 1)}
+    return min(costs.values())
+
+
+def expected_miscount(bench, first, last, guard=counts.SAMPLE_GUARD):
+    clock = bench.clock[first:last + 1]
+    events = {ring: bench.events(ring) for ring in "AB"}
+
+    def upto(ring, times):
+        return np.searchsorted(events[ring], times, side="right")
+
+    low = upto("A", clock - guard) - upto("B", clock + guard)
+    high = upto("A", clock + guard) - upto("B", clock - guard)
+    codes = bench.words()[first + 1 + counts.LATENCY:last + 1 + counts.LATENCY]
+    return reference_miscount(list(codes), list(low), list(high))
+
+
 def test_count_error_of_the_right_pipeline_is_zero(tmp_path):
     bench = steady_bench()
     result = tally_of(bench, tmp_path, FIRST, LAST)
@@ -320,20 +347,25 @@ def test_count_error_of_the_right_pipeline_is_zero(tmp_path):
     assert result.count_a == np.count_nonzero((bench.events("A") > bench.clock[FIRST])
                                               & (bench.events("A") <= bench.clock[LAST]))
     assert result.code_sum == result.counted
+    assert result.miscount == 0
     assert result.error_pct == 0
     assert result.mean_code == pytest.approx(difference[15:54].mean(), rel=1e-12)
 
 
-# One edge late or early, the window gains the count of one end interval and loses the other's.
+# One edge late or early, most words differ from their own cycle's count, though the window's
+# sum differs only by the counts of its end intervals.
 @pytest.mark.parametrize("shift", [1, -1])
 def test_count_error_of_a_word_stream_off_by_one_edge(tmp_path, shift):
     bench = steady_bench(shift=shift)
     result = tally_of(bench, tmp_path, FIRST, LAST)
     difference = bench.differences()
     wrong = difference[15 - shift:54 - shift].sum() - difference[15:54].sum()
-    assert wrong != 0
+    assert abs(wrong) <= 1
     assert result.code_sum - result.counted == wrong
-    assert result.error_pct == pytest.approx(100 * abs(wrong) / 39 / 1.68, rel=1e-12)
+    assert result.miscount == expected_miscount(bench, FIRST, LAST)
+    assert result.miscount >= 10
+    assert result.error_pct == pytest.approx(100 * result.miscount / 39 / 1.68, rel=1e-12)
+    assert result.error_pct > 10
 
 
 def test_count_error_of_swapped_sign(tmp_path):
@@ -341,7 +373,65 @@ def test_count_error_of_swapped_sign(tmp_path):
     result = tally_of(bench, tmp_path, FIRST, LAST)
     assert result.counted > 20
     assert result.code_sum == -result.counted
-    assert result.error_pct == pytest.approx(200 * result.counted / 39 / 1.68, rel=1e-12)
+    assert result.miscount == expected_miscount(bench, FIRST, LAST)
+    assert result.miscount >= 2 * result.counted - 4
+    assert result.error_pct == pytest.approx(100 * result.miscount / 39 / 1.68, rel=1e-12)
+
+
+# A transition within the guard of an edge may go to either cycle, but only to one of them.
+@pytest.mark.parametrize("codes, low, high, least", [
+    ([1, 1, 1], [0, 1, 2, 3], [0, 1, 2, 3], 0),
+    ([2, 0, 1], [0, 1, 2, 3], [0, 2, 2, 3], 0),
+    ([2, 1, 0], [0, 1, 2, 3], [0, 2, 2, 3], 2),     # the ambiguous edge takes one count only
+    ([0, 2, 1], [0, 1, 2, 3], [0, 1, 2, 3], 2),
+    ([1, 1, 1], [0, 0, 0, 0], [0, 0, 0, 0], 3),
+    ([-1, 3, -1], [0, 1, 2, 3], [1, 1, 3, 3], 3),
+])
+def test_least_miscount_of_small_cases(codes, low, high, least):
+    assert counts.least_miscount(codes, low, high) == least
+    assert reference_miscount(codes, low, high) == least
+
+
+def test_least_miscount_matches_the_reference_on_random_streams():
+    generator = np.random.default_rng(7)
+    for _ in range(300):
+        cycles = int(generator.integers(1, 12))
+        truth = np.concatenate([[0], np.cumsum(generator.integers(-3, 4, cycles))])
+        low = truth - generator.integers(0, 2, cycles + 1)
+        high = truth + generator.integers(0, 2, cycles + 1)
+        codes = generator.integers(-4, 5, cycles)
+        assert counts.least_miscount(codes, low, high) \
+            == reference_miscount(list(codes), list(low), list(high))
+
+
+def test_transition_inside_the_guard_goes_to_the_flop_side(tmp_path):
+    bench = steady_bench()
+    events = np.concatenate([bench.events("A"), bench.events("B")])
+    clock = bench.clock
+    near = [edge for edge in range(FIRST + 1, LAST)
+            if np.min(np.abs(events - clock[edge])) < counts.SAMPLE_GUARD]
+    clear = [edge for edge in range(FIRST + 1, LAST)
+             if np.min(np.abs(events - clock[edge])) > 2 * counts.SAMPLE_GUARD]
+    assert near and clear
+    # a word stream that moves one count from the cycle before an edge to the cycle after it
+    for edge, error in ((near[0], None), (clear[0], 2)):
+        bench = steady_bench(bumps={edge + counts.LATENCY: -1, edge + 1 + counts.LATENCY: 1})
+        result = tally_of(bench, tmp_path, FIRST, LAST)
+        assert result.code_sum == result.counted
+        if error is None:
+            assert result.miscount == expected_miscount(bench, FIRST, LAST) <= 2
+        else:
+            assert result.miscount == error
+
+
+def test_quiet_edge_skips_edges_with_a_transition_near():
+    clock = np.array([10, 20, 30, 40, 50]) * 1e-9
+    events = np.array([19.5, 30.2, 41.5, 48.5]) * 1e-9
+    assert counts.quiet_edge(clock, events, 1, 1e-9, +1) == 3
+    assert counts.quiet_edge(clock, events, 2, 1e-9, -1) == 0
+    assert counts.quiet_edge(clock, events, 3, 2e-9, -1) == 0
+    with pytest.raises(periods.MeasureError, match="no clock edge clear"):
+        counts.quiet_edge(clock, events, 4, 2e-9, +1)
 
 
 @pytest.mark.parametrize("where, error", [("inside", 2), ("outside", 0)])
@@ -353,6 +443,7 @@ def test_missing_pulse_counts_only_inside_the_window(tmp_path, where, error):
     bench.dropped_pulse = ("A", 2, index)
     result = tally_of(bench, tmp_path, FIRST, LAST)
     assert result.code_sum - result.counted == error
+    assert result.miscount == error
     assert result.error_pct == pytest.approx(100 * error / 39 / 1.68, rel=1e-12)
 
 
@@ -360,6 +451,7 @@ def test_word_that_misses_a_transition(tmp_path):
     bench = steady_bench(bumps={30: -1})
     result = tally_of(bench, tmp_path, FIRST, LAST)
     assert result.code_sum - result.counted == -1
+    assert result.miscount == 1
     assert result.error_pct == pytest.approx(100 / 39 / 1.68, rel=1e-12)
 
 

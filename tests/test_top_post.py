@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -26,46 +27,62 @@ SWITCH = 0.5e-9  # from a step's start to the rings' new frequency
 
 # SYNTHETIC STAIRCASE
 # Each ring starts with three cycles at twice its first frequency, then follows the steps with
-# f_A = 30.7 MHz + 10 MHz/V vid and f_B = 29.9 MHz - 10 MHz/V vid.
+# f_A = 30.7 MHz + 12 MHz/V vid and f_B = 29.9 MHz - 12 MHz/V vid, a code range of 2.016.
 
 
-def ring_freq(ring, vid):
-    return 30.7e6 + 10e6 * vid if ring == "A" else 29.9e6 - 10e6 * vid
+def ring_freq(ring, vid, gain=12e6):
+    return 30.7e6 + gain * vid if ring == "A" else 29.9e6 - gain * vid
 
 
-def top_bench(enable=ENABLE, **options):
+def drive_corners():
+    """Drive levels of the plan, each step reached 1 ns after its start."""
+    corners = {}
+    for name, pin in (("v(inp_drv)", "inp"), ("v(inn_drv)", "inn")):
+        times, levels = [0.0], [getattr(PLAN[0], pin)]
+        for step in PLAN[1:]:
+            times += [step.start, step.start + top_plan.EDGE]
+            levels += [levels[-1], getattr(step, pin)]
+        corners[name] = (np.array(times + [STOP]), np.array(levels + [levels[-1]]))
+    return corners
+
+
+def top_bench(enable=ENABLE, gain=12e6, **options):
     knots = {}
     for ring, delay in (("A", 40e-9), ("B", 45e-9)):
-        profile = [(2 * ring_freq(ring, PLAN[0].vid), "cycle", 3)]
-        profile += [(ring_freq(ring, step.vid), "time", after.start + SWITCH)
+        profile = [(2 * ring_freq(ring, PLAN[0].vid, gain), "cycle", 3)]
+        profile += [(ring_freq(ring, step.vid, gain), "time", after.start + SWITCH)
                     for step, after in zip(PLAN, PLAN[1:])]
-        profile.append((ring_freq(ring, PLAN[-1].vid), None, None))
+        profile.append((ring_freq(ring, PLAN[-1].vid, gain), None, None))
         knots[ring] = model.ring_knots(ENABLE + delay, profile, STOP)
-    return model.Bench(STOP, enable, CLOCK_START, knots, **options)
+    return model.Bench(STOP, enable, CLOCK_START, knots, drives=drive_corners(), **options)
 
 
 def windows(bench):
     clock = bench.clock
+    events = np.concatenate([bench.events("A"), bench.events("B")])
     found = []
     for step in PLAN:
         if step.index == 0:
-            first = int(np.flatnonzero(clock > bench.valid_edge_time())[0]) + 2
+            first = bench.valid_edge - 2
         else:
             first = int(np.flatnonzero(clock >= step.start + 100e-9)[0])
+            first = model.counts.quiet_edge(clock, events, first, 0.3e-9, +1)
         last = int(np.flatnonzero(clock <= step.stop)[-1])
-        found.append((first, last))
+        found.append((first, model.counts.quiet_edge(clock, events, last, 0.3e-9, -1)))
     return found
 
 
 def step_errors(bench):
     """Count error of each step, from the words the bench makes and its true counts."""
-    words = bench.words()
+    return [100 * model.expected_miscount(bench, first, last) / (last - first) / 1.68
+            for first, last in windows(bench)]
+
+
+def code_range(bench):
+    spans = windows(bench)
     difference = bench.differences()
-    errors = []
-    for first, last in windows(bench):
-        wrong = words[first + 2:last + 2].sum() - difference[first + 1:last + 1].sum()
-        errors.append(100 * abs(wrong) / (last - first) / 1.68)
-    return errors
+    means = [difference[first + 1:last + 1].mean() for first, last in spans]
+    return (means[-1] - means[0]) / 0.48 * 0.6
 
 
 def run_post(folder, env=None, args=None):
@@ -83,11 +100,15 @@ def run_bench(folder, bench, **write):
     return run_post(folder)
 
 
-def figure_of(stdout):
+def figures_of(stdout):
     pairs = re.findall(r"^\s*(\S+)\s*=\s*(\S+)\s*$", stdout, re.MULTILINE)
-    assert [name for name, _ in pairs] == ["count_error_pct"]
-    assert stdout.count("=") == 1
-    return float(pairs[0][1])
+    assert [name for name, _ in pairs] == ["count_error_pct", "code_range"]
+    assert stdout.count("=") == 2
+    return {name: float(value) for name, value in pairs}
+
+
+def figure_of(stdout):
+    return figures_of(stdout)["count_error_pct"]
 
 
 def rows_of(stdout):
@@ -124,12 +145,14 @@ def test_table_gives_input_and_mean_code(known_run):
         assert row[3] == pytest.approx(mean, abs=1e-4)
         assert row[4] == 0
         assert row[5] == last - first
-    assert [row[5] for row in rows] == [89, 99, 99, 99, 99]
+    assert 88 <= rows[0][5] <= 94 and all(94 <= row[5] <= 99 for row in rows[1:])
 
     # 14 transitions a ring period, so the mean code is near 14 fd / 100 MHz
     means = np.array([row[2] for row in rows])
-    np.testing.assert_allclose(means, 14 * (0.8e6 + 20e6 * np.array(top_plan.LEVELS)) / 100e6,
+    np.testing.assert_allclose(means, 14 * (0.8e6 + 24e6 * np.array(top_plan.LEVELS)) / 100e6,
                                atol=0.03)
+    assert figures_of(result.stdout)["code_range"] == pytest.approx(code_range(bench), rel=1e-9)
+    assert code_range(bench) == pytest.approx(14 * 24e6 * 0.6 / 100e6, abs=0.02)
 
 
 # Unequal errors in both orders, and the first step, which counts from valid.
@@ -191,8 +214,9 @@ def test_environment_gives_folder_and_supply(tmp_path):
     ("missing vector", "v(xtop.rb2) is missing"),
     ("no file", "cannot read"),
     ("short run", "the bench needs 0 to 6020.000 ns"),
-    ("late valid", "step 1 (-0.24 V) has 41 whole clock cycles"),
+    ("late valid", "step 1 (-0.24 V) has 43 whole clock cycles"),
     ("en late", "en rises at 60.000 ns"),
+    ("stale stimulus", "v(inn_drv) is not at 0.66 V through the step"),
     ("no supply", "no supply"),
 ])
 def test_fault_exits_with_reason(tmp_path, damage, reason):
@@ -212,6 +236,9 @@ def test_fault_exits_with_reason(tmp_path, damage, reason):
         bench.valid_edge = 110
     elif damage == "en late":
         bench.enable = 60e-9
+    elif damage == "stale stimulus":
+        times, levels = bench.drives["v(inn_drv)"]
+        bench.drives["v(inn_drv)"] = (times, np.where(np.isclose(levels, 0.66), 0.67, levels))
     elif damage == "no supply":
         args = ["--dir", str(tmp_path)]
 
@@ -228,17 +255,6 @@ def test_fault_exits_with_reason(tmp_path, damage, reason):
     assert not re.search(r"^\s*\S+\s*=", result.stdout, re.MULTILINE)
 
 
-def test_stale_stimulus_raises(tmp_path, monkeypatch):
-    stale = tmp_path / "top_stimulus.spice"
-    stale.write_text(top_plan.stimulus_text().replace("0.72", "0.73"))
-    monkeypatch.setattr(top_plan, "STIMULUS", stale)
-    with pytest.raises(top_post.PostError, match="does not match the plan"):
-        top_post.check_stimulus()
-    monkeypatch.setattr(top_plan, "STIMULUS", tmp_path / "absent.spice")
-    with pytest.raises(top_post.PostError, match="cannot read"):
-        top_post.check_stimulus()
-
-
 # STEP PLAN AND STIMULUS
 
 def pwl_points(text, source):
@@ -250,10 +266,8 @@ def pwl_points(text, source):
     return body.group(1), np.array(times), np.array(levels)
 
 
-def test_committed_stimulus_is_generated():
-    text = (ROOT / "benches" / "top_stimulus.spice").read_text()
-    assert text == top_plan.stimulus_text()
-    assert text.splitlines()[0].startswith("* Generated by benches/top_plan.py")
+def test_stimulus_elements():
+    text = top_plan.stimulus_text()
     elements = [line.split()[0] for line in text.splitlines()
                 if line and line[0] not in "*+"]
     assert sorted(elements) == [".param", "Ven", "Vinn", "Vinp"]
@@ -294,3 +308,35 @@ def test_stimulus_levels():
         assert before == pytest.approx(PLAN[step.index - 1].vid, abs=1e-12)
     assert np.interp([0, 49.99e-9, 50.05e-9, 50.1e-9, STOP], time_e, enable) \
         == pytest.approx([0, 0, VDD / 2, VDD, VDD], abs=1e-9)
+
+
+# CASES THAT MUST FAIL
+# Each breaks a row of the sign-off configuration: stalled rings and swapped pins read no count
+# error, so the code range row holds them, and a word stream one clock late breaks the count.
+
+def row_limit(config, name, bound):
+    rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]
+    return [row[bound] for row in rows if row["name"] == name][0]
+
+
+@pytest.mark.parametrize("case", ["stalled rings", "swapped pins", "one-cycle slip"])
+def test_case_fails_its_row(tmp_path, case):
+    if case == "stalled rings":
+        knots = {ring: model.ring_knots(ENABLE + 40e-9, [(0.0, None, None)], STOP)
+                 for ring in "AB"}
+        bench = model.Bench(STOP, ENABLE, CLOCK_START, knots, drives=drive_corners())
+    elif case == "swapped pins":
+        bench = top_bench(gain=-12e6)
+    else:
+        bench = top_bench(shift=1)
+    result = run_bench(tmp_path, bench)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    least_range = row_limit("isetta.toml", "code_range_tt", "min")
+    most_error = row_limit("isetta.limits.toml", "function_tt", "max")
+    if case == "one-cycle slip":
+        assert figures["count_error_pct"] > 5 * most_error
+        assert figures["code_range"] >= least_range
+    else:
+        assert figures["count_error_pct"] == 0
+        assert figures["code_range"] < least_range

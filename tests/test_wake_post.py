@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import test_counts as model  # noqa: E402
 
 VDD = model.VDD
-FIGURES = ["wake_ns", "start_ns", "count_error_pct"]
+FIGURES = ["wake_ns", "start_ns", "count_error_pct", "code_range"]
 STOP = 3.0e-6
 ENABLE = 100e-9
 CLOCK_START = 103.9e-9
@@ -62,9 +63,9 @@ def wake_bench(scenario="valid last", tails=None, **options):
 
 
 def count_window(bench):
-    valid = bench.valid_edge_time()
-    first = int(np.flatnonzero(bench.clock > valid)[0]) + 2
-    last = int(bench.read_edges()[-1]) - 1
+    """From the first word with valid high to the last word read inside the run."""
+    first = bench.valid_edge - 1 - model.counts.LATENCY
+    last = int(bench.read_edges()[-1]) - model.counts.LATENCY
     return first, last
 
 
@@ -73,9 +74,12 @@ def expected_figures(scenario, bench):
     settled = max(model.time_at(bench.rings["A"], 4 * (windows_a + 1) + 1 / 7),
                   model.time_at(bench.rings["B"], 4 * (windows_b + 1) + 1 / 7))
     started = max(model.time_at(bench.rings[ring], KICK_CYCLES + 6 / 7) for ring in "AB")
+    first, last = count_window(bench)
+    mean = bench.differences()[first + 1:last + 1].mean()
     return {"wake_ns": (max(bench.valid_edge_time(), settled) - ENABLE) * 1e9,
             "start_ns": (started - ENABLE) * 1e9,
-            "count_error_pct": 0.0}
+            "count_error_pct": 0.0,
+            "code_range": mean * 2 / 0.8}
 
 
 def run_post(folder, env=None, args=None):
@@ -126,7 +130,7 @@ def test_table_of_synthetic_wake(known_run):
     assert float(rows["ring B settled"][0]) == pytest.approx(28.6, abs=1e-5)
     assert float(rows["fd settled"][0]) == pytest.approx(4.8, abs=1e-5)
     assert float(rows["valid rises"][0]) == pytest.approx(724.2, abs=1e-3)
-    assert int(rows["cycles counted"][0]) == last - first == 223
+    assert int(rows["cycles counted"][0]) == last - first == 228
     mean = bench.differences()[first + 1:last + 1].mean()
     assert float(rows["mean code"][0]) == pytest.approx(mean, abs=1e-5)
 
@@ -208,21 +212,18 @@ def test_missing_pulse(tmp_path):
     result = run_bench(tmp_path, bench)
     assert result.returncode == 0, result.stderr
     assert figures_of(result.stdout)["count_error_pct"] == pytest.approx(
-        200 / 223 / 1.68, rel=1e-8)
+        200 / 228 / 1.68, rel=1e-8)
 
 
 @pytest.mark.parametrize("shift", [1, -1])
 def test_words_off_by_one_edge(tmp_path, shift):
     bench = wake_bench(shift=shift)
     first, last = count_window(bench)
-    difference = bench.differences()
-    wrong = difference[first + 1 - shift:last + 1 - shift].sum() \
-        - difference[first + 1:last + 1].sum()
-    assert wrong != 0
+    miscount = model.expected_miscount(bench, first, last)
     result = run_bench(tmp_path, bench)
     assert result.returncode == 0, result.stderr
     assert figures_of(result.stdout)["count_error_pct"] == pytest.approx(
-        100 * abs(wrong) / 223 / 1.68, rel=1e-8)
+        100 * miscount / 228 / 1.68, rel=1e-8)
 
 
 def test_words_of_swapped_sign(tmp_path):
@@ -232,8 +233,19 @@ def test_words_of_swapped_sign(tmp_path):
     assert counted > 140
     result = run_bench(tmp_path, bench)
     assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["count_error_pct"] == pytest.approx(
+        100 * model.expected_miscount(bench, first, last) / 228 / 1.68, rel=1e-8)
+    assert figures["code_range"] == pytest.approx(-counted / 228 * 2.5, rel=1e-8)
+
+
+def test_first_words_after_valid_are_counted(tmp_path):
+    bench = wake_bench()
+    bench.bumps = {bench.valid_edge: 1}
+    result = run_bench(tmp_path, bench)
+    assert result.returncode == 0, result.stderr
     assert figures_of(result.stdout)["count_error_pct"] == pytest.approx(
-        200 * counted / 223 / 1.68, rel=1e-8)
+        100 / 228 / 1.68, rel=1e-8)
 
 
 def test_mid_level_bit_before_the_window_is_not_read(tmp_path):
@@ -273,7 +285,7 @@ def test_fault_exits_with_reason(tmp_path, damage, reason):
     elif damage == "missing vector":
         write["drop"] = ("v(xtop.ra5)",)
     elif damage == "short run":
-        write["cut"] = 2.75e-6
+        write["cut"] = 2.70e-6
     elif damage == "en never rises":
         bench.enable = None
     elif damage == "ring stops":
@@ -296,3 +308,45 @@ def test_fault_exits_with_reason(tmp_path, damage, reason):
     assert result.stderr.startswith("wake_post: ")
     assert reason in result.stderr
     assert not re.search(r"^\s*\S+\s*=", result.stdout, re.MULTILINE)
+
+
+# CASES THAT MUST FAIL
+# Stalled rings give no settled frequency, so the run fails. Swapped pins read no count error
+# and break the code range row, and a word stream one clock late breaks the count.
+
+def row_limit(config, name, bound):
+    rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]
+    return [row[bound] for row in rows if row["name"] == name][0]
+
+
+def swapped_bench():
+    profiles = {ring: ring_profile(ring, windows) for ring, windows in (("A", 1), ("B", 2))}
+    swapped = {"A": "B", "B": "A"}
+    knots = {ring: model.ring_knots(start, profiles[swapped[ring]], STOP)
+             for ring, start in (("A", 160e-9), ("B", 140e-9))}
+    return model.Bench(STOP, ENABLE, CLOCK_START, knots)
+
+
+@pytest.mark.parametrize("case", ["stalled rings", "swapped pins", "one-cycle slip"])
+def test_case_fails_its_row(tmp_path, case):
+    if case == "stalled rings":
+        knots = {ring: model.ring_knots(140e-9, [(0.0, None, None)], STOP) for ring in "AB"}
+        bench = model.Bench(STOP, ENABLE, CLOCK_START, knots)
+    elif case == "swapped pins":
+        bench = swapped_bench()
+    else:
+        bench = wake_bench(shift=1)
+    result = run_bench(tmp_path, bench)
+    if case == "stalled rings":
+        assert result.returncode != 0
+        assert "ring A" in result.stderr
+        return
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    least_range = row_limit("isetta.toml", "code_range", "min")
+    most_error = row_limit("isetta.limits.toml", "function", "max")
+    if case == "one-cycle slip":
+        assert figures["count_error_pct"] > 5 * most_error
+    else:
+        assert figures["count_error_pct"] == 0
+        assert figures["code_range"] < 0 < least_range
