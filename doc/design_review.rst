@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design by reading it against the requirements, working concrete
-cases by hand (R1 to R12). A second review of the plan added three cases (S1 to S3). Each row
+cases by hand (R1 to R12). A second review of the plan added three cases (S1 to S3). The first
+complete circuit was reviewed from its netlists, benches and a clean-clone sign-off run (D0 to
+D11), and the changed ring load was reviewed by hand before it was built (C1 to C4). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. The status column says whether that test or run exists now or is left to a named
 later step (step 2: corners, mismatch and the drawn core; step 3: model, logic bench and flow).
@@ -129,3 +131,168 @@ later step (step 2: corners, mismatch and the drawn core; step 3: model, logic b
        clock-to-output delay from the clock gate output, with the clock propagated.
      - ``fdc_flow`` hold slack, step 3
      - step 3
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - D0
+     - The fastest ring at ff is 52.9 MHz (row 45) while the span at ss and 85 C is 13.9 MHz, a
+       ratio of 3.81 that no uniform rescale brings to the 3.23 that 42 and 13 MHz need, because
+       the MIM load follows the resistors over the corners.
+     - serious
+     - The load is thin-oxide NMOS gate capacitance (15 um2 a stage, four 1 um fingers), whose
+       value the kit holds over its corners. On the single-ring sizing bench the fastest ring is
+       then 42.0 MHz at ff and -40 C and the least span 13.7 MHz at ff and 85 C (ratio 3.06).
+       The supply sensitivity stays: a ring rail that does not follow vdd is the next lever if
+       extraction takes the margins.
+     - ``vf`` at five corners on the schematic; the core's ``vf`` on the extracted core;
+       crossing runs
+     - run
+   * - D1
+     - The function rows pass on stalled rings, on swapped pins and on a word stream one clock
+       late, and ``vf`` copies the top-level wiring.
+     - serious
+     - Every whole-circuit bench instantiates ``isetta_top``. ``top`` and ``wake`` print the
+       code's gain against the input, held to 1.68 counts over full scale by a project row. The
+       count error compares each word with the transitions of its own clock cycle.
+     - test inputs of a stalled ring, swapped pins and a one-cycle slip in the measurement
+       code's tests
+     - run
+   * - D2
+     - Power-down currents were taken over an unsettled window with both pins at 0.6 V.
+       ``iin_pd`` is 16.8 nA at ff and 85 C with a pin at 0.75 V.
+     - serious
+     - ``supply`` drives the pins to 0.45 and 0.75 V and checks that its window is settled; the
+       restorers get a footer that is off in power-down.
+     - ``supply`` at every corner
+     - run
+   * - D3
+     - A lock zone of the two rings near zero input passes ``nl``.
+     - moderate
+     - The near-zero points enter ``nl_pct``.
+     - ``vf`` on the schematic and the core's ``vf`` on the extracted core
+     - run
+   * - D4
+     - The isolated p-well junction of each ring NMOS loads its source node and was missing.
+     - moderate
+     - ``isetta_wells`` holds one junction a stage on the source node, to the deep n-well on
+       vdd. The kit's pw2dn diode stops ngspice's transient, so each junction is its
+       capacitance at 1.2 V reverse bias (8.7 fF at typical), scaled with the kit's corner.
+       Extraction gives no well junctions, so the block stays after the core is drawn.
+     - ``vf`` at five corners
+     - run
+   * - D5
+     - Supply ripple reaches fd through the rings' unequal supply sensitivity.
+     - moderate
+     - Package and grid impedance in the whole-circuit benches, fd per volt printed. This comes
+       with the model and the datasheet.
+     - ``wake``, ``top``, a supply-sensitivity figure
+     - open (listed)
+   * - D6
+     - Nothing checks that a ``vf`` window is settled, start-up is measured at one input only,
+       worst-of picks are tested in one position, and a transition at a window's closing edge
+       can move a count.
+     - moderate
+     - Settle check per window, start-up at -0.8 of full scale too, picks tested in other
+       positions, staircase windows ending at a clock edge clear of restored transitions.
+     - measurement code's tests, ``vf``, ``wake``, ``top``
+     - run
+   * - D7
+     - The stimulus check re-implements a sign-off check, ``make test`` passes with no
+       configuration, and the circuit fault reruns the longest bench.
+     - moderate
+     - Stimulus made in the build, ``make test`` fails with no configuration, the fault aimed at
+       a short row.
+     - CI
+     - run
+   * - D8
+     - ``code`` holds a random word after power-up with ``en`` low, because its reset is
+       synchronous and the clock is gated off.
+     - serious
+     - Comes with the logic's own bench and reset test.
+     - ``fdc_reset``
+     - open (listed)
+   * - D9
+     - A 5 ns ``en`` pulse and recovery from a ring stalled by a pin at a rail were never run.
+     - moderate
+     - Recorded runs as make targets, with their results in the recorded-runs notes.
+     - make targets
+     - run
+   * - D10
+     - The restorer's switching point was quoted without a bench, and the README gave one
+       offset for every corner.
+     - moderate
+     - ``vf`` prints the switching point of a spare restorer and its margin over the highest
+       ring low level at every corner. The README quotes worst corners from one run of the
+       commit that carries them.
+     - ``vf`` at five corners, README
+     - run
+   * - D11
+     - The fourteen restored transitions of a ring come in pairs (gaps of 0.17 and 1.83 of
+       T/14), which halves the phase quantiser's resolution.
+     - serious
+     - The restorer's switching point catches the slow falling edge earlier, for a restored
+       duty cycle near 50 %. ``vf`` prints ``gap_min``, aimed at 0.8 of T/14.
+     - ``vf`` at five corners; the model's SNDR later
+     - run
+
+Review of the changed ring
+--------------------------
+
+The change of the stage load from a MIM capacitor to NMOS gate capacitance was reviewed by hand
+from the requirements, the changed plan and the kit's model files, before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - C1
+     - ff transistors with high resistors, 1.98 V and 85 C, a crossing of the specification's
+       ranges: the span falls under 12 MHz (hand estimate 10.1 MHz), since the span per unit of
+       resistance is lowest with fast transistors at high supply.
+     - serious
+     - Run on the single-ring sizing bench: 12.0 MHz with the MIM load and 12.12 MHz with the
+       chosen gate load, so the row holds there with 1 % margin. A ring rail that does not
+       follow vdd is the lever that widens it.
+     - crossing runs (recorded)
+     - run
+   * - C2
+     - The kit keeps the thin oxide at one thickness over its corners, so the gate load does not
+       move against the resistors in simulation, it only stops following them. In silicon the
+       oxide is thinner at ff (about 3.7 % more capacitance), which costs about 0.4 MHz of span
+       at ff and 85 C.
+     - moderate
+     - The plan's text is corrected. The span margin at ff and 85 C (13.7 MHz against 12) covers
+       the oxide allowance; the extracted node capacitance is checked on the drawn core.
+     - the core's ``vf`` on the extracted core
+     - run
+   * - C3
+     - The shortest restored high or low time was not measured with the new load.
+     - minor
+     - Measured by ``vf`` at every corner with the restorer's duty-cycle correction.
+     - ``vf`` ``pulse_min_ns``
+     - run
+   * - C4
+     - A 4 um long gate near its threshold charges its channel in about 0.5 ns at 85 C, which a
+       quasi-static model does not show.
+     - minor
+     - Adopted: the load is four fingers of 1 um length (15 um2 in all), so the channel time is
+       16 times shorter.
+     - ``vf`` at five corners
+     - run

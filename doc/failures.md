@@ -53,9 +53,34 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   locked ff corners take both low. The falling edge is set by the resistors and the load
   capacitor, so the centre moved from about 40 MHz to 48 MHz. A phase then stays low for less
   than one clock period and two of its transitions fall between samples (design review S1).
-- Fix: none yet. The rows stand in the pending list with these figures. Step 2 works the centre
-  frequency and its corner spread, for example a load that does not follow the capacitor corner
-  and a lower centre, with the span at ss and 85 C (13.9 MHz) as the other bound.
+- Fix: the stage load is NMOS gate capacitance instead of MIM (see the next entry). Attempt 1
+  of the corner work.
+
+## MIM load follows the resistors to the fast corner
+
+- What failed: on a single-ring sizing bench (one ring with its network, the real header,
+  restorers and estimated loads, seven pin levels from 0.45 to 0.75 V), the MIM-loaded ring ran
+  at 53.3 MHz at ff and -40 C while the span at ss and 85 C was 14.0 MHz. Lowering the ring rail
+  to 1.6 V would close the window (fastest ring 35.8 MHz at ff, span 14.2 MHz at ss), but ss at
+  1.62 V has no room for a regulator's dropout, and below 1.5 V the ring stalls at 0.75 V and ss.
+  A standard-Vt PMOS in the stage, tried for more tuning gain, stalled the ring at ss and at tt
+  above a 0.6 V pin.
+- Cause: the MIM capacitance falls at ff and rises at ss together with the resistors, so the
+  node time constant spreads over the corners with both.
+- Fix: the load is thin-oxide NMOS gate capacitance, which the kit holds at one value over its
+  corners. Sized first as one 4 x 4 um gate, then, after the review of the change (C4), as four
+  1 um fingers of 15 um2 in all. The same bench gives 42.0 MHz at ff and -40 C and at least
+  13.7 MHz of span at every corner.
+
+## Kit p-well junction diode stops the transient
+
+- What failed: with the kit's pw2dn diode on each ring source node (D4), the single-ring bench
+  stopped at about 50 ns with "timestep too small".
+- Cause: the diode model's series resistance is 900e-12 scaled by area, which leaves an
+  internal node with a conductance the solver cannot step. Removing only that parameter from a
+  copy of the model let the run finish.
+- Fix: each junction is a capacitor of the diode's value at 1.2 V of reverse bias (8.7 fF at
+  typical for 16 um2 and 16 um), scaled with the kit's corner parameter of its area term.
 
 ## V-F post script refused the slowest ring at ss, -40 C
 
