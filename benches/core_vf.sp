@@ -1,9 +1,12 @@
 isetta core_vf: tuning curve of the core, rails through their headers, phases into the restorers
 .include ../build/stimulus/core_vf_stimulus.spice
+.include ../ip/isetta_header.spice
+.include ../ip/isetta_restore.spice
+.include ../ip/isetta_wires.spice
+.include ../ip/isetta_wells.spice
 
 * SUPPLY AND DRIVE
-* The pins see 500 ohm each. Sleep, iso and kick come through 1 kohm, about a kit inverter's
-* output, with 200 ps edges.
+* The pins see 500 ohm each. Sleep, iso and kick come through 1 kohm with 200 ps edges.
 vsup vdd 0 {vdd}
 rinp inp_drv inp 500
 rinn inn_drv inn 500
@@ -57,10 +60,10 @@ cfb5 rb5 0 1.68f
 cfb6 rb6 0 1.68f
 cfb7 rb7 0 1.68f
 
-* A fixed TMAX keeps the run near 10,000 points. The edges are refined by the error control,
-* and frequencies are fitted from interpolated crossings.
+* TMAX is set explicitly and keeps the run at 16,000 to 18,000 points. Twice this step put
+* about 0.1% of span of timestep noise into the fit at the fast corners.
 .save v(inp_drv) v(inn_drv) v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
-.tran 0.1n {vf_stop} 0 0.5n
+.tran 0.1n {vf_stop} 0 0.25n
 
 .control
 run

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import struct
+import zlib
 from pathlib import Path
 
 import klayout.db as db
@@ -8,7 +10,8 @@ import klayout.db as db
 # DEVICE SIZES
 PMOS_W, PMOS_L = 3.0, 0.35      # stage pull-up, pfet_01v8_lvt
 NMOS_W, NMOS_L = 2.0, 0.5       # stage switch, nfet_01v8_lvt
-LOAD_W, LOAD_L = 4.0, 4.0       # node load, nfet_01v8 gate
+LOAD_W, LOAD_L = 15.0, 1.0      # node load, nfet_01v8 gate, total width
+LOAD_FINGERS = 4
 KICK_W, KICK_L = 4.0, 0.15
 ISO_W, ISO_L = 20.0, 0.5
 ISO_FINGERS = 4
@@ -56,6 +59,11 @@ RING = 7.2              # deep n-well edge
 
 def grid(value):
     return int(round(value / 0.005)) * 5
+
+
+def snap(value):
+    """Nearest grid point in um, so that a centred cut keeps its size after rounding."""
+    return grid(value) / 1000
 
 
 class Drawing:
@@ -115,19 +123,21 @@ class Half:
         """Square cuts filling a box, centred in it."""
         columns = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
         rows = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
-        left = (x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2
-        bottom = (y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2
+        left = snap((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2)
+        bottom = snap((y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2)
         for column in range(columns):
             for row in range(rows):
                 x, y = left + column * pitch, bottom + row * pitch
                 self.box(layer, x, y, x + size, y + size)
 
     def via1(self, x, y):
+        x, y = snap(x), snap(y)
         self.box("via", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
         self.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         self.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
     def via2(self, x, y):
+        x, y = snap(x), snap(y)
         self.box("via2", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
         self.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -135,7 +145,8 @@ class Half:
     def li_strip(self, x, y0, y1):
         """Contacts up a source or drain, and their local interconnect."""
         count = int((y1 - y0 - 0.12 - LICON) / LICON_PITCH + 1e-9) + 1
-        first = (y0 + y1) / 2 - ((count - 1) * LICON_PITCH + LICON) / 2
+        first = snap((y0 + y1) / 2 - ((count - 1) * LICON_PITCH + LICON) / 2)
+        x = snap(x)
         for row in range(count):
             self.box("licon", x - LICON / 2, first + row * LICON_PITCH,
                      x + LICON / 2, first + row * LICON_PITCH + LICON)
@@ -150,6 +161,7 @@ class Half:
 
     def poly_contact(self, x, y, wide=0.35):
         """Gate contact centred at (x, y) with its pad, up to metal 1."""
+        x, y = snap(x), snap(y)
         self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.box("poly", x - wide / 2, y - 0.165, x + wide / 2, y + 0.165)
         self.box("npc", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
@@ -159,10 +171,11 @@ class Half:
 
     # DEVICES
 
-    def mos(self, x0, y0, width, length, fingers=1, channel="n", lvt=False, implant=True):
+    def mos(self, x0, y0, width, length, fingers=1, channel="n"):
         """Transistor with vertical fingers from x0, diffusion from y0 up by its width.
 
-        Returns the centres of its source and drain strips, left to right.
+        Returns the centres of its source and drain strips and its gates, left to right, and
+        the right edge of its diffusion.
         """
         strips = [x0 + SD / 2]
         x = x0 + SD
@@ -178,11 +191,8 @@ class Half:
             self.box("poly", left, y0 - 0.13, right, y0 + width + 0.13)
         for centre in strips:
             self.li_strip(centre, y0, y0 + width)
-        if implant:
-            self.box("nsdm" if channel == "n" else "psdm", x0 - 0.125, y0 - 0.125,
-                     x + 0.125, y0 + width + 0.125)
-        if lvt:
-            self.box("lvtn", gates[0][0] - 0.18, y0 - 0.18, gates[-1][1] + 0.18, y0 + width + 0.18)
+        self.box("nsdm" if channel == "n" else "psdm", x0 - 0.125, y0 - 0.125,
+                 x + 0.125, y0 + width + 0.125)
         return strips, gates, x
 
     def tap(self, kind, x0, y0, x1, y1, metal=True):
@@ -218,10 +228,9 @@ def leg_strips(column):
     """Strip indices of the A and B legs under a column, unit by unit.
 
     Each leg is contiguous and the two legs of a column face each other at their return ends,
-    the two strips whose nodes move least. Unit by unit interleaving put every A strip beside a B
-    strip, and the 0.4 um body to body coupling pulled the rings near zero input (0.88% of span
-    on the extracted core, 0.03% with those capacitors removed). Columns alternate A|B and B|A,
-    so that every other boundary joins legs of the same network.
+    whose nodes move least. Interleaving unit by unit coupled the rings through the body to body
+    capacitance of neighbouring strips and pulled them together near zero input. Columns
+    alternate A|B and B|A, so that the other boundaries join legs of the same network.
     """
     first = DUMMIES + 2 * UNITS * column
     near = [first + unit for unit in range(UNITS)]
@@ -317,6 +326,7 @@ def draw_guard(drawing):
 ISO_X = 5.0             # first finger of the isolation gate
 TRUNK_ISO = 0.8
 TRUNK_KICK = 2.1
+TRUNK_VDD = X_STRIP + (STRIPS - 1) * PITCH + 3.4
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.32
 
@@ -334,7 +344,7 @@ def ring_rows():
     rows["kick_gate"] = rows["dnw_top"] + 0.9
     rows["load_gate"] = rows["dnw_top"] + 1.585
     rows["load"] = rows["dnw_top"] + 2.05
-    rows["ptap"] = rows["load"] + max(LOAD_W, KICK_W) + 0.35
+    rows["ptap"] = rows["load"] + max(LOAD_W / LOAD_FINGERS, KICK_W) + 0.35
     rows["top"] = rows["ptap"] + TAP + 0.6
     return {name: RING + value for name, value in rows.items()}
 
@@ -353,6 +363,8 @@ def draw_stage(half, rows, xn):
     pocket = (tap_x0 - 0.15, xn + nmos_half + 0.35)
     strips, _, _ = half.mos(xn - nmos_half, rows["nmos"], NMOS_W, NMOS_L)
     half.tap("p", tap_x0, rows["nmos"], tap_x1, rows["nmos"] + NMOS_W, metal=False)
+    # The tap's implant is carried up to the pull-up's, since the gap between them would be
+    # under the implant spacing.
     half.box("psdm", tap_x0 - 0.125, rows["nmos"] + NMOS_W + 0.125, xn + PMOS_L / 2 + SD + 0.125,
              rows["pmos"])
     source_li = (tap_x0 + 0.12, strips[0] + 0.085)
@@ -375,9 +387,7 @@ def draw_stage(half, rows, xn):
 
     # drain: switch to pull-up in local interconnect, then a tab out to the riser
     top_li = rows["pmos"] + PMOS_W + 0.085
-    half.box("li", strips[1] - 0.085, rows["nmos"] + NMOS_W - 0.1, strips[1] + 0.085,
-             rows["pmos"] + 0.3)
-    half.box("li", pstrips[1] - 0.085, rows["nmos"] + NMOS_W - 0.1, strips[1] + 0.085,
+    half.box("li", pstrips[1] - 0.085, rows["nmos"] + NMOS_W - 0.3, strips[1] + 0.085,
              rows["pmos"] + 0.3)
     drain_x = xn + pmos_half + 0.31
     half.box("li", pstrips[1] - 0.085, top_li - 0.45, drain_x + 0.15, top_li)
@@ -390,25 +400,24 @@ def draw_stage(half, rows, xn):
     rail_y = rows["pmos"] + PMOS_W / 2
     half.via1(pstrips[0], rail_y)
 
-    # load gate, its contacts on a row under the diffusion
+    # load, its fingers joined by a contacted poly bar under the diffusion
     load_x0 = xn - 1.0
-    lstrips, lgates, load_x1 = half.mos(load_x0, rows["load"], LOAD_W, LOAD_L)
-    half.box("poly", lgates[0][0], rows["load_gate"] - 0.165, lgates[0][1], rows["load"])
-    half.cuts("licon", LICON, LICON_PITCH, lgates[0][0] + 0.1, rows["load_gate"] - 0.085,
-              lgates[0][1] - 0.1, rows["load_gate"] + 0.085)
-    half.box("npc", lgates[0][0], rows["load_gate"] - 0.19, lgates[0][1],
-             rows["load_gate"] + 0.19)
-    half.box("li", lgates[0][0] + 0.05, rows["load_gate"] - 0.165, lgates[0][1] - 0.05,
-             rows["load_gate"] + 0.165)
-    half.cuts("mcon", MCON, MCON_PITCH, lgates[0][0] + 0.15, rows["load_gate"] - 0.085,
-              lgates[0][1] - 0.15, rows["load_gate"] + 0.085)
-    half.box("met1", lgates[0][0] + 0.1, rows["load_gate"] - 0.145, lgates[0][1] - 0.1,
-             rows["load_gate"] + 0.145)
-    for strip in (lstrips[0], lstrips[-1]):
+    finger = LOAD_W / LOAD_FINGERS
+    lstrips, lgates, _ = half.mos(load_x0, rows["load"], finger, LOAD_L, fingers=LOAD_FINGERS)
+    bar = lgates[0][0], lgates[-1][1]
+    gate_y = rows["load_gate"]
+    half.box("poly", bar[0], gate_y - 0.165, bar[1], rows["load"] - 0.13)
+    half.cuts("licon", LICON, LICON_PITCH, bar[0] + 0.1, gate_y - 0.085, bar[1] - 0.1,
+              gate_y + 0.085)
+    half.box("npc", bar[0], gate_y - 0.19, bar[1], gate_y + 0.19)
+    half.box("li", bar[0] + 0.05, gate_y - 0.165, bar[1] - 0.05, gate_y + 0.165)
+    half.cuts("mcon", MCON, MCON_PITCH, bar[0] + 0.15, gate_y - 0.085, bar[1] - 0.15,
+              gate_y + 0.085)
+    half.box("met1", bar[0] + 0.1, gate_y - 0.145, bar[1] - 0.1, gate_y + 0.145)
+    for strip in lstrips:
         half.box("li", strip - 0.085, rows["load"] + 1.0, strip + 0.085, rows["ptap"] + 0.2)
 
-    return {"gate": xn, "drain": drain_x, "pin": xn + 1.9, "riser": riser_x,
-            "pocket": pocket, "load_x0": load_x0, "load_x1": load_x1}
+    return {"gate": xn, "drain": drain_x, "pin": xn + 1.9, "riser": riser_x, "pocket": pocket}
 
 
 def draw_kick(half, rows, xn, drain_x):
@@ -430,14 +439,13 @@ def draw_kick(half, rows, xn, drain_x):
              rows["load_gate"] + 0.145)
     # source to the tap row
     half.box("li", strips[0] - 0.085, rows["load"] + 1.0, strips[0] + 0.085, rows["ptap"] + 0.2)
-    return x0
 
 
 def draw_iso(half, rows):
     """Isolation gate of the other network, left of the ring, return bus on its drains."""
     y0 = RING + 0.8
     width = ISO_W / ISO_FINGERS
-    strips, gates, x1 = half.mos(ISO_X, y0, width, ISO_L, fingers=ISO_FINGERS)
+    strips, gates, _ = half.mos(ISO_X, y0, width, ISO_L, fingers=ISO_FINGERS)
     # gates joined under the diffusion
     half.box("poly", gates[0][0], y0 - 0.7, gates[-1][1], y0 - 0.13)
     for left, right in gates:
@@ -518,8 +526,6 @@ def draw_ring(half, guard):
     half.tap("p", ISO_X - 0.27 - TAP, rows["ptap"], guard[1] + TAP, rows["ptap"] + TAP)
     for x in guard:
         half.box("met1", x + 0.06, GUARD, x + TAP - 0.06, rows["ptap"] + TAP)
-
-    # source nodes from the array
     return stages, rows
 
 
@@ -530,9 +536,6 @@ def draw_sources(half, stages, risers):
         half.box("met1", x0 - 0.2, OWN_STRAP[0], x0 + 0.2, JOG[1])
         half.box("met1", min(x0, x1) - 0.2, JOG[0], max(x0, x1) + 0.2, JOG[1])
         half.label("met1", f"s{half.ring}{stage}", x0, (GUARD + RET_BUS[0]) / 2)
-
-
-TRUNK_VDD = strip_x(STRIPS - 1) + 3.4
 
 
 def build():
@@ -564,12 +567,47 @@ def build():
     return drawing
 
 
+# PICTURE
+
+CAPTION = "isetta_core, generated by layout/isetta_core.py"
+LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
+
+def picture(gds, png, pdk_root):
+    """Render the GDS with the kit's layer colours, captioned and tagged as generated."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    layout = view.cellview(0).layout()
+    top = layout.top_cell()
+    box = top.dbbox()
+    caption = layout.layer(*TEXT["met3"])
+    top.shapes(caption).insert(db.DText(CAPTION, box.left, box.bottom - 3.0))
+    view.load_layer_props(str(Path(pdk_root) / LAYER_PROPERTIES))
+    view.set_config("default-text-size", "2.5")
+    view.max_hier()
+    view.zoom_box(box.enlarged(2.0, 4.0))
+    view.save_image(str(png), 960, 680)
+
+    # a text chunk ahead of the image data says where the file comes from
+    data = png.read_bytes()
+    body = b"Comment\0" + CAPTION.encode()
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
+    png.write_bytes(data[:33] + chunk + data[33:])
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the isetta core.")
     parser.add_argument("gds", type=Path)
+    parser.add_argument("--png", type=Path, help="also render the layout to this picture")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     args = parser.parse_args()
     args.gds.parent.mkdir(parents=True, exist_ok=True)
     build().write(args.gds)
+    if args.png:
+        picture(args.gds, args.png, args.pdk_root)
 
 
 if __name__ == "__main__":
