@@ -187,8 +187,10 @@ Review of the first circuit
      - moderate
      - ``isetta_wells`` holds one junction a stage on the source node, to the deep n-well on
        vdd. The kit's pw2dn diode stops ngspice's transient, so each junction is its
-       capacitance at 1.2 V reverse bias (8.7 fF at typical), scaled with the kit's corner.
-       Extraction gives no well junctions, so the block stays after the core is drawn.
+       capacitance at 1.2 V reverse bias (4.4 fF at typical for the drawn well), scaled with
+       the kit's corner.
+       Magic extracts only a small bias-free area term, so the block stays after the core is
+       drawn.
      - ``vf`` at five corners
      - run
    * - D5

@@ -79,8 +79,9 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - Cause: the diode model's series resistance is 900e-12 scaled by area, which leaves an
   internal node with a conductance the solver cannot step. Removing only that parameter from a
   copy of the model let the run finish.
-- Fix: each junction is a capacitor of the diode's value at 1.2 V of reverse bias (8.7 fF at
-  typical for 16 um2 and 16 um), scaled with the kit's corner parameter of its area term.
+- Fix: each junction is a capacitor of the diode's value at 1.2 V of reverse bias (4.4 fF at
+  typical for the drawn 6.06 um2 and 9.88 um), scaled with the kit's corner parameter of its
+  area term.
 
 ## V-F post script refused the slowest ring at ss, -40 C
 
