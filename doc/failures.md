@@ -111,3 +111,29 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   window would read 1.2% and fail the row with no conversion error.
 - Fix: none yet. Step 2 moves each window's end to a clock edge with no restored-phase transition
   within a guard time of it, which keeps every count inside the window.
+
+## Interleaved resistor units coupled the rings
+
+- What failed: with the units of ring A and ring B alternating one by one in the drawn array, the
+  core's ``vf`` gave a nonlinearity of 0.88% at typical on the extracted core, all of it near
+  zero input.
+- Cause: neighbouring poly bodies 0.4 um apart couple about 1.2 fF a pair, 52 fF in all between
+  the two rings' nodes, and the rings pull each other near equal frequencies. A scratch run with
+  those capacitors deleted from the extracted netlist gave 0.034%.
+- Fix: each leg is drawn as one contiguous strip. The A and B legs of a column face each other at
+  their return ends, the quietest nodes, and the columns alternate A|B and B|A. The extracted
+  figure fell to 0.047%, and to 0.021% after the load change.
+
+## Core bench too coarse at the fast corners
+
+- What failed: the core's ``vf`` at ff and 85 C gave 0.18% on the extracted core, close to the
+  0.2% row.
+- Cause: a 0.5 ns TMAX put timestep noise into the fitted frequencies. The same netlist gave
+  0.044% at 0.25 ns.
+- Fix: TMAX of 0.25 ns, which keeps the run near 70 s of CPU.
+
+## Contacts rounded off the grid after a size change
+
+- What failed: with other device sizes the script drew contacts 0.175 um wide and 0.165 um apart.
+- Cause: contacts centred between off-grid points were rounded edge by edge.
+- Fix: centres are snapped to the grid before the cut is drawn.
