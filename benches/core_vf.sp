@@ -23,20 +23,20 @@ xcore inp inn iso kick vddr_a vddr_b pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4
 xwells sa1 sa2 sa3 sa4 sa5 sa6 sa7 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd isetta_wells
 
 * RESTORERS
-xra1 pa1 ra1 vdd 0 isetta_restore
-xra2 pa2 ra2 vdd 0 isetta_restore
-xra3 pa3 ra3 vdd 0 isetta_restore
-xra4 pa4 ra4 vdd 0 isetta_restore
-xra5 pa5 ra5 vdd 0 isetta_restore
-xra6 pa6 ra6 vdd 0 isetta_restore
-xra7 pa7 ra7 vdd 0 isetta_restore
-xrb1 pb1 rb1 vdd 0 isetta_restore
-xrb2 pb2 rb2 vdd 0 isetta_restore
-xrb3 pb3 rb3 vdd 0 isetta_restore
-xrb4 pb4 rb4 vdd 0 isetta_restore
-xrb5 pb5 rb5 vdd 0 isetta_restore
-xrb6 pb6 rb6 vdd 0 isetta_restore
-xrb7 pb7 rb7 vdd 0 isetta_restore
+xra1 pa1 ra1 sleep vdd 0 isetta_restore
+xra2 pa2 ra2 sleep vdd 0 isetta_restore
+xra3 pa3 ra3 sleep vdd 0 isetta_restore
+xra4 pa4 ra4 sleep vdd 0 isetta_restore
+xra5 pa5 ra5 sleep vdd 0 isetta_restore
+xra6 pa6 ra6 sleep vdd 0 isetta_restore
+xra7 pa7 ra7 sleep vdd 0 isetta_restore
+xrb1 pb1 rb1 sleep vdd 0 isetta_restore
+xrb2 pb2 rb2 sleep vdd 0 isetta_restore
+xrb3 pb3 rb3 sleep vdd 0 isetta_restore
+xrb4 pb4 rb4 sleep vdd 0 isetta_restore
+xrb5 pb5 rb5 sleep vdd 0 isetta_restore
+xrb6 pb6 rb6 sleep vdd 0 isetta_restore
+xrb7 pb7 rb7 sleep vdd 0 isetta_restore
 
 * WIRE LOADS
 * The ring nodes and restored phases take the macro's estimates. The sampled phases and the

@@ -26,5 +26,5 @@ xn out in s s sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 * that the node capacitance no longer follows the resistors to ff. A MIM load followed them and
 * took the fastest ring at ff to 53 MHz. Four 1 um fingers keep the channel's charging time well
 * under the edge where the node crosses the device's threshold near the bottom of its swing.
-xc vss out vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=4 ad=1.36 as=2.18 pd=10.2 ps=16.1 $ 15 um2 of gate sets the centre frequency
+xc vss out vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 nf=4 ad=1.18 as=1.89 pd=8.84 ps=13.95 $ 13 um2 of gate sets the centre frequency
 .ends isetta_stage

@@ -10,7 +10,7 @@ import klayout.db as db
 # DEVICE SIZES
 PMOS_W, PMOS_L = 3.0, 0.35      # stage pull-up, pfet_01v8_lvt
 NMOS_W, NMOS_L = 2.0, 0.5       # stage switch, nfet_01v8_lvt
-LOAD_W, LOAD_L = 15.0, 1.0      # node load, nfet_01v8 gate, total width
+LOAD_W, LOAD_L = 13.0, 1.0      # node load, nfet_01v8 gate, total width
 LOAD_FINGERS = 4
 KICK_W, KICK_L = 4.0, 0.15
 ISO_W, ISO_L = 20.0, 0.5
