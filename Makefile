@@ -16,7 +16,7 @@ setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # BUILD
-build: synth cosim stimulus
+build: synth cosim stimulus layout
 
 synth: build/fdc/isetta_fdc.spice
 
@@ -46,6 +46,11 @@ build/layout/isetta_core.gds: layout/isetta_core.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/isetta_core.py $@
 
+# The picture in doc/ is committed; it is rendered from a fresh GDS by the same script.
+doc/isetta_core_layout.png: layout/isetta_core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/isetta_core.py build/layout/isetta_core.gds --png $@
+
 # TESTS
 unit:
 	python3 -m pytest -q tests
@@ -71,6 +76,35 @@ run: build
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# RECORDED RUNS
+# A 5 ns en pulse before a normal wake, and each ring's restart after its pin has stalled it.
+# Their results stand in doc/recorded_runs.md. The post script's log holds each run's table.
+RECORDED_CORNERS ?= tt_027C_1v80 ss_n40C_1v62 ff_n40C_1v98
+
+.PHONY: recorded pulse stall
+
+recorded: build
+	@for corner in $(RECORDED_CORNERS); do \
+	  $(MAKE) --no-print-directory pulse stall CORNER=$$corner || exit 1; \
+	done
+
+pulse stall: build
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+	@cat build/signoff/isetta.sim.$@/spec/$@/$(CORNER)/post.log
+
+# CROSSINGS
+# The core's short bench at the crossings of the specification's ranges that the locked corners
+# leave out. Their results stand in doc/crossings.md.
+CROSSINGS := ss_n40C_1v98 ff_085C_1v62 tt_027C_1v62 tt_027C_1v98 ss_n40C_1v62_rclow \
+  ss_085C_1v62_rclow ff_n40C_1v98_rchigh ff_085C_1v98_rchigh
+
+.PHONY: crossings
+
+crossings: build
+	@for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml vf --corner $$corner || exit 1; \
+	done
 
 pending:
 	@cat signoff/pending

@@ -24,10 +24,11 @@ cvalid valid 0 5f
 .include isetta_fdc_cosim.spice
 
 .save v(en) v(inp_drv) v(inn_drv) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
-.tran 0.1n {top_stop}
+* The step is capped at 0.5 ns. Without a TMAX the 0.1 ns print step would cap it.
+.tran 0.1n {top_stop} 0 0.5n
 
 .control
-* XSPICE devices would lower trtol to 1 for the whole circuit, and with it the time step.
+* XSPICE devices would lower trtol to 1 for the whole circuit. Keep the analog default.
 set xtrtol=7
 run
 write top.raw v(en) v(inp_drv) v(inn_drv) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)

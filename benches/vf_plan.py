@@ -4,6 +4,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 EN_RISE = 20e-9
+CLOCK_CYCLES = 12  # enough for the clock gate to open, after which the clock stays high
+CLOCK_PERIOD = 10e-9
+CLOCK_EDGE = 0.1e-9
 LEAD = 400e-9  # wake-up from power-down ahead of the first step
 LEAD_VID = -0.24  # start-up is timed at -0.8 of full scale
 SETTLE = 60e-9
@@ -95,6 +98,19 @@ def _staircase(levels, lead, plan):
     return points
 
 
+def _clock(stop):
+    """A 100 MHz clock that stops high once the clock gate is open, so that every sampler holds
+    its master latch shut and loads its restorer with the D pin alone."""
+    points = [(0.0, 0.0)]
+    for cycle in range(CLOCK_CYCLES):
+        start = 2e-9 + cycle * CLOCK_PERIOD
+        points += [(start, 0.0), (start + CLOCK_EDGE, SUPPLY),
+                   (start + CLOCK_PERIOD / 2, SUPPLY), (start + CLOCK_PERIOD / 2 + CLOCK_EDGE, 0.0)]
+    last = 2e-9 + CLOCK_CYCLES * CLOCK_PERIOD
+    points += [(last, 0.0), (last + CLOCK_EDGE, SUPPLY), (stop, SUPPLY)]
+    return points
+
+
 def stimulus_text():
     plan = steps()
     lead_inp, lead_inn = _pins(LEAD_VID)
@@ -108,6 +124,7 @@ def stimulus_text():
     lines += _pwl("Ven", "en_drv", [(0.0, 0.0), (EN_RISE, 0.0), (EN_RISE + 0.1e-9, SUPPLY),
                                     (stop, SUPPLY)])
     lines += _pwl("Vramp", "ramp_drv", [(0.0, 0.0), (stop, SUPPLY)])
+    lines += _pwl("Vclk", "clk_drv", _clock(stop))
     return "\n".join(lines) + "\n"
 
 

@@ -20,14 +20,23 @@ PHASES = 7
 HYSTERESIS = 0.2  # of vdd, about the vdd/2 threshold of the restored phases
 MIN_PERIODS = 2  # the slowest ring, near 12 MHz at ss and -40 C, shows two in every 300 ns window
 RAIL_MIN_PERIODS = 2
-SETTLE_PCT = 0.02  # largest change of a ring between the halves of its window, % of span
+# Largest change of a ring between the halves of its window, in % of span. Half-window fits of a
+# settled ring differ by up to 0.03% at typical from edge timing alone, and a drift under 0.1%
+# moves the window's mean by under 0.05%.
+SETTLE_PCT = 0.1
 START_TOLERANCE = 0.1
 DRIVE_TOLERANCE = 1e-6  # volts between the planned and the simulated drive
-RINGS = {"A": ("xtop.pa", "xtop.ra"), "B": ("xtop.pb", "xtop.rb")}  # raw and restored prefixes
+RINGS = {"A": ("xtop.pa", "ra"), "B": ("xtop.pb", "rb")}  # raw and restored prefixes
 
 
 class PostError(ValueError):
     pass
+
+
+class Unsettled(PostError):
+    def __init__(self, message, report):
+        super().__init__(message)
+        self.report = report
 
 
 @dataclass
@@ -200,8 +209,9 @@ def measure(run_dir, vdd):
               for result in full + near for ring in RINGS]
     worst, result, ring = max(drifts, key=lambda item: item[0])
     if worst > SETTLE_PCT:
-        raise PostError(f"step {result.step.label}: ring {ring} moves {worst:.4f}% of span "
-                        f"between the halves of its window, more than {SETTLE_PCT}%")
+        raise Unsettled(f"step {result.step.label}: ring {ring} moves {worst:.4f}% of span "
+                        f"between the halves of its window, more than {SETTLE_PCT}%",
+                        table(results, line, span))
 
     # raw low levels
     lows = {ring: max(periods.window_min(waves.time, waves[f"v({raw}{phase})"],
@@ -269,6 +279,10 @@ def main(argv=None):
         folder, vdd = runfolder.folder_and_supply("Figures of the V-F bench from vf.raw.",
                                                   RAW_FILE, argv)
         results, line, span, figures = measure(folder, vdd)
+    except Unsettled as err:
+        print(err.report)
+        print(f"vf_post: {err}", file=sys.stderr)
+        return 1
     except (ValueError, OSError) as err:
         print(f"vf_post: {err}", file=sys.stderr)
         return 1

@@ -363,9 +363,9 @@ def test_count_error_of_a_word_stream_off_by_one_edge(tmp_path, shift):
     assert abs(wrong) <= 1
     assert result.code_sum - result.counted == wrong
     assert result.miscount == expected_miscount(bench, FIRST, LAST)
-    assert result.miscount >= 10
+    assert result.miscount >= 5
     assert result.error_pct == pytest.approx(100 * result.miscount / 39 / 1.68, rel=1e-12)
-    assert result.error_pct > 10
+    assert result.error_pct > 5
 
 
 def test_count_error_of_swapped_sign(tmp_path):
@@ -404,24 +404,26 @@ def test_least_miscount_matches_the_reference_on_random_streams():
             == reference_miscount(list(codes), list(low), list(high))
 
 
-def test_transition_inside_the_guard_goes_to_the_flop_side(tmp_path):
+def test_transition_inside_the_guard_may_go_either_side(tmp_path):
     bench = steady_bench()
-    events = np.concatenate([bench.events("A"), bench.events("B")])
     clock = bench.clock
-    near = [edge for edge in range(FIRST + 1, LAST)
-            if np.min(np.abs(events - clock[edge])) < counts.SAMPLE_GUARD]
-    clear = [edge for edge in range(FIRST + 1, LAST)
-             if np.min(np.abs(events - clock[edge])) > 2 * counts.SAMPLE_GUARD]
-    assert near and clear
-    # a word stream that moves one count from the cycle before an edge to the cycle after it
-    for edge, error in ((near[0], None), (clear[0], 2)):
-        bench = steady_bench(bumps={edge + counts.LATENCY: -1, edge + 1 + counts.LATENCY: 1})
-        result = tally_of(bench, tmp_path, FIRST, LAST)
-        assert result.code_sum == result.counted
-        if error is None:
-            assert result.miscount == expected_miscount(bench, FIRST, LAST) <= 2
-        else:
-            assert result.miscount == error
+    events = {ring: bench.events(ring) for ring in "AB"}
+    near = []
+    for edge in range(FIRST + 2, LAST - 1):
+        close = [(ring, time) for ring in "AB" for time in events[ring]
+                 if abs(time - clock[edge]) < counts.SAMPLE_GUARD]
+        if len(close) == 1:
+            near.append((edge, *close[0]))
+    assert near
+    edge, ring, time = near[0]
+    # the flop puts the transition in the other cycle, so one count moves across the edge
+    sign = (1 if ring == "A" else -1) * (1 if time <= clock[edge] else -1)
+    bumps = {edge + counts.LATENCY: -sign, edge + 1 + counts.LATENCY: sign}
+    run = counts.read_run(steady_bench(bumps=bumps).write(tmp_path / "run.raw"), VDD)
+    assert run.tally(FIRST, LAST).miscount == 0
+    exact = counts.tally(run.words, run.clock, run.transitions["A"], run.transitions["B"],
+                         FIRST, LAST, guard=0.0)
+    assert exact.miscount == 2
 
 
 def test_quiet_edge_skips_edges_with_a_transition_near():

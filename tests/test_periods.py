@@ -85,6 +85,22 @@ def test_too_few_periods_raise(count, minimum):
         periods.fit_frequency(rises, 0, 1e-6, minimum)
 
 
+# Four periods at 20 MHz, then four at 25 MHz; with an odd count the middle period is left out.
+@pytest.mark.parametrize("count, early, late", [(8, 20e6, 25e6), (9, 20e6, 25e6), (2, 20e6, 20e6)])
+def test_half_fits(count, early, late):
+    rises = 10e-9 + np.concatenate([np.arange(5) * 50e-9, 200e-9 + np.arange(1, 6) * 40e-9])
+    if count == 9:
+        rises = np.concatenate([[rises[0] - 50e-9], rises])
+    rises = rises[:count + 1]
+    found = periods.half_fits(rises, 0, 1e-6)
+    assert found == pytest.approx((early, late), rel=1e-12)
+
+
+def test_half_fits_need_two_periods():
+    with pytest.raises(periods.TooFewPeriods, match="at least 2"):
+        periods.half_fits(10e-9 + np.arange(2) * 50e-9, 0, 1e-6)
+
+
 def test_no_edges_raise():
     with pytest.raises(periods.TooFewPeriods):
         periods.fit_frequency(np.array([]), 0, 1e-6)

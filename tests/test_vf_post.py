@@ -181,8 +181,8 @@ def synthetic_waves(duty=0.4, overrides=None):
 
 def write_vf_raw(folder, duty=0.4, swap=False, overrides=None, drop=(), cut=None, change=None):
     time, waves = synthetic_waves(duty, overrides)
-    names = {("A", "raw"): "xtop.pa", ("B", "raw"): "xtop.pb", ("A", "restored"): "xtop.ra",
-             ("B", "restored"): "xtop.rb"}
+    names = {("A", "raw"): "xtop.pa", ("B", "raw"): "xtop.pb", ("A", "restored"): "ra",
+             ("B", "restored"): "rb"}
     if swap:
         names = {(("B" if ring == "A" else "A"), kind): prefix
                  for (ring, kind), prefix in names.items()}
@@ -385,7 +385,7 @@ def test_fault_exits_with_reason(tmp_path, damage):
     reasons = {"unsettled": "moves", "stale stimulus": "rerun make build",
                "restorer switches twice": "switches 2 times"}
     if damage == "missing vector":
-        write_vf_raw(tmp_path, drop=("v(xtop.rb4)",))
+        write_vf_raw(tmp_path, drop=("v(rb4)",))
     elif damage == "truncated":
         path = write_vf_raw(tmp_path)
         path.write_bytes(path.read_bytes()[:-4096])
@@ -399,9 +399,9 @@ def test_fault_exits_with_reason(tmp_path, damage):
         write_vf_raw(tmp_path)
         args = ["--dir", str(tmp_path)]
     elif damage == "unsettled":
-        # ring B 10 kHz faster in the later part of a window, 0.04% of span
+        # ring B 100 kHz faster in the later part of a window, 0.4% of span
         fa, fb = model_freqs(PLAN[9])
-        write_vf_raw(tmp_path, overrides={9: [(0.0, fa, fb), (0.6, fa, fb + 10e3)]})
+        write_vf_raw(tmp_path, overrides={9: [(0.0, fa, fb), (0.6, fa, fb + 100e3)]})
     elif damage == "stale stimulus":
         def shift(time, vectors):
             inside = (time > PLAN[12].start + 2e-9) & (time < PLAN[12].stop - 2e-9)

@@ -12,7 +12,9 @@ LATENCY = 1          # edges from the end of a counted interval to the edge that
 CODE_BITS = 4
 CODE_LIMIT = 7
 CODE_RANGE = 1.68    # the specification's full-scale code range, in counts per clock
-SAMPLE_GUARD = 0.3e-9  # a transition this close to a clock edge may fall either side of it
+# The flops decide a transition within about 0.2 ns of the gclk crossing either way at typical,
+# so a transition this close to a clock edge may fall on either side of it.
+SAMPLE_GUARD = 0.5e-9
 PHASES = 7
 
 ENABLE = "v(en)"
@@ -134,13 +136,13 @@ class Tally:
 
 
 def least_miscount(codes, low, high):
-    """Least sum of |code - count| over the cycles, where the running count difference at each
-    edge may lie anywhere in [low, high] because of the transitions within the guard of it.
+    """Least sum over the cycles of |code - count|, where the count difference summed up to
+    each edge may lie anywhere in [low, high] because of the transitions near that edge.
 
     codes[k] counts the interval from edge k to edge k + 1, and low and high hold one entry an
-    edge. Each edge's choice is its own, so the residual (running code less running count) only
-    has to visit one interval an edge, and moving it as little and as late as possible is the
-    least total movement.
+    edge. The edges choose independently, so the running code less the running count only has
+    to pass through one interval an edge. Moving it only when it must, and only as far as that
+    interval, gives the least total movement.
     """
     running = np.concatenate([[0], np.cumsum(codes)])
     lower, upper = running - np.asarray(high), running - np.asarray(low)
