@@ -90,8 +90,8 @@ recorded: build
 	done
 
 pulse stall: build
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
-	@cat build/signoff/isetta.sim.$@/spec/$@/$(CORNER)/post.log
+	signoff sim benches/recorded.toml $@ --corner $(CORNER) --samples 0
+	@cat build/signoff/recorded.sim.$@/spec/$@/$(CORNER)/post.log
 
 # CROSSINGS
 # The core's short bench at the crossings of the specification's ranges that the locked corners

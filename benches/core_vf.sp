@@ -39,9 +39,9 @@ xrb6 pb6 rb6 sleep vdd 0 isetta_restore
 xrb7 pb7 rb7 sleep vdd 0 isetta_restore
 
 * WIRE LOADS
-* The ring nodes and restored phases take the macro's estimates. The sampled phases and the
-* clock are not in this bench, so their capacitors sit on ground.
-xwires pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ra1 ra2 ra3 ra4 ra5 ra6 ra7 rb1 rb2 rb3 rb4 rb5 rb6 rb7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 isetta_wires
+* The ring nodes and restored phases take the macro's estimates. The clock is not in this bench,
+* so its capacitor sits on ground.
+xwires pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ra1 ra2 ra3 ra4 ra5 ra6 ra7 rb1 rb2 rb3 rb4 rb5 rb6 rb7 0 0 isetta_wires
 
 * FLOP INPUTS
 * D pin of sky130_fd_sc_hd__dfxtp_1, 1.68 fF in the kit's typical Liberty
