@@ -150,11 +150,11 @@ Review of the first circuit
        ratio of 3.81 that no uniform rescale brings to the 3.23 that 42 and 13 MHz need, because
        the MIM load follows the resistors over the corners.
      - serious
-     - The load is thin-oxide NMOS gate capacitance (15 um2 a stage, four 1 um fingers), whose
-       value the kit holds over its corners. On the single-ring sizing bench the fastest ring is
-       then 42.0 MHz at ff and -40 C and the least span 13.7 MHz at ff and 85 C (ratio 3.06).
-       The supply sensitivity stays: a ring rail that does not follow vdd is the next lever if
-       extraction takes the margins.
+     - The load is thin-oxide NMOS gate capacitance (13 um2 a stage, four 1 um fingers), whose
+       value the kit holds over its corners. The core's ``vf`` on the extracted core then gives a
+       fastest ring of 42.9 MHz at ff and -40 C and a span of 12.5 MHz at the worst crossing (ff
+       transistors with high resistors at 1.98 V and 85 C). The supply sensitivity stays, and a
+       ring rail that does not follow vdd is the lever that would widen the window.
      - ``vf`` at five corners on the schematic; the core's ``vf`` on the extracted core;
        crossing runs
      - run
@@ -172,10 +172,13 @@ Review of the first circuit
      - Power-down currents were taken over an unsettled window with both pins at 0.6 V.
        ``iin_pd`` is 16.8 nA at ff and 85 C with a pin at 0.75 V.
      - serious
-     - ``supply`` drives the pins to 0.45 and 0.75 V and checks that its window is settled; the
-       restorers get a footer that is off in power-down.
+     - ``supply`` drives the pins to 0.45 and 0.75 V in both orders, each run from its own
+       operating point, and prints both half-windows. The restorers get a header and a
+       middle-node pull-down on ``sleep``. ``iin_pd`` is still 16.8 nA at ff and 85 C, through
+       the rail that the clamp holds at 0 V, and ``idd_pd`` has not settled between its two
+       half-windows.
      - ``supply`` at every corner
-     - run
+     - open (listed)
    * - D3
      - A lock zone of the two rings near zero input passes ``nl``.
      - moderate
@@ -269,9 +272,9 @@ from the requirements, the changed plan and the kit's model files, before it was
        ranges: the span falls under 12 MHz (hand estimate 10.1 MHz), since the span per unit of
        resistance is lowest with fast transistors at high supply.
      - serious
-     - Run on the single-ring sizing bench: 12.0 MHz with the MIM load and 12.12 MHz with the
-       chosen gate load, so the row holds there with 1 % margin. A ring rail that does not
-       follow vdd is the lever that widens it.
+     - Confirmed on the extracted core: 11.26 MHz with a 15 um2 load. The load was cut to
+       13 um2, which gives 12.5 MHz there and a fastest ring of 42.9 MHz at ff and -40 C. A ring
+       rail that does not follow vdd is the lever that widens the margin.
      - crossing runs (recorded)
      - run
    * - C2
@@ -294,7 +297,7 @@ from the requirements, the changed plan and the kit's model files, before it was
      - A 4 um long gate near its threshold charges its channel in about 0.5 ns at 85 C, which a
        quasi-static model does not show.
      - minor
-     - Adopted: the load is four fingers of 1 um length (15 um2 in all), so the channel time is
+     - Adopted: the load is four fingers of 1 um length (13 um2 in all), so the channel time is
        16 times shorter.
      - ``vf`` at five corners
      - run

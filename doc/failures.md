@@ -70,7 +70,17 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - Fix: the load is thin-oxide NMOS gate capacitance, which the kit holds at one value over its
   corners. Sized first as one 4 x 4 um gate, then, after the review of the change (C4), as four
   1 um fingers of 15 um2 in all. The same bench gives 42.0 MHz at ff and -40 C and at least
-  13.7 MHz of span at every corner.
+  13.7 MHz of span at every corner. The crossing runs then cut it to 13 um2 (next entry).
+
+## Span under 12 MHz at the fast-transistor, high-resistor crossing
+
+- What failed: the core's ``vf`` on the extracted core at ff transistors with high resistors and
+  capacitors, 1.98 V and 85 C gave a span of 11.26 MHz with the 15 um2 load (design review C1).
+- Cause: the span per unit of resistance is lowest with fast transistors at high supply, and this
+  crossing pairs that with the highest resistance.
+- Fix: the load cut to 13 um2, which raises every frequency by about 10%. The crossing then gives
+  12.48 MHz and the fastest ring at ff and -40 C 42.9 MHz, under the 45 MHz row and just over
+  the 42 MHz design target.
 
 ## Kit p-well junction diode stops the transient
 
@@ -137,3 +147,77 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - What failed: with other device sizes the script drew contacts 0.175 um wide and 0.165 um apart.
 - Cause: contacts centred between off-grid points were rounded edge by edge.
 - Fix: centres are snapped to the grid before the cut is drawn.
+
+## Restored transitions in pairs
+
+- What failed: at tt the restored duty cycle was 0.56 and the smallest gap between consecutive
+  restored transitions 0.15 of T/14 (design review D11), on a scratch one-ring bench with seven
+  restorers into flop inputs.
+- Cause: the restorer switched at 1.10 V (0.61 of vdd), which catches the ring's slow,
+  resistor-set fall late and its fast rise early.
+- Fix: an input stage that switches near 0.75 of vdd (1.16 V at ss and -40 C to 1.52 V at ff and
+  85 C), so the slow fall is caught early. With a standard-Vt output PMOS the restored rise was
+  then late at ss and -40 C (duty 0.477), so the output PMOS is low-Vt. The same bench gives a
+  duty cycle of 0.487 to 0.507 and a smallest gap of at least 0.8 of T/14 at every corner.
+
+## Restorer footer leaked in power-down
+
+- What failed: with a footer under the input stage, power-down left every restorer output low,
+  and each low-Vt output PMOS leaked 3.2 nA at tt, 44 nA in all.
+- Cause: an output held low puts the whole supply across the off low-Vt PMOS.
+- Fix: a header on the input stage and a pull-down on its middle node, both on `sleep`, so that
+  the outputs sit high in power-down. Core, headers and restorers then draw 1.24 nA at tt in a
+  scratch operating point.
+
+## Pin current in power-down through the clamped rail
+
+- What failed: ``supply`` with a pin at 0.75 V gives ``iin_pd`` of 16.8 nA at ff and 85 C (row
+  10 nA), against 9.04 nA with both pins at 0.6 V in the first circuit.
+- Cause: with the ring rail clamped to 0 V, the pin current runs through R_i into the stage NMOS
+  drain junctions (the body sits on the source node) and through the low-Vt stage PMOS into the
+  rail. The kick and isolation devices carry only 0.05 to 0.07 nA.
+- Fix: none yet. In scratch operating points a clamp through two diode-connected NMOS, holding
+  the rail near 0.43 V, gives 1.3 nA, and no clamp gives 0.08 nA. Either needs wake runs from a
+  rail above zero. The row stands in the pending list (attempt 1 of 3).
+
+## Supply bench timed out and lost its first measurements
+
+- What failed: the first rewrite of ``supply`` ran past its 40-minute limit, and the next one
+  voided itself.
+- Cause: the operating point takes about 2 minutes and the transient about 33 ms a timepoint, so
+  a long active window did not fit. ngspice's ``meas`` results of the first ``tran`` are lost
+  when the second one starts a new plot.
+- Fix: a short active window, and the first run's values carried in ``set`` variables.
+
+## Wake bench stopped with timestep too small
+
+- What failed: ``wake`` stopped at 103 ns with "timestep too small" on the clock source.
+- Cause: not isolated. The co-simulation devices set trtol to 1, and the run had a 0.1 ns TMAX and
+  ``en`` at 100 ns.
+- Fix: ``xtrtol=7`` in the whole-circuit decks, a 0.5 ns TMAX and ``en`` at 20 ns.
+
+## V-F bench too slow, and its near-zero points unsettled
+
+- What failed: with ``isetta_top`` in it, ``vf`` took 36 CPU minutes at tt (50,166 timepoints at
+  about 42 ms each) against a budget of about 6, and its half-window check failed near zero
+  input, where ring A moved 0.25% of span between the halves of a window.
+- Cause: the fourteen samplers, clocked or not, cost about two thirds of every timepoint, since
+  their master latches follow every restored edge. The near-zero drift was timestep noise of the
+  0.5 ns TMAX with the clocked samplers in the run. The core's own bench at +10 mV gives the same
+  differential frequency with 1 kohm or 10 kohm on sleep, iso and kick and with the sleep line
+  split between the rings, so the shared control lines do not couple the rings.
+- Fix: ``isetta_front`` holds everything up to the restored phases, and ``isetta_top`` is the
+  front end with the samplers. ``vf`` runs the front end with the samplers' D-pin capacitance as
+  its load and a 0.25 ns TMAX. It then takes 6.7 CPU minutes at tt, and every step settles to
+  0.03% of span. The settle check stops a window that moves more than 0.1% of span between its
+  halves, since edge timing alone moves a settled one by up to 0.03%.
+
+## Two counts missing in the staircase
+
+- What failed: ``top`` at tt gives a count error of 1.32% (row 1%). All of it is in the first
+  step: the codes of two consecutive cycles, about 190 ns after ``valid``, carry two counts fewer
+  than the rings made, and every other cycle agrees within the sampling guard.
+- Cause: not found. gclk is regular, the restored phases have no pulse under 15 ns there, and a
+  restored transition falls 0.09 ns after one of the two clock edges. The sampler outputs were
+  not saved in the run, so the loss is not yet placed between the samplers and the logic.
+- Fix: none yet. The row stands in the pending list (attempt 1 of 3).
