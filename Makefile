@@ -33,7 +33,7 @@ build/cosim/isetta_fdc.vvp: rtl/isetta_fdc.sv benches/isetta_fdc_cosim.sv
 	iverilog -g2012 -Wall -Wno-timescale -s isetta_fdc_cosim -o $@ benches/isetta_fdc_cosim.sv rtl/isetta_fdc.sv
 
 # The bench stimuli are written from their step plans and never committed.
-stimulus: build/stimulus/vf_stimulus.spice build/stimulus/top_stimulus.spice
+stimulus: build/stimulus/vf_stimulus.spice build/stimulus/top_stimulus.spice build/stimulus/core_vf_stimulus.spice
 
 build/stimulus/%_stimulus.spice: benches/%_plan.py
 	python3 $< $@
