@@ -47,45 +47,54 @@ rises. A positive vid speeds ring A and slows ring B, and fd = f_A − f_B.
 
 ## Results
 
-All figures come from the schematic netlists, with junction areas and estimated wire loads, in
-one `signoff run signoff/isetta.toml` of commit 9aaa71b in a clean clone laid out as CI lays it
-(SIGNOFF OPEN, 58 minutes for the specification table on 8 cores). Nothing has been drawn or
-extracted yet, and the model does not exist yet. Rows marked *pending* stand in
-`signoff/pending`.
+All figures below come from one clean-clone `bash .ci/run` of commit ff98c93 on 8 cores, laid out
+as CI lays it (115 minutes wall and 569 CPU minutes, nearly all of it ngspice, far over the 45-minute budget; it ended SIGNOFF FAIL, because the wake, offset and fault items below were not yet in the pending list and the core bench's stimulus was not yet made by the build; both are mended in the commits after it, which were not run again). The core is
+extracted (capacitance only) in every bench, and the other blocks are schematics with junction
+areas and estimated wire loads. Commits after ff98c93 change only the pending list, the documents and the build of the core
+bench's stimulus. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
-| differential span | 16.6 MHz (worst 13.9 MHz at ss, 85 C) | at least 12 MHz | every corner | schematic | `vf` |
-| nonlinearity, % of span | 0.010% (worst 0.037% at ff, 85 C) | at most 0.2% | every corner | schematic | `vf` |
-| nonlinearity under mismatch | 0.015% worst of 8 seeds | at most 0.35% | typical | schematic | `vf` |
-| even bow, % of span | 0.0054% worst of 8 seeds | 0.13% (design target) | typical | schematic | `vf` |
-| offset at zero input | −0.00007% | within ±0.1% | every corner | schematic | `vf` |
-| offset under mismatch, one sigma | 0.42% | none (reported before trim) | typical | schematic | `vf` |
-| fastest ring over full scale | 34.5 MHz (52.2 and 52.9 MHz at ff) | at most 45 MHz | every corner | schematic | `vf`, *pending* at ff |
-| shortest restored high or low time | 13.0 ns (8.6 and 8.5 ns at ff) | at least 10.3 ns (project row) | every corner | schematic | `vf`, *pending* at ff |
-| fastest ring with a pin at a rail | 45.1 MHz (66.1 MHz at ff, −40 C) | 45 MHz (target, not a row) | every corner | schematic | `vf` |
-| highest ring low level | 0.65 V (0.69 V at ff, 85 C) | below the restorer threshold (0.98 V at ss, −40 C) | every corner | schematic | `vf` |
-| active supply current, mid-scale | 234.8 µA | at most 280 µA | typical | schematic, logic as cells | `supply` |
-| power-down supply current | 19.5 nA | at most 100 nA | typical | schematic, logic as cells | `supply` |
-| input pin current in power-down | 0.03 nA (worst 9.04 nA at ff, 85 C) | at most 10 nA | every corner | schematic | `supply` |
-| wake-up to valid codes | 642.6 ns (worst 768.0 ns at ss, −40 C) | at most 1000 ns | every corner | schematic, logic in co-simulation | `wake` |
-| ring start-up | 169.6 ns (worst 246.5 ns at ss, −40 C) | at most 300 ns | every corner | schematic, logic in co-simulation | `wake` |
-| count error after wake, +0.8 of full scale | 0% at tt and ss (39% and 55% at ff) | at most 1% | every corner | schematic, logic in co-simulation | `wake`, *pending* at ff |
-| count error over the staircase | 0.60% (one count at a window edge) | at most 1% | typical | schematic, logic in co-simulation | `top` |
+| differential span | 16.28 MHz (worst 14.06 MHz at ff, 85 C) | at least 12 MHz | every corner | extracted core | `vf` |
+| nonlinearity, % of span, near-zero points included | 0.025% (worst 0.091% at ff, −40 C) | at most 0.2% | every corner | extracted core | `vf` |
+| nonlinearity of the core alone | 0.046% worst at ff, 85 C (run of `signoff/isetta_core.toml` before ff98c93, same circuit) | at most 0.2% | every corner | extracted core | `core_vf` |
+| nonlinearity under mismatch | 0.031% worst of 8 seeds | at most 0.35% | typical | extracted core | `vf` |
+| even bow, % of span | 0.023% worst of 8 seeds (0.091% at ff, −40 C) | 0.13% (design target) | typical | extracted core | `vf` |
+| offset at zero input | −0.011% (−0.108% at ff, −40 C) | within ±0.1% | every corner | extracted core | `vf`, *pending* at ff, −40 C |
+| offset under mismatch, one sigma | 0.86% | none (reported before trim) | typical | extracted core | `vf` |
+| fastest ring over full scale | 31.9 MHz (worst 42.9 MHz at ff, −40 C) | at most 45 MHz | every corner | extracted core | `vf` |
+| shortest restored high or low time | 15.2 ns (worst 11.2 ns at ff, 85 C) | at least 10.3 ns (project row) | every corner | extracted core | `vf` |
+| smallest gap between restored transitions, T/14 | 0.78 (worst 0.70 at ff, 85 C) | 0.8 (design target) | every corner | extracted core | `vf` |
+| fastest ring with a pin at a rail | 43.3 MHz (55.4 MHz at ff, −40 C) | 45 MHz (target, not a row) | every corner | extracted core | `vf` |
+| restorer switching point and margin over the highest ring low level | 1.35 V, 0.70 V (least margin 0.53 V at ss, −40 C) | margin above zero | every corner | schematic restorer | `vf` |
+| ring start-up at −0.8 of full scale | 174 ns (worst 246 ns at ss, −40 C) | 300 ns (as row startup) | every corner | extracted core | `vf` |
+| active supply current, mid-scale | 241.4 µA | at most 280 µA | typical | extracted core, logic as cells | `supply` |
+| power-down supply current | 34.6 nA (not settled: 44.0 nA in the first half-window) | at most 100 nA | typical | extracted core, logic as cells | `supply` |
+| input pin current in power-down, pins at 0.45 and 0.75 V | 0.06 nA (16.8 nA at ff, 85 C) | at most 10 nA | every corner | extracted core | `supply`, *pending* at ff, 85 C |
+| wake-up to valid codes | 642.7 ns at tt and ff, 85 C | at most 1000 ns | every corner | extracted core, logic in co-simulation | `wake`, *pending*: no value at ss and at ff, −40 C |
+| ring start-up | 174.1 ns (132.8 ns at ff, 85 C) | at most 300 ns | every corner | extracted core, logic in co-simulation | `wake`, *pending* as above |
+| count error after wake, +0.8 of full scale | 0% at tt and ff, 85 C | at most 1% | every corner | extracted core, logic in co-simulation | `wake`, *pending* as above |
+| code range over full scale | 2.27 counts (1.95 at ff, 85 C) | at least 1.68 counts (project row) | every corner | extracted core, logic in co-simulation | `wake`, *pending* as above |
+| count error over the staircase | 1.32% (two counts missing in the first step) | at most 1% | typical | extracted core, logic in co-simulation | `top`, *pending* |
+| code range over the staircase | 2.23 counts | at least 1.68 counts (project row) | typical | extracted core, logic in co-simulation | `top` |
 | unknown outputs after reset | 0 | 0 | none (Icarus) | RTL | `fdc_reset` |
 | SNDR, SFDR, model agreement | not built | 46 dB, 56 dB (stretch), 1% | worst, typical, every | model | *pending* |
 | logic bench, routing and slack | not built | 0, 0, no negative slack | — | flow | *pending* |
 
-The staircase bench gives these mean codes at typical (`make run`):
+`signoff run signoff/isetta_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules)
+and LVS on the drawn core, and holds the nonlinearity row on its extracted netlist. The planted
+layout fault (one strap via left out of a resistor leg) is caught by LVS, and the planted circuit
+fault (phase 3 of the two rings crossed on the way to the samplers) could not be judged, since
+its wake row gave no value at three corners without it.
 
-| vid | −0.24 V | −0.12 V | 0 | +0.12 V | +0.24 V |
-|---|---|---|---|---|---|
-| mean code | −0.9425 | −0.4545 | 0.0000 | +0.4545 | +0.9293 |
-| ring transitions A − B per cycle | −0.9425 | −0.4646 | 0.0000 | +0.4545 | +0.9293 |
+The crossings of the specification's ranges that the corners leave out are in
+`doc/crossings.md` (every one meets the core's rows, the least span is 12.48 MHz at ff
+transistors with high resistors, 1.98 V and 85 C), and the recorded runs of a 5 ns `en` pulse
+and of a ring stalled by its pin are in `doc/recorded_runs.md`. Both were run outside CI.
 
-What was not run: the crossing runs at the corners of the specification's ranges, the recorded
-runs of a 5 ns `en` pulse and of recovery from a stalled ring, and any layout. The reset test
-counts unknown outputs only, so a missing reset on the first synchroniser stage or on the
+What was not run: the whole-circuit benches at the crossings, the recorded runs at every corner
+(the pulse run only at typical), and mismatch on anything but `vf`. The reset test counts
+unknown outputs only, so a missing reset on the first synchroniser stage or on the
 previous-sample registers does not show in it (blanking hides both), and the logic's own bench
 is still to come.
 
