@@ -134,7 +134,7 @@ def switching_point(waves, vdd):
 
 
 def startup(waves, edges, results, vdd):
-    """Start-up from en at the lead-in input, against that input's own step."""
+    """Start-up from en at the first window's input, against that input's own step."""
     enable, _ = periods.edges(waves.time, waves["v(en)"], vdd / 2, HYSTERESIS * vdd)
     if len(enable) != 1:
         raise PostError(f"en rises {len(enable)} times, the bench needs once")
@@ -148,7 +148,7 @@ def startup(waves, edges, results, vdd):
         try:
             started.append(counts.start_time(rises, reference[0].freq[ring], START_TOLERANCE))
         except periods.MeasureError as err:
-            raise PostError(f"ring {ring} in the lead-in: {err}") from None
+            raise PostError(f"ring {ring} in the first window: {err}") from None
     return max(started) - enable[0]
 
 

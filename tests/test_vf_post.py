@@ -26,7 +26,7 @@ FIGURES = ["span_mhz", "nl_pct", "nl_even_pct", "offset_pct", "near_zero_pct", "
 ENABLE = vf_plan.EN_RISE + 0.05e-9
 SWITCH_LEVEL = 0.95     # input of the spare restorer at its switching point
 RING_START = {"A": 70e-9, "B": 85e-9}
-KICK_CYCLES = 2         # at 1.5 times the lead-in frequency, after the ring starts
+KICK_CYCLES = 2         # at 1.5 times the first window's frequency, after the ring starts
 
 # SYNTHETIC RINGS
 # Ring A follows fa below and ring B fb, so that fd = 40 MHz/V x + 4 MHz/V^2 x^2
@@ -206,7 +206,7 @@ def write_vf_raw(folder, duty=0.4, swap=False, overrides=None, drop=(), cut=None
 
 def started(edges, ring, freq):
     """End of the first whole period from which every period of every phase of the ring, up to
-    the end of the lead-in, is within 10% of freq."""
+    the end of the first window, is within 10% of freq."""
     ends, good = [], []
     for phase in range(7):
         rises = edges[ring, phase][0]
