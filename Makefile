@@ -18,7 +18,7 @@ setup:
 # BUILD
 build: synth cosim stimulus layout
 
-synth: build/fdc/isetta_fdc.spice
+synth: build/fdc/isetta_fdc.spice build/fdc/isetta_fdc_xspice.spice
 
 build/fdc/isetta_fdc.spice: rtl/isetta_fdc.sv flow/synth_cells.ys tools/cells_to_spice.py
 	mkdir -p build/fdc
@@ -26,6 +26,13 @@ build/fdc/isetta_fdc.spice: rtl/isetta_fdc.sv flow/synth_cells.ys tools/cells_to
 	yosys -q -l build/fdc/synth.log -s flow/synth_cells.ys
 	python3 tools/cells_to_spice.py build/fdc/isetta_fdc.v $@
 
+# The mixed benches run the logic as XSPICE primitives, which step back with the analog solver.
+build/fdc/isetta_fdc_xspice.spice: rtl/isetta_fdc.sv flow/synth_gates.ys tools/gates_to_xspice.py
+	mkdir -p build/fdc
+	yosys -q -s flow/synth_gates.ys
+	python3 tools/gates_to_xspice.py build/fdc/isetta_fdc_gates.json $@
+
+# The co-simulated RTL is kept to check the XSPICE view against it (tests/test_fdc_views.py).
 cosim: build/cosim/isetta_fdc.vvp
 
 build/cosim/isetta_fdc.vvp: rtl/isetta_fdc.sv benches/isetta_fdc_cosim.sv
@@ -52,7 +59,7 @@ doc/isetta_core_layout.png: layout/isetta_core.py
 	$(PYTHON_EXE) layout/isetta_core.py build/layout/isetta_core.gds --png $@
 
 # TESTS
-unit:
+unit: build
 	python3 -m pytest -q tests
 
 # Every configuration is run whole; OPEN (all misses listed) exits 0, FAIL and ERROR do not.

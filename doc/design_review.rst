@@ -301,3 +301,81 @@ from the requirements, the changed plan and the kit's model files, before it was
        16 times shorter.
      - ``vf`` at five corners
      - run
+
+Review of a diode-stack rail clamp
+----------------------------------
+
+To bring the power-down pin current at ff and 85 C under 10 nA, we proposed to replace the rail
+clamp by the same sleep switch in series with two diode-connected NMOS, so that the rail rests
+near 0.4 V instead of 0 V. The change was reviewed by hand from the requirements and the changed
+plan before it was built. The reviewer also found that the ring nodes never rest at 0 V with a
+pin at 0.75 V, even with the present clamp: they sit near 0.47 V at typical and 0.33 to 0.42 V at
+ff and 85 C, where the drain to p-well junction carries the stage PMOS leakage. The change was
+not built because of P7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - P1
+     - Start in the fundamental mode from a rail near 0.4 V, after a short ``en`` pulse and after
+       a stalled ring. The kick pulls its node to vss within 1 ns and the other six stages settle
+       within six stage delays, well inside the 80 ns before release.
+     - none
+     - none needed
+     - ``wake`` and the recorded ``pulse`` and ``stall`` runs, if the change is built
+     - not built
+   * - P2
+     - The rail rests at 0.33 to 0.45 V, set by the header's leakage against the stack, only about
+       20 mV below a pin at 0.45 V at ff and 85 C.
+     - moderate
+     - none, the change was not built
+     - power-down operating point at every corner with the pins at 0.45 and 0.75 V
+     - not built
+   * - P3
+     - Pin current at ff, 1.98 V and 85 C: 1.3 to 8.4 nA depending on how much of the drawn drain
+       forms the junction. The scratch figure of 1.3 nA holds only for the smallest junction.
+     - moderate
+     - none, the change was not built
+     - ``supply`` at ff and 85 C
+     - not built
+   * - P4
+     - At ff, 1.62 V and 85 C the rail sits 40 to 80 mV lower and the pin current reaches 4 to
+       15 nA. Stack mismatch spreads the two pins.
+     - serious
+     - none, the change was not built
+     - crossing run at ff, 1.62 V and 85 C with a mismatch operating point
+     - not built
+   * - P5
+     - Power-down supply current at typical falls by under 0.2 nA.
+     - none
+     - none needed
+     - ``supply`` at tt
+     - not built
+   * - P6
+     - Wake timing. The rail charges in about 5 ns from either rest level.
+     - none
+     - none needed
+     - ``wake``
+     - not built
+   * - P7
+     - When ``en`` falls, the stack sinks only subthreshold current below about 1.1 V, so the
+       rings keep running on the decap's charge and push 1 to 3 pC out of each input pin over 1 to
+       10 us. The rail then takes milliseconds to come to rest. The pins and rings then draw
+       more than leakage in power-down.
+     - serious
+     - The change is rejected. The pin current stays listed as unmet.
+     - none
+     - closed
+   * - P8
+     - Active rows and restorers are unaffected, since the switch is off and adds a few fF.
+     - none
+     - none needed
+     - existing rows
+     - not built

@@ -221,3 +221,19 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   restored transition falls 0.09 ns after one of the two clock edges. The sampler outputs were
   not saved in the run, so the loss is not yet placed between the samplers and the logic.
 - Fix: none yet. The row stands in the pending list (attempt 1 of 3).
+
+## Co-simulated logic could not step back
+
+- What failed: in the clean-clone run of ff98c93, ``wake`` gave no value at ss, −40 C and at ss,
+  85 C: ngspice finished the run but printed "time reversal in Icarus Shim VPI" 36 times, and a
+  run whose log holds an error gives no figure. The ff, −40 C run also gave none.
+- Cause: ``d_cosim`` advances Icarus at every accepted-looking step and cannot take it back. When
+  the analog solver then rejects the step (here by 20 to 40 ps, a few hundred picoseconds after
+  a gclk edge), the logic has already run ahead of the circuit. Whether a rejection falls there
+  depends on the corner, so the same deck passed at tt and at ff, 85 C.
+- Fix: the mixed benches (``wake``, ``top``) run the logic as XSPICE digital primitives
+  (``tools/gates_to_xspice.py`` on a Yosys netlist of simple gates, ``flow/synth_gates.ys``),
+  which step back with the solver. ``tests/test_fdc_views.py`` runs this view and the
+  co-simulated RTL side by side on random phase samples with ``en`` dropped and raised again,
+  and their codes and ``valid`` agree at every clock. ``wake`` then ran clean at ss, −40 C
+  (758.8 ns, 4.2 CPU minutes against 5.0 with Icarus) and at ss, 85 C (642.9 ns).
