@@ -179,6 +179,10 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - Fix: none yet. In scratch operating points a clamp through two diode-connected NMOS, holding
   the rail near 0.43 V, gives 1.3 nA, and no clamp gives 0.08 nA. Either needs wake runs from a
   rail above zero. The row stands in the pending list (attempt 1 of 3).
+- Second attempt: the diode-stack clamp was reviewed by hand before it was built (P1 to P8 in the
+  design review). Below about 1.1 V the stack sinks only subthreshold current, so after ``en``
+  falls the rings would keep running on the decap's charge and push current out of the input
+  pins for microseconds. The change was rejected, and the row stays listed (attempt 2 of 3).
 
 ## Supply bench timed out and lost its first measurements
 
@@ -214,13 +218,18 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 
 ## Two counts missing in the staircase
 
-- What failed: ``top`` at tt gives a count error of 1.32% (row 1%). All of it is in the first
-  step: the codes of two consecutive cycles, about 190 ns after ``valid``, carry two counts fewer
-  than the rings made, and every other cycle agrees within the sampling guard.
-- Cause: not found. gclk is regular, the restored phases have no pulse under 15 ns there, and a
-  restored transition falls 0.09 ns after one of the two clock edges. The sampler outputs were
-  not saved in the run, so the loss is not yet placed between the samplers and the logic.
-- Fix: none yet. The row stands in the pending list (attempt 1 of 3).
+- What failed: ``top`` at tt gave a count error of 1.32% (row 1%), from the codes of two
+  consecutive cycles about 190 ns after ``valid`` carrying two counts fewer than the rings made.
+  With the logic as XSPICE gates the same run gave 2.43%, now in the last step.
+- Cause: a numerical flip of the samplers, not the logic. With the sampled phases saved, one
+  sampler output fell while gclk was low, 0.3 ns ahead of its own D input, in a time step of
+  0.45 ns taken while that phase fell. The slave latch of the flop had changed state inside one
+  step, so the previous sample lost one transition and the logic counted it nowhere. Gear
+  integration gave the same flips (five of them), so it is the step length and not the
+  trapezoidal rule.
+- Fix: ``top`` and ``wake`` cap the step at 0.2 ns. ``top`` at tt then gives 0% over all 532
+  words, and every sampler output changes only after a rising gclk edge. The run takes 11 CPU
+  minutes against 9.
 
 ## Co-simulated logic could not step back
 
@@ -237,3 +246,30 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   co-simulated RTL side by side on random phase samples with ``en`` dropped and raised again,
   and their codes and ``valid`` agree at every clock. ``wake`` then ran clean at ss, −40 C
   (758.8 ns, 4.2 CPU minutes against 5.0 with Icarus) and at ss, 85 C (642.9 ns).
+
+## Supply bench over its share of CI
+
+- What failed: in the clean-clone run of ff98c93, ``supply`` took 13 CPU minutes a corner at tt
+  and far more under a loaded machine, about a third of the whole sign-off, and its power-down
+  figures drifted between windows (44.0 and 34.6 nA at tt).
+- Cause: two 2 µs power-down windows after each operating point, the first run with a 0.5 ns
+  step throughout because it also woke the circuit. The drift was the clock edges: the
+  operating point alone draws 3.5 nA at tt, and each window's mean depends on how the solver
+  integrates the coupled charge of each edge.
+- Fix: three runs, each from its own operating point. Power-down is read over two 400 ns
+  windows of whole clock periods with a 2 ns step cap, once in each pin order, and the active
+  current over 300 ns from 400 ns after ``en`` in a third run. It takes 6.3 CPU minutes at tt
+  and gives 241.7 µA, 19.9 nA (16.6 nA in the first window) and 0.06 nA.
+
+## Zero offset at ff and −40 C
+
+- What failed: ``vf`` gives an offset of −0.108% of span at ff and −40 C (row ±0.1%), at most
+  0.017% elsewhere (attempt 1 of 3).
+- Cause: not placed. A run held at zero input from the start gives −1.1 kHz (−0.007%) over two
+  25-period windows, and runs that reach zero from −10 mV after 0.6, 1.2 and 1.8 µs give −1.6,
+  −6.9 and −1.9 kHz. The staircase reads −19.2 kHz at the same input, and its near-zero points
+  scatter by ±12 kHz about the line, so the reading depends on the rings' history and not on
+  timestep alone. Gear integration made the near-zero points noisier (a window at +10 mV moved
+  0.24% between its halves) and was dropped.
+- Fix: none yet. The row stays listed (attempt 2 of 3). Pulling between the rings near equal
+  frequencies is the next suspect.
