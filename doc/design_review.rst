@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading it against the requirements, working concrete
 cases by hand (R1 to R12). A second review of the plan added three cases (S1 to S3). The first
 complete circuit was reviewed from its netlists, benches and a clean-clone sign-off run (D0 to
-D11), and the changed ring load was reviewed by hand before it was built (C1 to C4). Each row
+D11), and the changed ring load was reviewed by hand before it was built (C1 to C4). The corner
+work added E1 to E4, and a proposed rail clamp was reviewed by hand (P1 to P8). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. The status column says whether that test or run exists now or is left to a named
 later step (step 2: corners, mismatch and the drawn core; step 3: model, logic bench and flow).
@@ -154,7 +155,14 @@ Review of the first circuit
        value the kit holds over its corners. The core's ``vf`` on the extracted core then gives a
        fastest ring of 42.9 MHz at ff and -40 C and a span of 12.5 MHz at the worst crossing (ff
        transistors with high resistors at 1.98 V and 85 C). The supply sensitivity stays, and a
-       ring rail that does not follow vdd is the lever that would widen the window.
+       ring rail that does not follow vdd is the lever that would widen the window. Measured on
+       the extracted core: at tt the fastest ring goes from 26.8 to 36.5 MHz between 1.62 and
+       1.98 V (d ln f / d vdd = 0.86 /V, against 1.09 /V with the MIM load) and the span from
+       17.87 to 14.75 MHz (crossing runs). From -40 to 85 C the fastest ring goes from 20.5 to
+       23.3 MHz at ss and from 42.9 to 42.6 MHz at ff, and the span from 17.0 to 15.4 MHz at ss
+       and from 17.8 to 14.1 MHz at ff (``vf`` in the clean-clone run of abceb54). The passives
+       move the fastest ring by x1.15 at ff and -40 C (37.4 MHz with high resistors against
+       42.9 MHz with low ones) and by x1.17 at ss and -40 C (23.9 against 20.5 MHz).
      - ``vf`` at five corners on the schematic; the core's ``vf`` on the extracted core;
        crossing runs
      - run
@@ -301,6 +309,55 @@ from the requirements, the changed plan and the kit's model files, before it was
        16 times shorter.
      - ``vf`` at five corners
      - run
+
+Findings of the corner work
+---------------------------
+
+These were found by simulation while the corners were closed on the extracted core, except E3,
+which came out of the hand review of the rail clamp below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - E1
+     - The logic co-simulated in Icarus cannot take back a step that the analog solver rejects,
+       so ``wake`` printed time reversals and gave no figure at ss, -40 C and ss, 85 C.
+     - serious
+     - The mixed benches run the logic as XSPICE gates from a Yosys netlist of simple gates.
+       ``tests/test_fdc_views.py`` runs that view beside the co-simulated RTL on random samples.
+     - ``wake`` at five corners, the views test
+     - run
+   * - E2
+     - Steps of about 0.45 ns taken while a sampled phase fell flipped the slave latch of its
+       sampler with the clock low, so a transition was counted nowhere (``top`` 1.32 to 2.43%).
+     - serious
+     - The whole-circuit benches cap the step at 0.2 ns. ``top`` then reads 0% over 532 words and
+       ``wake`` 0% at five corners.
+     - ``top`` at tt, ``wake`` at five corners
+     - run
+   * - E3
+     - With a pin at 0.75 V in power-down the ring nodes rest near 0.47 V at tt and 0.33 to
+       0.42 V at ff and 85 C, not at 0 V. The p-well to drain junction then carries the stage
+       PMOS leakage, which is the pin current at ff and 85 C.
+     - moderate
+     - The clamp holds the rail, not the nodes, at 0 V. The kick starts both rings from this
+       state at every corner. The pin current stays listed.
+     - ``wake`` start_ns at five corners, ``supply`` iin_pd
+     - run
+   * - E4
+     - At ff and -40 C the staircase reads -0.108% of span at zero input, while a run held at
+       zero reads -0.007% and runs reaching zero from -10 mV read -0.009 to -0.039%.
+     - moderate
+     - Not yet placed. Pulling between the rings near equal frequencies (R5) is the suspect.
+     - ``vf`` near-zero points at five corners
+     - open
 
 Review of a diode-stack rail clamp
 ----------------------------------

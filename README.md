@@ -47,19 +47,23 @@ rises. A positive vid speeds ring A and slows ring B, and fd = f_A − f_B.
 
 ## Results
 
-All figures below come from one clean-clone `bash .ci/run` of commit ff98c93 on 8 cores, laid out
-as CI lays it (115 minutes wall and 569 CPU minutes, nearly all of it ngspice, far over the 45-minute budget; it ended SIGNOFF FAIL, because the wake, offset and fault items below were not yet in the pending list and the core bench's stimulus was not yet made by the build; both are mended in the commits after it, which were not run again). The core is
-extracted (capacitance only) in every bench, and the other blocks are schematics with junction
-areas and estimated wire loads. Commits after ff98c93 change only the pending list, the documents and the build of the core
-bench's stimulus. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
+All figures below come from one clean-clone `bash .ci/run` of commit abceb54 on 8 cores, laid
+out as CI lays it, with an empty HOME. It took 33 minutes wall and 165 CPU minutes, nearly all of
+it ngspice, and ended with exit 0: SIGNOFF OPEN for `signoff/isetta.toml` (every failing row is
+in `signoff/pending`) and SIGNOFF PASS for `signoff/isetta_core.toml`. The core is extracted
+(capacitance only) in every bench, and the other blocks are schematics with junction areas and
+estimated wire loads. In the mixed benches the logic runs as XSPICE gates made from the RTL
+(`flow/synth_gates.ys`), and in `supply` as its synthesised kit cells at transistor level.
+Commits after abceb54 change only the documents and the recorded `pulse` run, which is outside
+CI. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
 | differential span | 16.28 MHz (worst 14.06 MHz at ff, 85 C) | at least 12 MHz | every corner | extracted core | `vf` |
 | nonlinearity, % of span, near-zero points included | 0.025% (worst 0.091% at ff, −40 C) | at most 0.2% | every corner | extracted core | `vf` |
-| nonlinearity of the core alone | 0.046% worst at ff, 85 C (run of `signoff/isetta_core.toml` before ff98c93, same circuit) | at most 0.2% | every corner | extracted core | `core_vf` |
+| nonlinearity of the core alone | 0.026% (worst 0.046% at ff, 85 C) | at most 0.2% | every corner | extracted core | `core_vf` |
 | nonlinearity under mismatch | 0.031% worst of 8 seeds | at most 0.35% | typical | extracted core | `vf` |
-| even bow, % of span | 0.023% worst of 8 seeds (0.091% at ff, −40 C) | 0.13% (design target) | typical | extracted core | `vf` |
+| even bow, % of span | 0.005% (0.091% at ff, −40 C) | 0.13% (design target) | every corner | extracted core | `vf` |
 | offset at zero input | −0.011% (−0.108% at ff, −40 C) | within ±0.1% | every corner | extracted core | `vf`, *pending* at ff, −40 C |
 | offset under mismatch, one sigma | 0.86% | none (reported before trim) | typical | extracted core | `vf` |
 | fastest ring over full scale | 31.9 MHz (worst 42.9 MHz at ff, −40 C) | at most 45 MHz | every corner | extracted core | `vf` |
@@ -68,15 +72,15 @@ bench's stimulus. The model does not exist yet. Rows marked *pending* stand in `
 | fastest ring with a pin at a rail | 43.3 MHz (55.4 MHz at ff, −40 C) | 45 MHz (target, not a row) | every corner | extracted core | `vf` |
 | restorer switching point and margin over the highest ring low level | 1.35 V, 0.70 V (least margin 0.53 V at ss, −40 C) | margin above zero | every corner | schematic restorer | `vf` |
 | ring start-up at −0.8 of full scale | 174 ns (worst 246 ns at ss, −40 C) | 300 ns (as row startup) | every corner | extracted core | `vf` |
-| active supply current, mid-scale | 241.4 µA | at most 280 µA | typical | extracted core, logic as cells | `supply` |
-| power-down supply current | 34.6 nA (not settled: 44.0 nA in the first half-window) | at most 100 nA | typical | extracted core, logic as cells | `supply` |
+| active supply current, mid-scale | 241.7 µA (150 µA at ss, −40 C to 367.5 µA at ff, 85 C) | at most 280 µA | typical | extracted core, logic as cells | `supply` |
+| power-down supply current, clock running | 19.9 nA (16.6 nA in the first window; 337.7 nA at ff, 85 C) | at most 100 nA | typical | extracted core, logic as cells | `supply` |
 | input pin current in power-down, pins at 0.45 and 0.75 V | 0.06 nA (16.8 nA at ff, 85 C) | at most 10 nA | every corner | extracted core | `supply`, *pending* at ff, 85 C |
-| wake-up to valid codes | 642.7 ns at tt and ff, 85 C | at most 1000 ns | every corner | extracted core, logic in co-simulation | `wake`, *pending*: no value at ss and at ff, −40 C |
-| ring start-up | 174.1 ns (132.8 ns at ff, 85 C) | at most 300 ns | every corner | extracted core, logic in co-simulation | `wake`, *pending* as above |
-| count error after wake, +0.8 of full scale | 0% at tt and ff, 85 C | at most 1% | every corner | extracted core, logic in co-simulation | `wake`, *pending* as above |
-| code range over full scale | 2.27 counts (1.95 at ff, 85 C) | at least 1.68 counts (project row) | every corner | extracted core, logic in co-simulation | `wake`, *pending* as above |
-| count error over the staircase | 1.32% (two counts missing in the first step) | at most 1% | typical | extracted core, logic in co-simulation | `top`, *pending* |
-| code range over the staircase | 2.23 counts | at least 1.68 counts (project row) | typical | extracted core, logic in co-simulation | `top` |
+| wake-up to valid codes | 642.7 ns (worst 758.7 ns at ss, −40 C) | at most 1000 ns | every corner | extracted core, logic as XSPICE gates | `wake` |
+| ring start-up | 174.2 ns (worst 245.4 ns at ss, −40 C) | at most 300 ns | every corner | extracted core, logic as XSPICE gates | `wake` |
+| count error after wake, +0.8 of full scale | 0% at every corner | at most 1% | every corner | extracted core, logic as XSPICE gates | `wake` |
+| code range over full scale | 2.28 counts (least 1.96 at ff, 85 C) | at least 1.68 counts (project row) | every corner | extracted core, logic as XSPICE gates | `wake` |
+| count error over the staircase | 0% (532 words) | at most 1% | typical | extracted core, logic as XSPICE gates | `top` |
+| code range over the staircase | 2.27 counts | at least 1.68 counts (project row) | typical | extracted core, logic as XSPICE gates | `top` |
 | unknown outputs after reset | 0 | 0 | none (Icarus) | RTL | `fdc_reset` |
 | SNDR, SFDR, model agreement | not built | 46 dB, 56 dB (stretch), 1% | worst, typical, every | model | *pending* |
 | logic bench, routing and slack | not built | 0, 0, no negative slack | — | flow | *pending* |
@@ -84,26 +88,27 @@ bench's stimulus. The model does not exist yet. Rows marked *pending* stand in `
 `signoff run signoff/isetta_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS on the drawn core, and holds the nonlinearity row on its extracted netlist. The planted
 layout fault (one strap via left out of a resistor leg) is caught by LVS, and the planted circuit
-fault (phase 3 of the two rings crossed on the way to the samplers) could not be judged, since
-its wake row gave no value at three corners without it.
+fault (phase 3 of the two rings crossed on the way to the samplers) is caught by the count error
+of `wake`.
 
 The crossings of the specification's ranges that the corners leave out are in
 `doc/crossings.md` (every one meets the core's rows, the least span is 12.48 MHz at ff
 transistors with high resistors, 1.98 V and 85 C), and the recorded runs of a 5 ns `en` pulse
 and of a ring stalled by its pin are in `doc/recorded_runs.md`. Both were run outside CI.
 
-What was not run: the whole-circuit benches at the crossings, the recorded runs at every corner
-(the pulse run only at typical), and mismatch on anything but `vf`. The reset test counts
-unknown outputs only, so a missing reset on the first synchroniser stage or on the
-previous-sample registers does not show in it (blanking hides both), and the logic's own bench
-is still to come.
+What was not run: the whole-circuit benches at the crossings, the recorded runs at every corner,
+and mismatch on anything but `vf`. The reset test counts unknown outputs only, so a missing
+reset on the first synchroniser stage or on the previous-sample registers does not show in it
+(blanking hides both), and the logic's own bench is still to come. The log of that run also
+holds two test failures from an earlier start of the same command in the same folder, which was
+stopped within a minute. They belong to that start, whose tests were killed, and not to the run.
 
 ## Using it
 
 Two commands do all the set-up and checking, from the project root:
 
 - `make run` converts a staircase of −0.8, −0.4, 0, +0.4 and +0.8 of full scale at typical
-  with the whole circuit (every analog block as transistors, the logic in co-simulation) and
+  with the whole circuit (every analog block as transistors, the logic as XSPICE gates) and
   prints the mean code of each step beside its input.
 - `make test` runs what CI runs: the measurement code's tests, then `signoff run` on every
   configuration in `signoff/`, then it prints `signoff/pending`.
@@ -113,7 +118,7 @@ Two commands do all the set-up and checking, from the project root:
 the crossings of the specification's ranges, and `make recorded` runs the short `en` pulse and
 the stalled rings. `make setup` installs the Python packages (numpy, pytest).
 
-The project needs these tools on the machine: ngspice 45 with d_cosim and Icarus (`ivlng`),
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim with Icarus (`ivlng`, which the logic views test uses),
 Icarus Verilog, Yosys, a Python with the klayout module (`$PYTHON_EXE`), Magic and Netgen for
 the core's checks, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -128,7 +133,7 @@ failing item stands in `signoff/pending`, the one list of what is not met or not
 | `rtl/` | the converter logic |
 | `benches/` | ngspice testbenches, their post scripts and stimulus generators, and the configurations of the runs outside CI |
 | `tools/` | measurement code, with its tests in `tests/` |
-| `flow/` | the synthesis script of the logic |
+| `flow/` | the synthesis scripts of the logic, to kit cells and to simple gates |
 | `signoff/` | the two configurations (the macro, kind models, and the drawn core, kind analog), the copied locked limits, and `pending` |
 | `tests/` | pytest tests, `cases/` written by us, `faults/` planted test bugs |
 | `doc/` | the design review table, the failure notes, the crossing and recorded runs, the layout picture |
