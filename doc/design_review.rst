@@ -355,7 +355,9 @@ which came out of the hand review of the rail clamp below.
      - At ff and -40 C the staircase reads -0.108% of span at zero input, while a run held at
        zero reads -0.007% and runs reaching zero from -10 mV read -0.009 to -0.039%.
      - moderate
-     - Not yet placed. Pulling between the rings near equal frequencies (R5) is the suspect.
+     - The rings pull each other (R5) through 3.4 fF between each pin bus and the other ring's
+       source risers in the drawn core. Deleting those capacitors from the extracted netlist
+       gives +0.045%. The pin buses are to be moved off the crossings or shielded.
      - ``vf`` near-zero points at five corners
      - open
 

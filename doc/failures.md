@@ -265,11 +265,15 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 
 - What failed: ``vf`` gives an offset of −0.108% of span at ff and −40 C (row ±0.1%), at most
   0.017% elsewhere (attempt 1 of 3).
-- Cause: not placed. A run held at zero input from the start gives −1.1 kHz (−0.007%) over two
-  25-period windows, and runs that reach zero from −10 mV after 0.6, 1.2 and 1.8 µs give −1.6,
-  −6.9 and −1.9 kHz. The staircase reads −19.2 kHz at the same input, and its near-zero points
-  scatter by ±12 kHz about the line, so the reading depends on the rings' history and not on
-  timestep alone. Gear integration made the near-zero points noisier (a window at +10 mV moved
-  0.24% between its halves) and was dropped.
-- Fix: none yet. The row stays listed (attempt 2 of 3). Pulling between the rings near equal
-  frequencies is the next suspect.
+- Cause: the rings pull each other through the extracted core's coupling between each input pin
+  bus and the other ring's source nodes. A run held at zero input from the start gives −1.1 kHz
+  (−0.007%), and runs that reach zero from −10 mV after 0.6, 1.2 and 1.8 µs give −1.6, −6.9 and
+  −1.9 kHz, while the staircase reads −19.2 kHz and its near-zero points scatter by ±12 kHz
+  about the line. With 900 ns windows instead of 300 ns the same staircase reads −0.009%. In
+  copies of that run's deck with capacitors deleted from the extracted core, dropping all 130
+  capacitors between ring A and ring B nets (12.9 fF) gives +0.034% and a near-zero scatter of
+  0.028%, and dropping only the 14 between ``inn`` and ring B's source nodes and between ``inp``
+  and ring A's (3.4 fF, where each ring's source risers pass under the other network's pin bus
+  on metal 3) gives +0.045%. Gear integration made the near-zero points noisier and was dropped.
+- Fix: none yet (attempt 2 of 3). The next attempt moves the pin buses off the source risers'
+  crossings or shields them with a vss plane, and reruns the core's sign-off and ``vf``.
