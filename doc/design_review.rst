@@ -357,9 +357,10 @@ which came out of the hand review of the rail clamp below.
      - moderate
      - The rings pull each other (R5) through 3.4 fF between each pin bus and the other ring's
        source risers in the drawn core. Deleting those capacitors from the extracted netlist
-       gives +0.045%. The pin buses are to be moved off the crossings or shielded.
+       gives +0.045%. The pin buses are now on metal 4, which halves those capacitors and gives
+       -0.074% at ff and -40 C. A vss shield would remove the rest.
      - ``vf`` near-zero points at five corners
-     - open
+     - run
 
 Review of a diode-stack rail clamp
 ----------------------------------

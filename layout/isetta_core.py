@@ -28,16 +28,16 @@ LAYERS = {
     "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
 }
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # RULES
 SD = 0.29               # contacted source or drain beside a gate
 SD_INNER = 0.28         # shared between two fingers
 LICON, LICON_PITCH = 0.17, 0.34
 MCON, MCON_PITCH = 0.17, 0.36
-VIA1, VIA2 = 0.15, 0.2
+VIA1, VIA2, VIA3 = 0.15, 0.2, 0.2
 TAP = 0.41              # contacted tap strip
 
 # ARRAY
@@ -141,6 +141,12 @@ class Half:
         self.box("via2", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
         self.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via3(self, x, y):
+        x, y = snap(x), snap(y)
+        self.box("via3", x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2)
+        self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     def li_strip(self, x, y0, y1):
         """Contacts up a source or drain, and their local interconnect."""
@@ -291,13 +297,17 @@ def draw_legs(half):
             half.via1(x, sum(OTHER_STRAP) / 2)
             half.box("met2", x - 0.2, OTHER_STRAP[0], x + 0.2, bus[1])
             half.via2(x, sum(bus) / 2)
+        half.via3(pin_x, sum(VIN_BUS) / 2)
+        half.box("met3", pin_x - 0.2, VIN_BUS[0] + 0.05, pin_x + 0.2, VIN_BUS[1] - 0.05)
         risers[column] = strip_x(strips[own][0])
 
     # buses of the other network
+    # The pin bus is on metal 4, because on metal 3 the source risers of this ring, which cross
+    # under it, coupled 3.4 fF into the other ring's pin and pulled the rings together near zero.
     left, right = strip_x(0), strip_x(STRIPS - 1)
-    half.box("met3", left, VIN_BUS[0], right, VIN_BUS[1])
+    half.box("met4", left, VIN_BUS[0], right, VIN_BUS[1])
     half.box("met3", ISO_X - 0.2, RET_BUS[0], right, RET_BUS[1])
-    half.label("met3", "inn" if other == "a" else "inp", left + 0.5, sum(VIN_BUS) / 2)
+    half.label("met4", "inn" if other == "a" else "inp", left + 0.5, sum(VIN_BUS) / 2)
     return risers
 
 

@@ -30,5 +30,9 @@ ring of all stays at the locked corner ff, -40 C, 1.98 V with low passives.
 
 ## What was not run
 
+The crossings were run before the pin buses moved from metal 3 to metal 4 (design review E4),
+which changes the coupling between the rings by about 1.7 fF and the pin nodes' capacitance
+slightly; they were not run again on the present drawing.
+
 The crossings were run on the core's bench alone. The supply, wake and staircase benches of the
 whole circuit were not run at these combinations, and neither were mismatch samples.

@@ -275,5 +275,8 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   0.028%, and dropping only the 14 between ``inn`` and ring B's source nodes and between ``inp``
   and ring A's (3.4 fF, where each ring's source risers pass under the other network's pin bus
   on metal 3) gives +0.045%. Gear integration made the near-zero points noisier and was dropped.
-- Fix: none yet (attempt 2 of 3). The next attempt moves the pin buses off the source risers'
-  crossings or shields them with a vss plane, and reruns the core's sign-off and ``vf``.
+- Fix (attempt 3): each pin bus is drawn on metal 4, with a via stack at every pin riser, so that
+  it lies two layers above the source risers that cross under it. That halves each crossing
+  (0.12 fF against 0.25 fF), and ``vf`` at ff and −40 C then gives −0.074%, inside the row, with
+  a near-zero scatter of 0.072%. The core's sign-off passes again (DRC, LVS, nonlinearity at five
+  corners). A vss shield between the buses and the risers would remove the rest.
