@@ -47,40 +47,39 @@ rises. A positive vid speeds ring A and slows ring B, and fd = f_A − f_B.
 
 ## Results
 
-All figures below come from one clean-clone `bash .ci/run` of commit abceb54 on 8 cores, laid
-out as CI lays it, with an empty HOME. It took 33 minutes wall and 165 CPU minutes, nearly all of
+All figures below come from one clean-clone `bash .ci/run` of commit dd2e9d3 on 8 cores, laid
+out as CI lays it, with an empty HOME. It took 33 minutes wall and 159 CPU minutes, nearly all of
 it ngspice, and ended with exit 0: SIGNOFF OPEN for `signoff/isetta.toml` (every failing row is
 in `signoff/pending`) and SIGNOFF PASS for `signoff/isetta_core.toml`. The core is extracted
 (capacitance only) in every bench, and the other blocks are schematics with junction areas and
 estimated wire loads. In the mixed benches the logic runs as XSPICE gates made from the RTL
 (`flow/synth_gates.ys`), and in `supply` as its synthesised kit cells at transistor level.
-Commits after abceb54 change only the documents and the recorded `pulse` run, which is outside
-CI. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
+Commits after dd2e9d3 change only the documents. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
 | differential span | 16.28 MHz (worst 14.06 MHz at ff, 85 C) | at least 12 MHz | every corner | extracted core | `vf` |
-| nonlinearity, % of span, near-zero points included | 0.025% (worst 0.091% at ff, −40 C) | at most 0.2% | every corner | extracted core | `vf` |
-| nonlinearity of the core alone | 0.026% (worst 0.046% at ff, 85 C) | at most 0.2% | every corner | extracted core | `core_vf` |
+| nonlinearity, % of span, near-zero points included | 0.027% (worst 0.072% at ff, −40 C) | at most 0.2% | every corner | extracted core | `vf` |
+| nonlinearity of the core alone | 0.027% (worst 0.046% at ff, 85 C) | at most 0.2% | every corner | extracted core | `core_vf` |
 | nonlinearity under mismatch | 0.031% worst of 8 seeds | at most 0.35% | typical | extracted core | `vf` |
-| even bow, % of span | 0.005% (0.091% at ff, −40 C) | 0.13% (design target) | every corner | extracted core | `vf` |
-| offset at zero input | −0.011% (−0.108% at ff, −40 C) | within ±0.1% | every corner | extracted core | `vf`, *pending* at ff, −40 C |
-| offset under mismatch, one sigma | 0.86% | none (reported before trim) | typical | extracted core | `vf` |
+| even bow, % of span | 0.001% (0.058% at ff, −40 C) | 0.13% (design target) | every corner | extracted core | `vf` |
+| offset at zero input | −0.008% (−0.074% at ff, −40 C) | within ±0.1% | every corner | extracted core | `vf` |
+| offset under mismatch, one sigma | 0.85% | none (reported before trim) | typical | extracted core | `vf` |
 | fastest ring over full scale | 31.9 MHz (worst 42.9 MHz at ff, −40 C) | at most 45 MHz | every corner | extracted core | `vf` |
 | shortest restored high or low time | 15.2 ns (worst 11.2 ns at ff, 85 C) | at least 10.3 ns (project row) | every corner | extracted core | `vf` |
-| smallest gap between restored transitions, T/14 | 0.78 (worst 0.70 at ff, 85 C) | 0.8 (design target) | every corner | extracted core | `vf` |
+| smallest gap between restored transitions, T/14 | 0.77 (worst 0.70 at ff, 85 C) | 0.8 (design target) | every corner | extracted core | `vf` |
 | fastest ring with a pin at a rail | 43.3 MHz (55.4 MHz at ff, −40 C) | 45 MHz (target, not a row) | every corner | extracted core | `vf` |
 | restorer switching point and margin over the highest ring low level | 1.35 V, 0.70 V (least margin 0.53 V at ss, −40 C) | margin above zero | every corner | schematic restorer | `vf` |
 | ring start-up at −0.8 of full scale | 174 ns (worst 246 ns at ss, −40 C) | 300 ns (as row startup) | every corner | extracted core | `vf` |
-| active supply current, mid-scale | 241.7 µA (150 µA at ss, −40 C to 367.5 µA at ff, 85 C) | at most 280 µA | typical | extracted core, logic as cells | `supply` |
+| active supply current, mid-scale | 241.5 µA (149 µA at ss, −40 C to 368 µA at ff, 85 C) | at most 280 µA | typical | extracted core, logic as cells | `supply` |
 | power-down supply current, clock running | 19.9 nA (16.6 nA in the first window; 337.7 nA at ff, 85 C) | at most 100 nA | typical | extracted core, logic as cells | `supply` |
 | input pin current in power-down, pins at 0.45 and 0.75 V | 0.06 nA (16.8 nA at ff, 85 C) | at most 10 nA | every corner | extracted core | `supply`, *pending* at ff, 85 C |
 | wake-up to valid codes | 642.7 ns (worst 758.7 ns at ss, −40 C) | at most 1000 ns | every corner | extracted core, logic as XSPICE gates | `wake` |
 | ring start-up | 174.2 ns (worst 245.4 ns at ss, −40 C) | at most 300 ns | every corner | extracted core, logic as XSPICE gates | `wake` |
 | count error after wake, +0.8 of full scale | 0% at every corner | at most 1% | every corner | extracted core, logic as XSPICE gates | `wake` |
-| code range over full scale | 2.28 counts (least 1.96 at ff, 85 C) | at least 1.68 counts (project row) | every corner | extracted core, logic as XSPICE gates | `wake` |
+| code range over full scale | 2.28 counts (least 1.97 at ff, 85 C) | at least 1.68 counts (project row) | every corner | extracted core, logic as XSPICE gates | `wake` |
 | count error over the staircase | 0% (532 words) | at most 1% | typical | extracted core, logic as XSPICE gates | `top` |
-| code range over the staircase | 2.27 counts | at least 1.68 counts (project row) | typical | extracted core, logic as XSPICE gates | `top` |
+| code range over the staircase | 2.26 counts | at least 1.68 counts (project row) | typical | extracted core, logic as XSPICE gates | `top` |
 | unknown outputs after reset | 0 | 0 | none (Icarus) | RTL | `fdc_reset` |
 | SNDR, SFDR, model agreement | not built | 46 dB, 56 dB (stretch), 1% | worst, typical, every | model | *pending* |
 | logic bench, routing and slack | not built | 0, 0, no negative slack | — | flow | *pending* |
@@ -99,9 +98,8 @@ and of a ring stalled by its pin are in `doc/recorded_runs.md`. Both were run ou
 What was not run: the whole-circuit benches at the crossings, the recorded runs at every corner,
 and mismatch on anything but `vf`. The reset test counts unknown outputs only, so a missing
 reset on the first synchroniser stage or on the previous-sample registers does not show in it
-(blanking hides both), and the logic's own bench is still to come. The log of that run also
-holds two test failures from an earlier start of the same command in the same folder, which was
-stopped within a minute. They belong to that start, whose tests were killed, and not to the run.
+(blanking hides both), and the logic's own bench is still to come. The crossings were run before
+the core's pin buses moved to metal 4.
 
 ## Using it
 
