@@ -98,8 +98,7 @@ and of a ring stalled by its pin are in `doc/recorded_runs.md`. Both were run ou
 What was not run: the whole-circuit benches at the crossings, the recorded runs at every corner,
 and mismatch on anything but `vf`. The reset test counts unknown outputs only, so a missing
 reset on the first synchroniser stage or on the previous-sample registers does not show in it
-(blanking hides both), and the logic's own bench is still to come. The crossings were run before
-the core's pin buses moved to metal 4.
+(blanking hides both), and the logic's own bench is still to come.
 
 ## Using it
 
