@@ -5,7 +5,7 @@ The plan was reviewed before design by reading it against the requirements, work
 cases by hand (R1 to R12). A second review of the plan added three cases (S1 to S3). The first
 complete circuit was reviewed from its netlists, benches and a clean-clone sign-off run (D0 to
 D11), and the changed ring load was reviewed by hand before it was built (C1 to C4). The corner
-work added E1 to E4, and a proposed rail clamp was reviewed by hand (P1 to P8). Each row
+work added E1 to E5, and two proposed rail clamps were reviewed by hand (P1 to P8, Q1 to Q7). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. The status column says whether that test or run exists now or is left to a named
 later step (step 2: corners, mismatch and the drawn core; step 3: model, logic bench and flow).
@@ -361,6 +361,14 @@ which came out of the hand review of the rail clamp below.
        -0.074% at ff and -40 C. A vss shield would remove the rest.
      - ``vf`` near-zero points at five corners
      - run
+   * - E5
+     - A short ``en`` low pulse can assert the kick on a ring that is still running and add two
+       edges, a three-edge mode near three times the frequency (found by hand as Q3).
+     - moderate
+     - The recorded ``dip`` run drops ``en`` for 20 ns while both rings run and fails if a ring
+       then settles over 45 MHz or the wake figures miss their limits.
+     - ``make dip`` at three corners
+     - run
 
 Review of a diode-stack rail clamp
 ----------------------------------
@@ -438,4 +446,75 @@ not built because of P7.
      - none
      - none needed
      - existing rows
+     - not built
+
+Review of a pulsed rail clamp
+-----------------------------
+
+A second proposal for the pin current drove the clamp with a pulse of about 200 ns when ``en``
+falls and let the rail float after it. It was reviewed by hand from the requirements and the
+changed plan before it was built, and rejected because of Q1 and Q2. All figures are hand
+estimates from the kit's leakage tables, good to about a factor of 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - Q1
+     - The floating rail is charged by the off header (24 um of hvt PMOS, about 200 times the
+       clamp's leakage at 85 C), rises 0.1 to 0.4 V above the pin and pushes the header's
+       current out through the rings and the pin: 18 to 24 nA at ff, 1.98 V, 85 C and 11 to
+       15 nA at ff, 1.62 V, 85 C.
+     - serious
+     - The change is rejected. A fix must cut the header's hot leakage under about 5 nA a ring
+       or give it a path to vss that bypasses the rings.
+     - ``supply`` operating point at the hot corners
+     - closed
+   * - Q2
+     - After the pulse the rail starts from 0 V, the state that fails today, and takes 50 to
+       150 us to settle at 85 C and milliseconds at typical. An operating point hides this
+       phase and the sign of the pin current.
+     - serious
+     - Rejected with Q1. A pin-current figure must cover the transient after ``en`` falls.
+     - transient of at least 150 us from ``en`` falling at ff and 85 C
+     - closed
+   * - Q3
+     - A short ``en`` low pulse can assert the kick on a ring that is still running and add two
+       edges, a three-edge mode near three times the frequency. This hazard exists today.
+     - moderate
+     - Listed in the pending list. It needs a run with short ``en`` low pulses.
+     - ``wake`` with ``en`` low for 20 and 150 ns
+     - open
+   * - Q4
+     - The clamp stops both rings within 10 to 40 ns, well inside the pulse, and ``en`` rising
+       during it is harmless if the pulse is sleep and not its delayed copy.
+     - none
+     - none needed
+     - none, the change was not built
+     - not built
+   * - Q5
+     - Power-down current at typical changes by 0.1 to 0.3 nA, but the pulse delay must draw no
+       static current.
+     - minor
+     - none, the change was not built
+     - none
+     - not built
+   * - Q6
+     - A high-impedance pin source, a ring oscillating in subthreshold on the header's leakage,
+       and a late narrow pulse after a short ``en`` high pulse.
+     - moderate
+     - none, the change was not built
+     - none
+     - not built
+   * - Q7
+     - Rail drop, wake time and the 45 MHz invariant are unchanged apart from Q3.
+     - none
+     - none needed
+     - none
      - not built

@@ -54,7 +54,8 @@ in `signoff/pending`) and SIGNOFF PASS for `signoff/isetta_core.toml`. The core 
 (capacitance only) in every bench, and the other blocks are schematics with junction areas and
 estimated wire loads. In the mixed benches the logic runs as XSPICE gates made from the RTL
 (`flow/synth_gates.ys`), and in `supply` as its synthesised kit cells at transistor level.
-Commits after dd2e9d3 change only the documents. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
+Commits after dd2e9d3 change only the documents and add the recorded `dip` run (a bench, its post
+script and a make target), which is outside CI. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
@@ -92,8 +93,9 @@ of `wake`.
 
 The crossings of the specification's ranges that the corners leave out are in
 `doc/crossings.md` (every one meets the core's rows, the least span is 12.48 MHz at ff
-transistors with high resistors, 1.98 V and 85 C), and the recorded runs of a 5 ns `en` pulse
-and of a ring stalled by its pin are in `doc/recorded_runs.md`. Both were run outside CI.
+transistors with high resistors, 1.98 V and 85 C), and the recorded runs of a 5 ns `en` pulse,
+of a ring stalled by its pin and of a 20 ns `en` dip while the rings run are in
+`doc/recorded_runs.md`. Both were run outside CI.
 
 What was not run: the whole-circuit benches at the crossings, the recorded runs at every corner,
 and mismatch on anything but `vf`. The reset test counts unknown outputs only, so a missing
@@ -112,8 +114,8 @@ Two commands do all the set-up and checking, from the project root:
 
 `make sim BENCH=vf CORNER=ss_n40C_1v62` runs one bench at one corner while designing.
 `make layout` draws the core's GDS (never committed), `make crossings` runs the core's bench at
-the crossings of the specification's ranges, and `make recorded` runs the short `en` pulse and
-the stalled rings. `make setup` installs the Python packages (numpy, pytest).
+the crossings of the specification's ranges, and `make recorded` runs the short `en` pulse, the
+stalled rings and the `en` dip. `make setup` installs the Python packages (numpy, pytest).
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim with Icarus (`ivlng`, which the logic views test uses),
 Icarus Verilog, Yosys, a Python with the klayout module (`$PYTHON_EXE`), Magic and Netgen for

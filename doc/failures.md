@@ -183,6 +183,14 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   design review). Below about 1.1 V the stack sinks only subthreshold current, so after ``en``
   falls the rings would keep running on the decap's charge and push current out of the input
   pins for microseconds. The change was rejected, and the row stays listed (attempt 2 of 3).
+- Third attempt: a clamp driven by a 200 ns pulse when ``en`` falls, with the rail floating
+  after it, was reviewed by hand (Q1 to Q7 in the design review). The off header leaks about 200
+  times more than the clamp at 85 C, so the floating rail rises above the pin and the header's
+  current leaves through the pin (18 to 24 nA at ff, 85 C), and the first microseconds after the
+  pulse repeat today's 16.8 nA. The change was rejected. The row stays listed with its best
+  figure (attempt 3 of 3) until the rest of the specification is built. The review points at
+  the header's hot leakage (under about 5 nA a ring) or a path for it to vss that bypasses the
+  rings.
 
 ## Supply bench timed out and lost its first measurements
 

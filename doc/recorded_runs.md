@@ -1,15 +1,17 @@
 # Recorded runs
 
-Two start-up cases are not covered by any sign-off row, so we run them as whole-circuit benches
+Three start-up cases are not covered by any sign-off row, so we run them as whole-circuit benches
 and record the results here. The first is a 5 ns `en` pulse followed by a normal wake. The second
 is a ring stalled by its pin at vdd and released to mid-scale. The kick fires only when `en`
-rises, so a stalled ring has to restart on its own.
+rises, so a stalled ring has to restart on its own. The third is a 20 ns dip of `en` while both
+rings run.
 
-`make pulse CORNER=...` and `make stall CORNER=...` run one case at one corner, and
-`make recorded` runs both at typical, ss at -40 C and ff at -40 C. Every figure below is from
-`make pulse stall` at each of those corners on commit 4c21c98, with the core extracted (capacitance only) and the other blocks
-as schematics with estimated wire loads. In `pulse` the logic runs as XSPICE gates with the step
-capped at 0.2 ns, as in the wake bench.
+`make pulse CORNER=...`, `make stall CORNER=...` and `make dip CORNER=...` run one case at one
+corner, and `make recorded` runs all three at typical, ss at -40 C and ff at -40 C. The `pulse`
+and `stall` figures below are from `make pulse stall` at each of those corners on commit 4c21c98,
+with the core extracted (capacitance only) and the other blocks as schematics with estimated
+wire loads. In `pulse` and `dip` the logic runs as XSPICE gates with the step capped at 0.2 ns,
+as in the wake bench.
 
 ## Short enable pulse
 
@@ -56,6 +58,26 @@ fundamental mode (a third-harmonic start would run near three times the referenc
 ring has every node at about the same voltage, and no noise source is needed to leave that state.
 Stage 1 differs from the others by the kick device's drain, which is the likely reason the
 symmetric state does not hold, but we have not isolated it. No restart path has been added.
+
+## Enable dip
+
+The `dip` bench holds the input at +0.8 of full scale, raises `en` at 20 ns, drops it at 1000 ns
+for 20 ns while both rings run, and runs to 3.8 µs. The dip asserts the kick delay's reset, so
+the kick fires again when `en` returns. If a ring were still running then, the kick could add two
+edges and leave it in a three-edge mode near three times its frequency (design review E5). The
+post script reads the run as the wake bench does from the rising edge after the dip, fails it if
+the dip is longer than 50 ns or comes less than 500 ns after the first rise, and fails it if
+either ring then settles above 45 MHz.
+
+| corner | ring start-up after the dip | wake to valid codes | count error | code range | fastest settled ring | run |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 174.2 ns | 642.7 ns | 0% | 2.28 counts | 31.1 MHz | `dip`, extracted core |
+| ss_n40C_1v62 | 247.7 ns | 761.1 ns | 0% | 2.38 counts | 19.6 MHz | `dip`, extracted core |
+| ff_n40C_1v98 | 128.2 ns | 642.5 ns | 0% | 2.50 counts | 42.1 MHz | `dip`, extracted core |
+
+These come from `make dip` at each corner on commit cb7b4d2. The start-up after the dip equals
+the start-up of a wake from a long power-down within 3 ns, so the 20 ns dip stops both rings and
+they restart in their fundamental mode. The hot corners were not run.
 
 ## Failures
 
