@@ -55,7 +55,8 @@ in `signoff/pending`) and SIGNOFF PASS for `signoff/isetta_core.toml`. The core 
 estimated wire loads. In the mixed benches the logic runs as XSPICE gates made from the RTL
 (`flow/synth_gates.ys`), and in `supply` as its synthesised kit cells at transistor level.
 Commits after dd2e9d3 change only the documents and add the recorded `dip` run (a bench, its post
-script and a make target), which is outside CI. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
+script and a make target), which is outside CI. A second clean-clone run, of commit 1a9258a, gave
+the same figures in 30 minutes wall and 149 CPU minutes and ended the same way. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
