@@ -10,8 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import counts  # noqa: E402
 import periods  # noqa: E402
-import runfolder  # noqa: E402
-import wake_post  # noqa: E402
+import pulse_post  # noqa: E402
 
 RAW_FILE = "dip.raw"
 DIP_MAX = 50e-9         # low time of en, so that the run is the short dip it claims
@@ -37,19 +36,10 @@ def read_wake(path, vdd, extra=()):
 
 
 def main(argv=None):
-    # The wake bench's measurement, with the first run dropped from the en edges it reads.
-    counts.read_run = read_wake
-    wake_post.RAW_FILE = RAW_FILE
-    try:
-        folder, vdd = runfolder.folder_and_supply("Wake after a short en dip, from dip.raw.",
-                                                  RAW_FILE, argv)
-        wake = wake_post.measure(folder, vdd)
-    except (ValueError, OSError) as err:
-        print(f"dip_post: {err}", file=sys.stderr)
+    wake = pulse_post.measure(RAW_FILE, "Wake after a short en dip, from dip.raw.", read_wake,
+                              "dip_post", argv)
+    if wake is None:
         return 1
-
-    print(wake_post.table(wake))
-    print()
     figures = wake.figures()
     figures["fmax_mhz"] = max(wake.settled.values()) / 1e6
     for name, value in figures.items():

@@ -31,20 +31,26 @@ def read_wake(path, vdd, extra=()):
     return dataclasses.replace(run, enable=(rises[1:], np.array([])))
 
 
-def main(argv=None):
-    # The wake bench's measurement, with the pulse dropped from the en edges it reads.
-    counts.read_run = read_wake
-    wake_post.RAW_FILE = RAW_FILE
+def measure(raw_file, description, reader, tag, argv=None):
+    """The wake bench's measurement of raw_file, with en's edges as the reader leaves them."""
+    counts.read_run = reader
+    wake_post.RAW_FILE = raw_file
     try:
-        folder, vdd = runfolder.folder_and_supply("Wake after a short en pulse, from pulse.raw.",
-                                                  RAW_FILE, argv)
+        folder, vdd = runfolder.folder_and_supply(description, raw_file, argv)
         wake = wake_post.measure(folder, vdd)
     except (ValueError, OSError) as err:
-        print(f"pulse_post: {err}", file=sys.stderr)
-        return 1
-
+        print(f"{tag}: {err}", file=sys.stderr)
+        return None
     print(wake_post.table(wake))
     print()
+    return wake
+
+
+def main(argv=None):
+    wake = measure(RAW_FILE, "Wake after a short en pulse, from pulse.raw.", read_wake,
+                   "pulse_post", argv)
+    if wake is None:
+        return 1
     for name, value in wake.figures().items():
         print(f"{name} = {value:.9g}")
     return 0

@@ -13,13 +13,10 @@ usage: gates_to_xspice.py GATES.json OUT.spice
 import json
 import sys
 
+from cells_to_spice import SUBCKT_PINS as PINS, NetlistError, port_pin
+
 MODULE = "isetta_fdc"
 SUBCKT = "isetta_fdc_xspice"
-PINS = (["clk", "en"]
-        + [f"qa{k}" for k in range(1, 8)]
-        + [f"qb{k}" for k in range(1, 8)]
-        + [f"code{k}" for k in range(4)]
-        + ["valid", "vdd", "vss"])
 INPUTS = PINS[:16]
 OUTPUTS = PINS[16:21]
 
@@ -35,23 +32,6 @@ GATES = {"$_AND_": "d_and", "$_NAND_": "d_nand", "$_OR_": "d_or", "$_NOR_": "d_n
          "$_XOR_": "d_xor", "$_XNOR_": "d_xnor"}
 
 
-class NetlistError(Exception):
-    pass
-
-
-def port_pin(name, index, width):
-    """Subcircuit pin of a Verilog port bit."""
-    if width == 1 and name in ("clk", "en", "valid"):
-        return name
-    if name == "ring_a" and index < 7:
-        return f"qa{index + 1}"
-    if name == "ring_b" and index < 7:
-        return f"qb{index + 1}"
-    if name == "code" and index < 4:
-        return f"code{index}"
-    raise NetlistError(f"port bit {name}[{index}] has no pin on the subcircuit")
-
-
 def convert(design):
     try:
         module = design["modules"][MODULE]
@@ -65,7 +45,8 @@ def convert(design):
         for index, bit in enumerate(port["bits"]):
             if isinstance(bit, str):
                 raise NetlistError(f"port {name} is tied to a constant")
-            names[bit] = "d_" + port_pin(name, index, len(port["bits"]))
+            bit_name = name if len(port["bits"]) == 1 else f"{name}[{index}]"
+            names[bit] = "d_" + port_pin(bit_name)
     missing = sorted(set(f"d_{pin}" for pin in INPUTS + OUTPUTS) - set(names.values()))
     if missing:
         raise NetlistError(f"no port bit for {', '.join(missing)}")

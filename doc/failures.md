@@ -288,3 +288,11 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   (0.12 fF against 0.25 fF), and ``vf`` at ff and −40 C then gives −0.074%, inside the row, with
   a near-zero scatter of 0.072%. The core's sign-off passes again (DRC, LVS, nonlinearity at five
   corners). A vss shield between the buses and the risers would remove the rest.
+
+## Via stack under the metal 4 pin bus too small
+
+- What failed: the first drawing with the pin buses on metal 4 failed DRC in both KLayout and
+  Magic (met3.6, 14 and 42 results): the metal 3 landing between via 2 and via 3 at each pin
+  riser was 0.16 um2.
+- Cause: the landing was drawn as the via's own 0.4 um square, under the 0.24 um2 least area.
+- Fix: a 0.4 by 0.7 um landing at each riser. DRC and LVS then pass.
