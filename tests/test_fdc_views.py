@@ -52,7 +52,9 @@ def _deck(folder):
     sources.append(f"ven en 0 {_pwl(_level_steps(EN_STEPS, 0))}")
     sources.append(f"vclk clk 0 PULSE(0 {VDD} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
 
-    cosim = COSIM_VIEW.read_text().replace("$ROOT", str(ROOT))
+    # ngspice resolves the binary from the run folder; some absolute paths failed to open.
+    shutil.copy(COSIM_BINARY, folder / "isetta_fdc.vvp")
+    cosim = COSIM_VIEW.read_text().replace("$ROOT/build/cosim/isetta_fdc.vvp", "./isetta_fdc.vvp")
     ports = " ".join(["clk", "en"] + pins)
     stop = FIRST_EDGE + CYCLES * PERIOD
     loads = "\n".join(f"c{view}{out} {view}_{out} 0 5f" for view in ("x", "c") for out in OUTPUTS)

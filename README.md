@@ -56,7 +56,11 @@ estimated wire loads. In the mixed benches the logic runs as XSPICE gates made f
 (`flow/synth_gates.ys`), and in `supply` as its synthesised kit cells at transistor level.
 Commits after dd2e9d3 change only the documents and add the recorded `dip` run (a bench, its post
 script and a make target), which is outside CI. A second clean-clone run, of commit 1a9258a, gave
-the same figures in 30 minutes wall and 149 CPU minutes and ended the same way. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
+the same figures in 30 minutes wall and 149 CPU minutes and ended the same way. A third, of commit
+5f53636 in a clone under `mktemp -d`, stopped after 24 seconds (1.3 CPU minutes) in the unit tests:
+the logic views test could not open the co-simulation binary by its absolute path there. The test
+now copies the binary into its run folder and passes in that clone; the whole of `.ci/run` was
+not repeated after that change. The model does not exist yet. Rows marked *pending* stand in `signoff/pending`.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|

@@ -296,3 +296,11 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   riser was 0.16 um2.
 - Cause: the landing was drawn as the via's own 0.4 um square, under the 0.24 um2 least area.
 - Fix: a 0.4 by 0.7 um landing at each riser. DRC and LVS then pass.
+
+## Logic views test could not open the co-simulation binary
+
+- What failed: in a clone under `mktemp -d`, `tests/test_fdc_views.py` read every co-simulated
+  word as 0, because ngspice reported "Unable to open input file" for the Icarus binary named by
+  its absolute path. The same test passed in clones elsewhere.
+- Cause: not isolated beyond the path; signoff's own runs copy the binary into the run folder.
+- Fix: the test copies the binary into its run folder and names it relative to it.
