@@ -5,9 +5,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CORNER ?= tt_027C_1v80
 BENCH ?= vf
-LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all setup build synth cosim stimulus layout unit signoff test run sim pending clean
+.PHONY: all setup build synth cosim model stimulus layout unit signoff test run sim pending clean
 
 all: build
 
@@ -16,15 +15,9 @@ setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # BUILD
-build: synth cosim stimulus layout
+build: synth flow cosim model stimulus layout
 
-synth: build/fdc/isetta_fdc.spice build/fdc/isetta_fdc_xspice.spice
-
-build/fdc/isetta_fdc.spice: rtl/isetta_fdc.sv flow/synth_cells.ys tools/cells_to_spice.py
-	mkdir -p build/fdc
-	ln -sfn $(LIBERTY) build/fdc/
-	yosys -q -l build/fdc/synth.log -s flow/synth_cells.ys
-	python3 tools/cells_to_spice.py build/fdc/isetta_fdc.v $@
+synth: build/fdc/isetta_fdc_xspice.spice
 
 # The mixed benches run the logic as XSPICE primitives, which step back with the analog solver.
 build/fdc/isetta_fdc_xspice.spice: rtl/isetta_fdc.sv flow/synth_gates.ys tools/gates_to_xspice.py
@@ -32,12 +25,33 @@ build/fdc/isetta_fdc_xspice.spice: rtl/isetta_fdc.sv flow/synth_gates.ys tools/g
 	yosys -q -s flow/synth_gates.ys
 	python3 tools/gates_to_xspice.py build/fdc/isetta_fdc_gates.json $@
 
+# The supply bench simulates the routed netlist, with its clock tree, taps and decaps.
+.PHONY: flow
+
+flow: build/fdc/isetta_fdc.spice
+
+build/fdc/isetta_fdc.spice: rtl/isetta_fdc.sv flow/fdc_flow.sh flow/config.mk flow/isetta_fdc.sdc \
+  flow/isetta_fdc_post_cts.tcl flow/cdl_to_spice.py
+	PDK_ROOT=$(PDK_ROOT) bash flow/fdc_flow.sh build/flow $@
+
 # The co-simulated RTL is kept to check the XSPICE view against it (tests/test_fdc_views.py).
 cosim: build/cosim/isetta_fdc.vvp
 
 build/cosim/isetta_fdc.vvp: rtl/isetta_fdc.sv benches/isetta_fdc_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -Wall -Wno-timescale -s isetta_fdc_cosim -o $@ benches/isetta_fdc_cosim.sv rtl/isetta_fdc.sv
+
+# The model is compiled once; its bench runs it at each corner with that corner's parameters.
+# The waivers are for a model that initialises its state where it is declared and samples en
+# on the clock that en also gates.
+MODEL_SOURCES := model/isetta_model_tb.sv model/isetta_model.sv rtl/isetta_fdc.sv
+VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-PROCASSINIT -Wno-SYNCASYNCNET
+
+model: build/model/isetta_model
+
+build/model/isetta_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module isetta_model_tb -Mdir build/model/obj -o ../isetta_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 
 # The bench stimuli are written from their step plans and never committed.
 stimulus: build/stimulus/vf_stimulus.spice build/stimulus/top_stimulus.spice build/stimulus/core_vf_stimulus.spice
@@ -113,6 +127,16 @@ crossings: build
 	@for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml vf --corner $$corner || exit 1; \
 	done
+
+# DATASHEET
+# doc/datasheet.md and its plots are written from a whole sign-off run of both configurations,
+# named by RUN (its commit and date, say).
+SIGNOFF_OUT ?= build/signoff
+
+.PHONY: datasheet
+
+datasheet:
+	python3 tools/datasheet.py $(SIGNOFF_OUT) --run "$(RUN)"
 
 pending:
 	@cat signoff/pending

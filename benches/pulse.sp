@@ -1,6 +1,8 @@
 isetta pulse: a 5 ns en pulse, then a normal wake to valid codes at +0.8 of full scale
 * SUPPLY AND DRIVE
-vsup vdd 0 {vdd}
+vsup board 0 {vdd}
+xpackage board vdd package
+.include package.spice
 vinp inp_drv 0 0.72
 vinn inn_drv 0 0.48
 rinp inp_drv inp 500

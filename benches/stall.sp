@@ -1,7 +1,9 @@
 isetta stall: each ring stalled by its pin at vdd, the other pin at vss, then released to mid-scale
 * SUPPLY AND DRIVE
 * Ring B stalls from 600 to 900 ns with inp at vdd, ring A from 1500 to 1800 ns with inn at vdd.
-vsup vdd 0 {vdd}
+vsup board 0 {vdd}
+xpackage board vdd package
+.include package.spice
 vinp inp_drv 0 PWL(0 0.6 600n 0.6 601n {vdd} 900n {vdd} 901n 0.6 1500n 0.6 1501n 0 1800n 0 1801n 0.6)
 vinn inn_drv 0 PWL(0 0.6 600n 0.6 601n 0 900n 0 901n 0.6 1500n 0.6 1501n {vdd} 1800n {vdd} 1801n 0.6)
 rinp inp_drv inp 500

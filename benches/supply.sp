@@ -8,7 +8,13 @@ isetta supply: supply and pin currents of the whole circuit, logic as its kit ce
 .param vp_off=0.75 vn_off=0.45 en_on=0
 
 * SUPPLY AND DRIVE
-vsup vdd 0 {vdd}
+* The current is read at the macro's pin, behind the package and its decap, because the board
+* current of a power-down window settles only as the decap's charge does.
+vsup board 0 {vdd}
+xpackage board vdd_pin package
+.include package.spice
+* pin current meter, turned to read negative as a supply does
+vpin vdd vdd_pin 0
 vinp inp_drv 0 {vp_off}
 vinn inn_drv 0 {vn_off}
 rinp inp_drv inp 500
@@ -20,7 +26,7 @@ rclk clk_drv clk 50
 
 * CIRCUIT
 xtop inp inn clk en qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 gclk en_fdc vdd 0 isetta_top
-xfdc gclk en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 code0 code1 code2 code3 valid vdd 0 isetta_fdc
+xfdc gclk code0 code1 code2 code3 en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 valid 0 vdd isetta_fdc
 
 * OUTPUT LOAD
 ccode0 code0 0 5f
@@ -31,14 +37,14 @@ cvalid valid 0 5f
 
 .include ../ip/isetta_top.spice
 
-.save i(vsup) i(vinp) i(vinn)
+.save i(vpin) i(vinp) i(vinn)
 
 .control
 * POWER-DOWN: INP HIGH, INN LOW
 * The step may be 2 ns: only the clock edges move, and they set their own steps.
 tran 1n 1.002u 0 2n
-meas tran idd_a1 avg i(vsup) from=0.202u to=0.602u
-meas tran idd_a2 avg i(vsup) from=0.602u to=1.002u
+meas tran idd_a1 avg i(vpin) from=0.202u to=0.602u
+meas tran idd_a2 avg i(vpin) from=0.602u to=1.002u
 meas tran inp_a1 avg i(vinp) from=0.202u to=0.602u
 meas tran inp_a2 avg i(vinp) from=0.602u to=1.002u
 meas tran inn_a1 avg i(vinn) from=0.202u to=0.602u
@@ -56,8 +62,8 @@ alterparam vp_off=0.45
 alterparam vn_off=0.75
 reset
 tran 1n 1.002u 0 2n
-meas tran idd_b1 avg i(vsup) from=0.202u to=0.602u
-meas tran idd_b2 avg i(vsup) from=0.602u to=1.002u
+meas tran idd_b1 avg i(vpin) from=0.202u to=0.602u
+meas tran idd_b2 avg i(vpin) from=0.602u to=1.002u
 meas tran inp_b1 avg i(vinp) from=0.202u to=0.602u
 meas tran inp_b2 avg i(vinp) from=0.602u to=1.002u
 meas tran inn_b1 avg i(vinn) from=0.202u to=0.602u
@@ -76,7 +82,7 @@ alterparam vn_off=0.6
 alterparam en_on=1
 reset
 tran 1n 0.722u 0 0.5n
-meas tran idd_on avg i(vsup) from=0.422u to=0.722u
+meas tran idd_on avg i(vpin) from=0.422u to=0.722u
 
 * FIGURES
 * Each power-down figure is the worse pin order over the second window. The first window is

@@ -2,7 +2,9 @@ isetta top: whole circuit across full scale, -0.8 to +0.8 in five steps
 .include ../build/stimulus/top_stimulus.spice
 
 * SUPPLY AND DRIVE
-vsup vdd 0 {vdd}
+vsup board 0 {vdd}
+xpackage board vdd package
+.include package.spice
 rinp inp_drv inp 500
 rinn inn_drv inn 500
 ren en_drv en 50

@@ -4,7 +4,10 @@ isetta vf: tuning curve of the front end, rings through their restorers
 * SUPPLY AND DRIVE
 * Each pin is driven through 500 ohm. Clock and enable come through 50 ohm with 100 ps edges.
 * The clock stops high once the clock gate has opened, since no sampler is clocked here.
-vsup vdd 0 {vdd}
+* Vsup in the stimulus feeds the macro through the package and raises vdd in the supply steps.
+xpackage board vdd package
+.include package.spice
+vspare spare 0 {vdd}
 rinp inp_drv inp 500
 rinn inn_drv inn 500
 ren en_drv en 50
@@ -37,16 +40,17 @@ cenfdc en_fdc 0 40f
 
 * RESTORER SWITCHING POINT
 * A spare restorer on a ramp over the whole run, through about a ring stage's output resistance,
-* with the wire and one idle flop on its output as on the others. Its header is held on.
+* with the wire and one idle flop on its output as on the others. Its header is held on. It has a
+* supply of its own at vdd, because the ramp can cross its switching point in a supply step.
 rramp ramp_drv ramp 10k
 cramp ramp 0 8f
-xswitch ramp switched 0 vdd 0 isetta_restore
+xswitch ramp switched 0 spare 0 isetta_restore
 cswitched switched 0 6f
-xswload 0 switched 0 0 vdd vdd swload sky130_fd_sc_hd__dfxtp_1
+xswload 0 switched 0 0 spare spare swload sky130_fd_sc_hd__dfxtp_1
 
 .include ../ip/isetta_front.spice
 
-.save v(en) v(inp_drv) v(inn_drv) v(ramp) v(switched)
+.save v(en) v(inp_drv) v(inn_drv) v(ramp) v(switched) v(vdd)
 + v(xtop.pa1) v(xtop.pa2) v(xtop.pa3) v(xtop.pa4) v(xtop.pa5) v(xtop.pa6) v(xtop.pa7)
 + v(xtop.pb1) v(xtop.pb2) v(xtop.pb3) v(xtop.pb4) v(xtop.pb5) v(xtop.pb6) v(xtop.pb7)
 + v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7)
@@ -57,6 +61,6 @@ xswload 0 switched 0 0 vdd vdd swload sky130_fd_sc_hd__dfxtp_1
 
 .control
 run
-write vf.raw v(en) v(inp_drv) v(inn_drv) v(ramp) v(switched) v(xtop.pa1) v(xtop.pa2) v(xtop.pa3) v(xtop.pa4) v(xtop.pa5) v(xtop.pa6) v(xtop.pa7) v(xtop.pb1) v(xtop.pb2) v(xtop.pb3) v(xtop.pb4) v(xtop.pb5) v(xtop.pb6) v(xtop.pb7) v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
+write vf.raw v(en) v(inp_drv) v(inn_drv) v(ramp) v(switched) v(vdd) v(xtop.pa1) v(xtop.pa2) v(xtop.pa3) v(xtop.pa4) v(xtop.pa5) v(xtop.pa6) v(xtop.pa7) v(xtop.pb1) v(xtop.pb2) v(xtop.pb3) v(xtop.pb4) v(xtop.pb5) v(xtop.pb6) v(xtop.pb7) v(ra1) v(ra2) v(ra3) v(ra4) v(ra5) v(ra6) v(ra7) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
 .endc
 .end

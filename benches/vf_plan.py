@@ -15,6 +15,11 @@ RAIL_WINDOW = 200e-9
 EDGE = 1e-9
 COMMON = 0.6
 SUPPLY = "vdd"  # a level at the supply, written as {vdd} for the deck to resolve
+# The supply steps repeat the steps at +-0.8 of full scale with vdd 30 mV higher at the board.
+# That moves fd about 60 times the fit's timestep noise at typical and is under 2% of vdd, so the
+# difference stands for the slope. At 1.98 V the step reaches 2.01 V.
+SUPPLY_STEP = 0.03
+SUPPLY_VIDS = (-0.24, 0.24)
 
 FULL_SCALE = [round(0.06 * k, 9) for k in range(-5, 6)]
 NEAR_ZERO = [-10e-3, -2e-3, -1e-3, -0.5e-3, 0.5e-3, 1e-3, 2e-3, 10e-3]
@@ -24,18 +29,21 @@ RAILS = [(0.0, 0.0), (SUPPLY, SUPPLY), (0.0, SUPPLY), (SUPPLY, 0.0)]  # (inp, in
 @dataclass(frozen=True)
 class Step:
     index: int
-    kind: str     # full, near or rail
+    kind: str     # full, near, supply or rail
     vid: object   # volts, None on the rail steps
     inp: object   # volts or SUPPLY
     inn: object
     start: float
     window_start: float
     stop: float
+    supply: float = 0.0  # volts added to vdd at the board
 
     @property
     def label(self):
         if self.kind == "rail":
             return f"inp {_name(self.inp)} inn {_name(self.inn)}"
+        if self.kind == "supply":
+            return f"{self.vid * 1e3:+.1f} mV vdd{self.supply * 1e3:+g}m"
         return f"{self.vid * 1e3:+.1f} mV"
 
 
@@ -55,13 +63,19 @@ def steps():
     levels += [("near", vid) for vid in NEAR_ZERO if vid > 0]
     levels += [("full", vid) for vid in FULL_SCALE if vid > 0]
 
-    plan = [(kind, vid, *_pins(vid)) for kind, vid in levels]
-    plan += [("rail", None, inp, inn) for inp, inn in RAILS]
+    # Each supply step follows the step at its input, which is its reference.
+    plan = []
+    for kind, vid in levels:
+        plan.append((kind, vid, *_pins(vid), 0.0))
+        if kind == "full" and any(abs(vid - level) < 1e-9 for level in SUPPLY_VIDS):
+            plan.append(("supply", vid, *_pins(vid), SUPPLY_STEP))
+    plan += [("rail", None, inp, inn, 0.0) for inp, inn in RAILS]
 
     found, start = [], LEAD
-    for index, (kind, vid, inp, inn) in enumerate(plan):
+    for index, (kind, vid, inp, inn, supply) in enumerate(plan):
         stop = round(start + SETTLE + (RAIL_WINDOW if kind == "rail" else WINDOW), 15)
-        found.append(Step(index, kind, vid, inp, inn, start, round(start + SETTLE, 15), stop))
+        found.append(Step(index, kind, vid, inp, inn, start, round(start + SETTLE, 15), stop,
+                          supply))
         start = stop
     return found
 
@@ -73,7 +87,15 @@ def stop_time():
 # STIMULUS TEXT
 
 def _level(value):
-    return "{vdd}" if value == SUPPLY else f"{value:.9g}"
+    if value == SUPPLY:
+        return "{vdd}"
+    if isinstance(value, str):
+        return value
+    return f"{value:.9g}"
+
+
+def _supply_level(rise):
+    return SUPPLY if rise == 0 else f"{{vdd{rise:+.9g}}}"
 
 
 def _time(seconds):
@@ -121,6 +143,8 @@ def stimulus_text():
     ]
     lines += _pwl("Vinp", "inp_drv", _staircase([step.inp for step in plan], lead_inp, plan))
     lines += _pwl("Vinn", "inn_drv", _staircase([step.inn for step in plan], lead_inn, plan))
+    lines += _pwl("Vsup", "board", _staircase([_supply_level(step.supply) for step in plan],
+                                              SUPPLY, plan))
     lines += _pwl("Ven", "en_drv", [(0.0, 0.0), (EN_RISE, 0.0), (EN_RISE + 0.1e-9, SUPPLY),
                                     (stop, SUPPLY)])
     lines += _pwl("Vramp", "ramp_drv", [(0.0, 0.0), (stop, SUPPLY)])

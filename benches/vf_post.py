@@ -26,6 +26,9 @@ RAIL_MIN_PERIODS = 2
 SETTLE_PCT = 0.1
 START_TOLERANCE = 0.1
 DRIVE_TOLERANCE = 1e-6  # volts between the planned and the simulated drive
+# The macro's vdd must rise by the planned step within this fraction. The package drops under
+# 1 mV at full current, so a larger miss means a stimulus from another plan.
+SUPPLY_TOLERANCE = 0.1
 RINGS = {"A": ("xtop.pa", "ra"), "B": ("xtop.pb", "rb")}  # raw and restored prefixes
 
 
@@ -45,6 +48,7 @@ class StepResult:
     freq: dict = field(default_factory=dict)     # ring to Hz, 0 when stalled
     halves: dict = field(default_factory=dict)   # ring to Hz in the earlier and later half
     stalled: list = field(default_factory=list)
+    supply_rise: float = 0.0  # volts at the macro's vdd over the reference step
 
     @property
     def fd(self):
@@ -76,7 +80,7 @@ def load(run_dir, plan):
         raise PostError(
             f"time axis covers {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, "
             f"the bench needs 0 to {stop * 1e9:g} ns")
-    names = ["v(en)", "v(inp_drv)", "v(inn_drv)", "v(ramp)", "v(switched)"]
+    names = ["v(en)", "v(inp_drv)", "v(inn_drv)", "v(ramp)", "v(switched)", "v(vdd)"]
     names += [f"v({prefix}{phase})" for prefixes in RINGS.values() for prefix in prefixes
               for phase in range(1, PHASES + 1)]
     return Waves(time, {name: plot.vector(name) for name in names})
@@ -152,6 +156,42 @@ def startup(waves, edges, results, vdd):
     return max(started) - enable[0]
 
 
+def window_mean(time, signal, start, stop):
+    """Time-weighted mean of a signal over a window."""
+    chosen = (time >= start) & (time <= stop)
+    if np.count_nonzero(chosen) < 2:
+        raise PostError(f"fewer than two samples in {start * 1e9:g} to {stop * 1e9:g} ns")
+    time, signal = time[chosen], signal[chosen]
+    return float(np.sum(np.diff(time) * (signal[1:] + signal[:-1]) / 2) / (time[-1] - time[0]))
+
+
+def supply_sensitivity(waves, results):
+    """fd per volt of the macro's vdd at each supply step, against the step at the same input."""
+    nominal = {round(result.step.vid, 9): result for result in results
+               if result.step.kind == "full"}
+    found = {}
+    for result in results:
+        step = result.step
+        if step.kind != "supply":
+            continue
+        reference = nominal.get(round(step.vid, 9))
+        if reference is None:
+            raise PostError(f"step {step.label} has no full-scale step at its input")
+        rise = (window_mean(waves.time, waves["v(vdd)"], step.window_start, step.stop)
+                - window_mean(waves.time, waves["v(vdd)"], reference.step.window_start,
+                              reference.step.stop))
+        if abs(rise - step.supply) > SUPPLY_TOLERANCE * step.supply:
+            raise PostError(f"step {step.label}: vdd at the macro rises {rise * 1e3:.2f} mV over "
+                            f"step {reference.step.label}, the plan raises it "
+                            f"{step.supply * 1e3:g} mV; rerun make build")
+        result.supply_rise = rise
+        found[round(step.vid, 9)] = (result.fd - reference.fd) / rise
+    for vid in vf_plan.SUPPLY_VIDS:
+        if round(vid, 9) not in found:
+            raise PostError(f"the plan has no supply step at {vid:+g} V")
+    return found
+
+
 def fastest(results):
     """Fastest ring over the given steps, in Hz."""
     return max(max(result.freq.values()) for result in results)
@@ -194,6 +234,7 @@ def measure(run_dir, vdd):
     full = [result for result in results if result.step.kind == "full"]
     near = [result for result in results if result.step.kind == "near"]
     rail = [result for result in results if result.step.kind == "rail"]
+    supply = [result for result in results if result.step.kind == "supply"]
 
     # linearity: the line through full scale, the deviation over every point
     x = np.array([result.step.vid for result in full])
@@ -206,7 +247,7 @@ def measure(run_dir, vdd):
 
     # settling inside each window
     drifts = [(abs(linearity.percent_of_span(result.drift(ring), span)), result, ring)
-              for result in full + near for ring in RINGS]
+              for result in full + near + supply for ring in RINGS]
     worst, result, ring = max(drifts, key=lambda item: item[0])
     if worst > SETTLE_PCT:
         raise Unsettled(f"step {result.step.label}: ring {ring} moves {worst:.4f}% of span "
@@ -228,6 +269,12 @@ def measure(run_dir, vdd):
             gaps.append(transition_gap(rises, falls, result.step.window_start, result.step.stop,
                                        result.freq[ring]))
 
+    # supply sensitivity, also referred to the input through the mean gain over full scale
+    sensitivity = supply_sensitivity(waves, results)
+    positive = sensitivity[round(max(vf_plan.SUPPLY_VIDS), 9)]
+    negative = sensitivity[round(min(vf_plan.SUPPLY_VIDS), 9)]
+    gain = span / np.ptp(x)
+
     figures = {
         "span_mhz": span / 1e6,
         "nl_pct": linearity.deviation_pct(np.concatenate([x, near_x]),
@@ -247,6 +294,10 @@ def measure(run_dir, vdd):
         "pulse_min_ns": shortest_pulse(edges, full + near) * 1e9,
         "gap_min": min(gaps),
         "start_n08_ns": startup(waves, edges, results, vdd) * 1e9,
+        "fd_vdd_pos_mhz_v": positive / 1e6,
+        "fd_vdd_neg_mhz_v": negative / 1e6,
+        "vin_vdd_pos_mv_v": positive / gain * 1e3,
+        "vin_vdd_neg_mv_v": negative / gain * 1e3,
     }
     return results, line, span, figures
 
@@ -258,16 +309,18 @@ def table(results, line, span):
             f"{'dev % span':>12}{'drift %':>9}  note"]
     for result in results:
         step = result.step
-        if step.kind == "rail":
-            deviation = drift = ""
-        else:
-            deviation = f"{linearity.percent_of_span(result.fd - line(step.vid), span):+.4f}"
+        deviation = drift = ""
+        if step.kind != "rail":
             drift = max(abs(linearity.percent_of_span(result.drift(ring), span))
                         for ring in RINGS)
             drift = f"{drift:.4f}"
+        if step.kind in ("full", "near"):
+            deviation = f"{linearity.percent_of_span(result.fd - line(step.vid), span):+.4f}"
         note = " ".join(f"{ring} stalled" for ring in result.stalled)
         if not note and step.kind != "full":
             note = step.kind
+        if result.supply_rise:
+            note += f", vdd {result.supply_rise * 1e3:+.2f} mV at the macro"
         rows.append(f"{step.index:>4}  {step.label:<18}{result.freq['A'] / 1e6:>11.5f}"
                     f"{result.freq['B'] / 1e6:>11.5f}{result.fd / 1e6:>+11.5f}"
                     f"{deviation:>12}{drift:>9}  {note}".rstrip())

@@ -67,9 +67,10 @@ later step (step 2: corners, mismatch and the drawn core; step 3: model, logic b
      - With ``en`` high during the supply ramp the registers never reset.
      - serious
      - ``en`` must be low during the supply ramp (datasheet). The reset test starts from unknown
-       registers. The logic's own bench with random initial state is step 3.
-     - ``fdc_reset``; ``fdc_bench`` in step 3
-     - run (``fdc_reset``)
+       registers in Icarus with the macro's clock gating and ``en`` low from power-up, and reads
+       every register. The logic's bench starts from random registers in Verilator.
+     - ``fdc_reset`` (rows ``fdc_reset`` and ``fdc_reset_registers``), ``fdc_bench``
+     - run
    * - R8
      - A ring clamped to 0 V in power-down can start from the symmetric state.
      - serious
@@ -82,10 +83,13 @@ later step (step 2: corners, mismatch and the drawn core; step 3: model, logic b
    * - R9
      - An asynchronous clear of the output word can be captured as a partial word.
      - moderate
-     - ``code`` has a synchronous reset and changes only on clock edges. ``valid`` is cleared
-       asynchronously, since the clock is gated off when ``en`` falls.
-     - ``fdc_bench`` dropping ``en`` at many clock phases, step 3
-     - step 3
+     - The word register has a synchronous reset and changes only on clock edges. ``valid`` is
+       cleared asynchronously, since the clock is gated off when ``en`` falls, and ``code`` is
+       the word gated by ``valid``, so every code bit falls after ``valid`` does.
+     - ``fdc_bench`` dropping and raising ``en`` at 40 phases of the clock, with pulses and dips
+       shorter than a clock; it checks at every edge of the ungated clock that ``valid`` high
+       comes only with the whole count
+     - run
    * - R10
      - The frequency window is narrow: too fast at ff or too little span at ss.
      - serious
@@ -128,10 +132,12 @@ later step (step 2: corners, mismatch and the drawn core; step 3: model, logic b
      - The samplers share the logic's clock edge outside the timed block, so a routed clock tree
        later than the sampler output can make the logic capture the new sample.
      - serious
-     - The logic's flow will constrain the 14 sample inputs with the samplers' least and largest
-       clock-to-output delay from the clock gate output, with the clock propagated.
-     - ``fdc_flow`` hold slack, step 3
-     - step 3
+     - The logic's flow constrains the 14 sample inputs with the samplers' least and largest
+       clock-to-output delay (0.18 ns from the fast Liberty, 0.78 ns from the slow one, into a
+       short wire and one input pin) against the clock at the block's port, with the clock
+       propagated, so the hold check sees the block's own tree delay.
+     - ``fdc_flow`` hold slack at the slow and fast corners with a 5% derate
+     - run
 
 Review of the first circuit
 ---------------------------
@@ -207,10 +213,16 @@ Review of the first circuit
    * - D5
      - Supply ripple reaches fd through the rings' unequal supply sensitivity.
      - moderate
-     - Package and grid impedance in the whole-circuit benches, fd per volt printed. This comes
-       with the model and the datasheet.
-     - ``wake``, ``top``, a supply-sensitivity figure
-     - open (listed)
+     - An estimated package and grid (3 nH and 0.2 ohm of bond wires and leads, 200 pF of chip
+       decap with 1 ohm ESR, 2 ohm of grid) feeds vdd in ``vf``, ``wake``, ``top``, ``supply``,
+       the model's transistor runs and the recorded runs. ``vf`` steps the board supply by 30 mV
+       at +0.8 and -0.8 of full scale and prints fd per volt of vdd and its input-referred
+       value. Measured on the schematic benches with the extracted core: -3.53 and +3.51 MHz/V
+       at typical, at most 0.15 mV of input per mV of supply (ff, 85 C), about half the
+       estimate, and of opposite sign at the two ends, so a higher vdd shrinks the span.
+     - ``vf`` ``fd_vdd_pos_mhz_v``, ``fd_vdd_neg_mhz_v``, ``vin_vdd_pos_mv_v``,
+       ``vin_vdd_neg_mv_v`` at five corners; ``wake``, ``top``
+     - run
    * - D6
      - Nothing checks that a ``vf`` window is settled, start-up is measured at one input only,
        worst-of picks are tested in one position, and a transition at a window's closing edge
@@ -224,17 +236,21 @@ Review of the first circuit
      - The stimulus check re-implements a sign-off check, ``make test`` passes with no
        configuration, and the circuit fault reruns the longest bench.
      - moderate
-     - Stimulus made in the build, ``make test`` fails with no configuration, the fault aimed at
-       a short row.
+     - Stimulus made in the build, ``make test`` fails with no configuration, faults aimed at
+       short rows. The crossed-phases fault later moved to the model's agreement row, which is
+       longer than ``wake`` but makes that fault also the one that moves a model figure, and a
+       second circuit fault runs the staircase at typical alone.
      - CI
      - run
    * - D8
      - ``code`` holds a random word after power-up with ``en`` low, because its reset is
        synchronous and the clock is gated off.
      - serious
-     - Comes with the logic's own bench and reset test.
-     - ``fdc_reset``
-     - open (listed)
+     - ``code`` is the word register gated by ``valid``, which has an asynchronous clear, so
+       ``code`` is 0 in power-down with no clock. This costs four AND gates and no flop.
+     - ``fdc_reset`` with no clock after power-up; ``fdc_bench`` requires ``code`` 0 whenever
+       ``valid`` is low
+     - run
    * - D9
      - A 5 ns ``en`` pulse and recovery from a ring stalled by a pin at a rail were never run.
      - moderate
@@ -256,7 +272,8 @@ Review of the first circuit
      - serious
      - The restorer's switching point catches the slow falling edge earlier, for a restored
        duty cycle near 50 %. ``vf`` prints ``gap_min``, aimed at 0.8 of T/14.
-     - ``vf`` at five corners; the model's SNDR later
+     - ``vf`` at five corners; the model, whose phases fall where the transistor sweep puts
+       them, gives the SNDR with this spacing
      - run
 
 Review of the changed ring

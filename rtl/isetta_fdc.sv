@@ -27,6 +27,7 @@ module isetta_fdc #(
   logic [2:0]            count_a;
   logic [2:0]            count_b;
   logic [3:0]            difference;
+  logic [3:0]            word;         // last whole count
 
   function automatic logic [2:0] popcount(input logic [6:0] bits);
     logic [2:0] sum;
@@ -81,8 +82,12 @@ module isetta_fdc #(
   // Synchronous reset only, so that the word never changes between clock edges.
   always_ff @(posedge clk)
     if (!run)
-      code <= '0;
+      word <= '0;
     else
-      code <= blank_done ? difference : code;
+      word <= blank_done ? difference : word;
+
+  // The clock is stopped in power-down, so code is gated by valid to be known there. Every code
+  // bit then falls after valid does, and no clock edge can take valid high with a partial word.
+  assign code = valid ? word : '0;
 
 endmodule

@@ -22,7 +22,8 @@ PLAN = vf_plan.steps()
 STOP = vf_plan.stop_time()
 FIGURES = ["span_mhz", "nl_pct", "nl_even_pct", "offset_pct", "near_zero_pct", "settle_pct",
            "fmax_mhz", "fmax_rail_mhz", "fa0_mhz", "fb0_mhz", "low_a_v", "low_b_v",
-           "restorer_vsw_v", "restorer_margin_v", "pulse_min_ns", "gap_min", "start_n08_ns"]
+           "restorer_vsw_v", "restorer_margin_v", "pulse_min_ns", "gap_min", "start_n08_ns",
+           "fd_vdd_pos_mhz_v", "fd_vdd_neg_mhz_v", "vin_vdd_pos_mv_v", "vin_vdd_neg_mv_v"]
 ENABLE = vf_plan.EN_RISE + 0.05e-9
 SWITCH_LEVEL = 0.95     # input of the spare restorer at its switching point
 RING_START = {"A": 70e-9, "B": 85e-9}
@@ -40,10 +41,22 @@ SHORT_PHASE = ("B", 2)     # ring and phase index with the odd duty cycle
 GLITCH_PHASE = ("A", 0)    # carries a 2 ns pulse in the settle time of step 3
 PHASE_SPREAD = 2e-5        # phase k runs at f (1 + PHASE_SPREAD (k - 3)), so only the mean is f
 
+# SYNTHETIC SUPPLY
+# The macro's vdd sits 0.3 mV under the board's and rises 29.7 mV in the supply steps, where each
+# ring moves by its slope times that rise. fd then moves +8 MHz/V at +0.24 V and -4 MHz/V at
+# -0.24 V.
+PIN_DROP = 0.3e-3
+PIN_RISE = 29.7e-3
+SUPPLY_SLOPES = {0.24: (12e6, 4e6), -0.24: (5e6, 9e6)}  # Hz/V of ring A and ring B
+
 
 def model_freqs(step):
     if step.kind == "rail":
         return RAIL_FREQS[(step.inp, step.inn)]
+    if step.kind == "supply":
+        slopes = SUPPLY_SLOPES[round(step.vid, 9)]
+        return tuple(freq + slope * PIN_RISE
+                     for freq, slope in zip(vid_freqs(step.vid), slopes))
     return vid_freqs(step.vid, step.kind)
 
 
@@ -166,6 +179,10 @@ def synthetic_waves(duty=0.4, overrides=None):
                                     + [times for times, _ in corners.values()]
                                     + [times for times, _ in shapes.values()]))
     waves = {name: np.interp(time, *shape) for name, shape in shapes.items()}
+    lifts = [0.0] + [PIN_RISE if step.kind == "supply" else 0.0 for step in PLAN]
+    pin = [lifts[0]] + [level for before, after in zip(lifts, lifts[1:])
+                        for level in (before, after)]
+    waves["v(vdd)"] = VDD - PIN_DROP + np.interp(time, step_corners, pin)
     lead = {"A": 0.5, "B": 0.5}
     for ring in "AB":
         for phase in range(7):
@@ -187,7 +204,7 @@ def write_vf_raw(folder, duty=0.4, swap=False, overrides=None, drop=(), cut=None
         names = {(("B" if ring == "A" else "A"), kind): prefix
                  for (ring, kind), prefix in names.items()}
     vectors = {name: waves[name] for name in ("v(en)", "v(inp_drv)", "v(inn_drv)", "v(ramp)",
-                                              "v(switched)")}
+                                              "v(switched)", "v(vdd)")}
     for kind in ("raw", "restored"):
         for ring in "AB":
             for phase in range(7):
@@ -253,6 +270,9 @@ def expected_figures(duty=0.4, swap=False):
             gaps.append(np.diff(merged).min() * 14 * freqs[step.index][column])
     lead = vid_freqs(vf_plan.LEAD_VID)
     start = max(started(edges, ring, lead[column]) for column, ring in enumerate("AB"))
+    positive, negative = (sign * (SUPPLY_SLOPES[vid][0] - SUPPLY_SLOPES[vid][1])
+                          for vid in (0.24, -0.24))
+    gain = span / 0.6
     return {
         "span_mhz": span / 1e6,
         "nl_pct": 100 * max(np.max(np.abs(residual)), np.max(np.abs(near_residual)))
@@ -273,6 +293,10 @@ def expected_figures(duty=0.4, swap=False):
         / (fastest_b * (1 + PHASE_SPREAD * (SHORT_PHASE[1] - 3))),
         "gap_min": min(gaps),
         "start_n08_ns": (start - ENABLE) * 1e9,
+        "fd_vdd_pos_mhz_v": positive / 1e6,
+        "fd_vdd_neg_mhz_v": negative / 1e6,
+        "vin_vdd_pos_mv_v": positive / gain * 1e3,
+        "vin_vdd_neg_mv_v": negative / gain * 1e3,
     }
 
 
@@ -323,6 +347,9 @@ def test_expected_figures_are_not_degenerate():
                                                      rel=1e-12)
     assert 0.1 < expected["gap_min"] < 1
     assert 60 < expected["start_n08_ns"] < 200
+    assert expected["fd_vdd_pos_mhz_v"] == pytest.approx(8, rel=1e-12)
+    assert expected["fd_vdd_neg_mhz_v"] == pytest.approx(-4, rel=1e-12)
+    assert expected["vin_vdd_pos_mv_v"] == pytest.approx(8 / 24.54 * 0.6 * 1e3, rel=1e-12)
 
 
 # A lock zone near zero: with fd 0.5 MHz low at +2 mV the near-zero points hold the largest
@@ -345,9 +372,13 @@ def test_table_names_stalled_rings(known_run):
             if line.strip() and line.split()[0].isdigit()}
     assert len(rows) == len(PLAN)
     frozen, slow = ("A", "B") if swap else ("B", "A")
-    assert f"{frozen} stalled" in rows["21"]
-    assert f"{slow} stalled" in rows["22"]
-    assert "stalled" not in rows["19"] + rows["20"]
+    rails = [str(step.index) for step in PLAN if step.kind == "rail"]
+    assert f"{frozen} stalled" in rows[rails[2]]
+    assert f"{slow} stalled" in rows[rails[3]]
+    assert "stalled" not in rows[rails[0]] + rows[rails[1]]
+    for step in PLAN:
+        if step.kind == "supply":
+            assert "supply, vdd +29.70 mV at the macro" in rows[str(step.index)]
 
 
 def test_environment_gives_folder_and_supply(tmp_path):
@@ -360,9 +391,11 @@ def test_environment_gives_folder_and_supply(tmp_path):
 
 # Every phase with the same count of whole periods in the window, 20 MHz.
 @pytest.mark.parametrize("index, whole, accepted", [
-    (4, 2, True), (4, 1, False), (7, 2, True), (7, 1, False), (20, 2, True), (20, 1, None)])
+    (4, 2, True), (4, 1, False), (7, 2, True), (7, 1, False), (2, 2, True), (2, 1, False),
+    (22, 2, True), (22, 1, None)])
 def test_fewest_periods_per_kind_of_step(index, whole, accepted):
     step = PLAN[index]
+    assert step.kind == {4: "full", 7: "near", 2: "supply", 22: "rail"}[index]
     rises = [step.window_start + 7e-9 + phase * 1e-9 + np.arange(whole + 1) * 50e-9
              for phase in range(7)]
     if accepted is False:
@@ -379,20 +412,39 @@ def test_fewest_periods_per_kind_of_step(index, whole, accepted):
 @pytest.mark.parametrize("damage", ["missing vector", "truncated", "short time",
                                     "too few periods", "too few near zero", "no file",
                                     "no supply", "unsettled", "stale stimulus",
-                                    "restorer switches twice"])
+                                    "restorer switches twice", "no macro supply",
+                                    "supply not stepped", "supply stepped down",
+                                    "unsettled supply step"])
 def test_fault_exits_with_reason(tmp_path, damage):
     args = None
     reasons = {"unsettled": "moves", "stale stimulus": "rerun make build",
-               "restorer switches twice": "switches 2 times"}
+               "restorer switches twice": "switches 2 times", "no macro supply": "v(vdd)",
+               "supply not stepped": "rises 0.00 mV", "supply stepped down": "rises -29.70 mV",
+               "unsettled supply step": "moves"}
+    supply_steps = [step for step in PLAN if step.kind == "supply"]
     if damage == "missing vector":
         write_vf_raw(tmp_path, drop=("v(rb4)",))
+    elif damage == "no macro supply":
+        write_vf_raw(tmp_path, drop=("v(vdd)",))
+    elif damage in ("supply not stepped", "supply stepped down"):
+        def flatten(time, vectors):
+            step = supply_steps[-1]
+            inside = (time >= step.window_start - 10e-9) & (time <= step.stop)
+            level = VDD - PIN_DROP - (0.0 if damage == "supply not stepped" else PIN_RISE)
+            vectors["v(vdd)"] = np.where(inside, level, vectors["v(vdd)"])
+        write_vf_raw(tmp_path, change=flatten)
+    elif damage == "unsettled supply step":
+        # ring A 100 kHz slower in the later part of the window, as a rail still settling
+        step = supply_steps[0]
+        fa, fb = model_freqs(step)
+        write_vf_raw(tmp_path, overrides={step.index: [(0.0, fa, fb), (0.6, fa - 100e3, fb)]})
     elif damage == "truncated":
         path = write_vf_raw(tmp_path)
         path.write_bytes(path.read_bytes()[:-4096])
     elif damage == "short time":
         write_vf_raw(tmp_path, cut=PLAN[-1].stop - 50e-9)
     elif damage == "too few periods":
-        write_vf_raw(tmp_path, overrides={2: (6e6, 30e6)})
+        write_vf_raw(tmp_path, overrides={3: (6e6, 30e6)})
     elif damage == "too few near zero":
         write_vf_raw(tmp_path, overrides={6: (30e6, 6e6)})
     elif damage == "no supply":
@@ -418,6 +470,31 @@ def test_fault_exits_with_reason(tmp_path, damage):
     assert result.stderr.strip()
     assert reasons.get(damage, "") in result.stderr
     assert not re.search(r"^\s*\S+\s*=", result.stdout, re.MULTILINE)
+
+
+# The steps at +0.24 and -0.24 V must not be confused: with the slopes exchanged between
+# them, the two figures exchange too.
+def test_supply_figures_follow_their_steps(tmp_path, monkeypatch):
+    monkeypatch.setitem(SUPPLY_SLOPES, 0.24, (5e6, 9e6))
+    monkeypatch.setitem(SUPPLY_SLOPES, -0.24, (12e6, 4e6))
+    write_vf_raw(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["fd_vdd_pos_mhz_v"] == pytest.approx(-4, rel=1e-6)
+    assert figures["fd_vdd_neg_mhz_v"] == pytest.approx(8, rel=1e-6)
+    assert figures["vin_vdd_neg_mv_v"] == pytest.approx(8 / 24.54 * 0.6 * 1e3, rel=1e-6)
+
+
+# A macro supply that rises 28 mV, not the planned 30 mV, still gives the slopes themselves.
+def test_supply_figures_use_the_rise_at_the_macro(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "PIN_RISE", 28e-3)
+    write_vf_raw(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["fd_vdd_pos_mhz_v"] == pytest.approx(8, rel=1e-6)
+    assert figures["fd_vdd_neg_mhz_v"] == pytest.approx(-4, rel=1e-6)
 
 
 def test_settled_window_passes_below_the_band(tmp_path):
@@ -475,21 +552,31 @@ def pwl_points(text, source):
     body = re.search(rf"^{source} \S+ 0 PWL\(([^)]*)\)", joined, re.MULTILINE).group(1)
     tokens = body.split()
     times = [float(token.rstrip("n")) * 1e-9 for token in tokens[0::2]]
-    levels = [VDD if token == "{vdd}" else float(token) for token in tokens[1::2]]
+    levels = []
+    for token in tokens[1::2]:
+        supply = re.fullmatch(r"\{vdd([-+][0-9.e-]+)?\}", token)
+        levels.append(VDD + float(supply.group(1) or 0) if supply else float(token))
     return np.array(times), np.array(levels)
 
 
 def test_plan_order_and_timing():
     kinds = [step.kind for step in PLAN]
-    assert kinds == ["full"] * 5 + ["near"] * 4 + ["full"] + ["near"] * 4 + ["full"] * 5 \
-        + ["rail"] * 4
+    assert kinds == ["full"] * 2 + ["supply"] + ["full"] * 3 + ["near"] * 4 + ["full"] \
+        + ["near"] * 4 + ["full"] * 4 + ["supply"] + ["full"] + ["rail"] * 4
     full = [step.vid for step in PLAN if step.kind == "full"]
     assert full == pytest.approx(np.linspace(-0.3, 0.3, 11))
-    vids = [step.vid for step in PLAN if step.kind != "rail"]
+    vids = [step.vid for step in PLAN if step.kind in ("full", "near")]
     assert np.all(np.diff(vids) > 0) and np.max(np.diff(vids)) <= 0.06 + 1e-12
+    for step in PLAN:
+        if step.kind == "supply":
+            before = PLAN[step.index - 1]
+            assert before.kind == "full" and before.vid == step.vid
+            assert step.supply == pytest.approx(0.03) and before.supply == 0
+    assert sorted(step.vid for step in PLAN if step.kind == "supply") \
+        == pytest.approx([-0.24, 0.24])
     assert [step.vid * 1e3 for step in PLAN if step.kind == "near"] \
         == pytest.approx([-10, -2, -1, -0.5, 0.5, 1, 2, 10])
-    assert [(step.inp, step.inn) for step in PLAN[19:]] \
+    assert [(step.inp, step.inn) for step in PLAN[21:]] \
         == [(0.0, 0.0), ("vdd", "vdd"), (0.0, "vdd"), ("vdd", 0.0)]
     assert PLAN[0].start == vf_plan.LEAD
     for before, step in zip(PLAN, PLAN[1:]):
@@ -498,7 +585,7 @@ def test_plan_order_and_timing():
         assert step.window_start - step.start == pytest.approx(60e-9)
         window = 200e-9 if step.kind == "rail" else 300e-9
         assert step.stop - step.window_start == pytest.approx(window)
-    stop = vf_plan.LEAD + 19 * 360e-9 + 4 * 260e-9
+    stop = vf_plan.LEAD + 21 * 360e-9 + 4 * 260e-9
     assert vf_plan.stop_time() == pytest.approx(stop)
     match = re.search(r"^\.param vf_stop=(\S+)$", vf_plan.stimulus_text(), re.MULTILINE)
     assert float(match.group(1)) == pytest.approx(stop, rel=1e-12)
@@ -517,6 +604,18 @@ def test_stimulus_lead_enable_and_ramp():
         == pytest.approx([0, 0, VDD / 2, VDD, VDD], abs=1e-9)
     ramp = pwl_points(text, "Vramp")
     assert np.interp([0, STOP / 2, STOP], *ramp) == pytest.approx([0, VDD / 2, VDD], abs=1e-12)
+
+
+def test_stimulus_supply_in_every_window():
+    supply = pwl_points(vf_plan.stimulus_text(), "Vsup")
+    assert np.all(np.diff(supply[0]) > 0)
+    assert supply[0][-1] == pytest.approx(vf_plan.stop_time())
+    for moment in (0, 100e-9, vf_plan.LEAD):
+        assert np.interp(moment, *supply) == pytest.approx(VDD, abs=1e-12)
+    for step in PLAN:
+        expected = VDD + (0.03 if step.kind == "supply" else 0.0)
+        for moment in (step.start + 2e-9, step.window_start, step.stop - 1e-12):
+            assert np.interp(moment, *supply) == pytest.approx(expected, abs=1e-12)
 
 
 def test_stimulus_levels_in_every_window():

@@ -2,21 +2,25 @@
 """Write the converter logic's gate netlist as XSPICE digital primitives.
 
 The input is the JSON that flow/synth_gates.ys writes: the RTL synthesised to Yosys's own simple
-gates and flip-flops. The output is one subcircuit with the pins of the logic's kit-cell netlist,
-its analog-to-digital bridges at the inputs and digital-to-analog bridges at the outputs. Unlike a
-co-simulated Verilog view, every XSPICE primitive steps back with the analog solver when it
-rejects a time step, so the codes of a long mixed run stay exact.
+gates and flip-flops. The output is one subcircuit, with analog-to-digital bridges at the inputs
+and digital-to-analog bridges at the outputs. Unlike a co-simulated Verilog view, every XSPICE
+primitive steps back with the analog solver when it rejects a time step, so the codes of a long
+mixed run stay exact.
 
 usage: gates_to_xspice.py GATES.json OUT.spice
 """
 
 import json
+import re
 import sys
-
-from cells_to_spice import SUBCKT_PINS as PINS, NetlistError, port_pin
 
 MODULE = "isetta_fdc"
 SUBCKT = "isetta_fdc_xspice"
+PINS = (["clk", "en"]
+        + [f"qa{k}" for k in range(1, 8)]
+        + [f"qb{k}" for k in range(1, 8)]
+        + [f"code{k}" for k in range(4)]
+        + ["valid", "vdd", "vss"])
 INPUTS = PINS[:16]
 OUTPUTS = PINS[16:21]
 
@@ -30,6 +34,27 @@ EDGE_DELAY = "10p"      # the flop primitive adds this to either delay (its defa
 # Two-input gates map one to one; the inverter has a primitive of its own.
 GATES = {"$_AND_": "d_and", "$_NAND_": "d_nand", "$_OR_": "d_or", "$_NOR_": "d_nor",
          "$_XOR_": "d_xor", "$_XNOR_": "d_xnor"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def port_pin(bit):
+    """Subcircuit pin of a port bit such as ring_a[0]."""
+    match = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", bit)
+    name, index = match.group(1), match.group(2)
+    if index is None and name in ("clk", "en", "valid"):
+        return name
+    if index is not None:
+        index = int(index)
+        if name == "ring_a" and index < 7:
+            return f"qa{index + 1}"
+        if name == "ring_b" and index < 7:
+            return f"qb{index + 1}"
+        if name == "code" and index < 4:
+            return f"code{index}"
+    raise NetlistError(f"port bit {bit} has no pin on the subcircuit")
 
 
 def convert(design):

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Turn the routed CDL of isetta_fdc into the SPICE subcircuit that the benches simulate.
+
+usage: cdl_to_spice.py ROUTED.cdl KIT_CELLS.spice OUT.spice
+"""
+
+import re
+import sys
+
+MODULE = "isetta_fdc"
+
+# The supply bench connects the subcircuit by position, so any other order is an error.
+PINS = (["clk"] + [f"code_{k}" for k in range(4)] + ["en"]
+        + [f"ring_a_{k}" for k in range(7)] + [f"ring_b_{k}" for k in range(7)]
+        + ["valid", "vss", "vdd"])
+
+
+class NetlistError(Exception):
+    pass
+
+
+def logical_lines(path):
+    lines = []
+    with open(path) as handle:
+        for line in handle.read().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    return lines
+
+
+def kit_pins(path):
+    pins = {}
+    for line in logical_lines(path):
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            pins[fields[1]] = [field for field in fields[2:] if "=" not in field]
+    if not pins:
+        raise NetlistError(f"no .subckt in {path}")
+    return pins
+
+
+def convert(cdl_path, kit):
+    names = {}
+
+    # Bus bits such as last_a\[6\] become last_a_6, in lower case like the rest of the project.
+    def net(name):
+        plain = name.replace("\\", "")
+        mapped = re.sub(r"\[(\d+)\]", r"_\1", plain).lower()
+        if not re.fullmatch(r"[a-z0-9_]+", mapped):
+            raise NetlistError(f"net {name} has no plain SPICE name")
+        if names.setdefault(mapped, plain) != plain:
+            raise NetlistError(f"nets {names[mapped]} and {plain} both become {mapped}")
+        return mapped
+
+    header = None
+    body = []
+    ended = False
+    instances = set()
+    for line in logical_lines(cdl_path):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if header is not None or fields[1] != MODULE:
+                raise NetlistError(f"unexpected subcircuit {fields[1]}")
+            header = [net(pin) for pin in fields[2:]]
+        elif keyword == ".ends":
+            ended = True
+        elif keyword.startswith("x") and header is not None and not ended:
+            label, nodes, cell = keyword, fields[1:-1], fields[-1]
+            if cell not in kit:
+                raise NetlistError(f"{label} is a {cell}, which the kit's cell netlist lacks")
+            if len(nodes) != len(kit[cell]):
+                raise NetlistError(f"{label} has {len(nodes)} nodes, {cell} has {len(kit[cell])} pins")
+            if label in instances:
+                raise NetlistError(f"instance {label} appears twice")
+            instances.add(label)
+            body.append(" ".join([label] + [net(node) for node in nodes] + [cell]))
+        else:
+            raise NetlistError(f"unexpected line: {line[:60]}")
+
+    if header is None or not ended:
+        raise NetlistError(f"no complete subcircuit {MODULE}")
+    if header != PINS:
+        raise NetlistError(f"pins are {' '.join(header)}, expected {' '.join(PINS)}")
+    return header, body
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    cdl_path, kit_path, target = argv[1:]
+    try:
+        header, body = convert(cdl_path, kit_pins(kit_path))
+    except (OSError, NetlistError) as err:
+        print(f"cdl_to_spice: {err}", file=sys.stderr)
+        return 1
+    text = [f"* Routed netlist of {MODULE}, written by OpenROAD's write_cdl; do not edit.",
+            f"* {len(body)} kit cells of sky130_fd_sc_hd, with the clock tree, taps, decaps and fillers.",
+            f".subckt {MODULE} {' '.join(header)}",
+            *body,
+            f".ends {MODULE}"]
+    with open(target, "w") as handle:
+        handle.write("\n".join(text) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

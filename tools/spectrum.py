@@ -1,0 +1,152 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+DC_BINS = 2           # bins 0 and 1 hold the Hann window's DC leakage
+SIGNAL_HALF_WIDTH = 1  # a coherent tone under a Hann window fills its bin and one each side
+HARMONICS = 5
+# A coherent tone leaves nothing two bins away; leakage of a tone a tenth of a bin off is
+# about -30 dB there, so -60 dB marks a record that is not coherent.
+LEAKAGE_LIMIT_DB = -60.0
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+@dataclass
+class Record:
+    mode: str
+    fs: float
+    samples: int
+    codes: np.ndarray
+    sine_bin: int = 0
+    level_dbfs: float = 0.0
+    vid: float = 0.0
+    extra: dict = None
+
+
+# RECORD FILES
+
+def _header_value(header, key, kind, path):
+    try:
+        return kind(header[key])
+    except KeyError:
+        raise SpectrumError(f"{path}: no '# {key}' line") from None
+    except ValueError:
+        raise SpectrumError(f"{path}: '# {key}' is not a {kind.__name__}: {header[key]!r}") from None
+
+
+def read_record(path):
+    """Codes of a model run, one signed integer a line, with '# key value' lines around them."""
+    path = Path(path)
+    header, codes = {}, []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text:
+            continue
+        if text.startswith("#"):
+            parts = text[1:].split()
+            if len(parts) != 2:
+                raise SpectrumError(f"{path}:{number}: header line is not '# key value'")
+            header[parts[0]] = parts[1]
+            continue
+        try:
+            codes.append(int(text))
+        except ValueError:
+            raise SpectrumError(f"{path}:{number}: not a code: {text!r}") from None
+
+    mode = header.get("mode")
+    if mode not in ("sine", "dc"):
+        raise SpectrumError(f"{path}: mode is {mode!r}, not sine or dc")
+    samples = _header_value(header, "samples", int, path)
+    if len(codes) != samples:
+        raise SpectrumError(f"{path}: {len(codes)} codes, the header promises {samples}")
+    record = Record(mode, _header_value(header, "fs_hz", float, path), samples,
+                    np.array(codes, dtype=float))
+    if mode == "sine":
+        record.sine_bin = _header_value(header, "bin", int, path)
+        record.level_dbfs = _header_value(header, "level_dbfs", float, path)
+    else:
+        record.vid = _header_value(header, "vid_v", float, path)
+    record.extra = {key: value for key, value in header.items()
+                    if key not in ("mode", "samples", "fs_hz", "bin", "level_dbfs", "vid_v")}
+    return record
+
+
+# SPECTRUM
+
+@dataclass
+class Analysis:
+    sndr_db: float
+    sfdr_db: float
+    snr_db: float
+    noise_floor_dbfs: float   # in-band noise without harmonics, against a full-scale sine
+    band_bins: int
+
+
+def _group(power, centre, width=SIGNAL_HALF_WIDTH):
+    return power[centre - width:centre + width + 1].sum()
+
+
+def _alias(harmonic_bin, samples):
+    folded = harmonic_bin % samples
+    return min(folded, samples - folded)
+
+
+def analyse(codes, sine_bin, band_hz, fs, level_dbfs):
+    """SNDR, SFDR and noise of a coherent sine record in the band from DC to band_hz."""
+    codes = np.asarray(codes, dtype=float)
+    samples = len(codes)
+    if samples < 64 or samples & (samples - 1):
+        raise SpectrumError(f"{samples} samples: the record must be a power of two of 64 or more")
+    band_bins = int(math.floor(band_hz * samples / fs))
+    if band_bins >= samples // 2:
+        raise SpectrumError("the band reaches the Nyquist frequency")
+    if not DC_BINS + SIGNAL_HALF_WIDTH <= sine_bin <= band_bins - SIGNAL_HALF_WIDTH:
+        raise SpectrumError(f"sine bin {sine_bin} is not inside the band's bins "
+                            f"{DC_BINS + SIGNAL_HALF_WIDTH} to {band_bins - SIGNAL_HALF_WIDTH}")
+    if math.gcd(sine_bin, samples) != 1:
+        raise SpectrumError(f"sine bin {sine_bin} shares a factor with {samples} samples, so the "
+                            "record repeats within itself")
+
+    window = np.hanning(samples + 1)[:samples]  # periodic Hann
+    power = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
+
+    peak = DC_BINS + int(np.argmax(power[DC_BINS:band_bins + 1]))
+    if peak != sine_bin:
+        raise SpectrumError(f"the largest in-band bin is {peak}, the sine was put at {sine_bin}")
+    signal = _group(power, sine_bin)
+    for side in (sine_bin - 2, sine_bin + 2):
+        leak = 10 * math.log10(max(power[side], 1e-300) / signal)
+        if leak > LEAKAGE_LIMIT_DB:
+            raise SpectrumError(f"bin {side} holds {leak:.1f} dB of the sine: the record is not "
+                                "coherent or not whole")
+
+    in_band = np.zeros(len(power), dtype=bool)
+    in_band[DC_BINS:band_bins + 1] = True
+    in_band[sine_bin - SIGNAL_HALF_WIDTH:sine_bin + SIGNAL_HALF_WIDTH + 1] = False
+    noise_distortion = power[in_band].sum()
+
+    # largest spur: the three-bin group around the largest remaining bin
+    spur_bin = int(np.flatnonzero(in_band)[np.argmax(power[in_band])])
+    spur_bin = min(max(spur_bin, DC_BINS + SIGNAL_HALF_WIDTH), band_bins - SIGNAL_HALF_WIDTH)
+    spur = _group(power, spur_bin)
+
+    # harmonics taken out of the noise
+    noise_only = in_band.copy()
+    for harmonic in range(2, HARMONICS + 1):
+        centre = _alias(harmonic * sine_bin, samples)
+        low, high = centre - SIGNAL_HALF_WIDTH, centre + SIGNAL_HALF_WIDTH + 1
+        noise_only[max(low, 0):high] = False
+    noise = power[noise_only].sum() * in_band.sum() / max(noise_only.sum(), 1)
+
+    return Analysis(
+        sndr_db=10 * math.log10(signal / noise_distortion),
+        sfdr_db=10 * math.log10(signal / spur),
+        snr_db=10 * math.log10(signal / noise),
+        noise_floor_dbfs=10 * math.log10(noise / signal) + level_dbfs,
+        band_bins=band_bins,
+    )

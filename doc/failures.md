@@ -304,3 +304,40 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   its absolute path. The same test passed in clones elsewhere.
 - Cause: not isolated beyond the path; signoff's own runs copy the binary into the run folder.
 - Fix: the test copies the binary into its run folder and names it relative to it.
+
+## Model sweep windows too short at ss and −40 C
+
+- What failed: the first `model` bench fitted each ring over 240 ns windows and stopped at ss,
+  −40 C with "ring a at −0.300 V: 1 whole periods in 460 to 700 ns".
+- Cause: the slowest ring there runs near 12 MHz, so a 240 ns window can hold two rising edges
+  of a phase and a single whole period. The typical run had passed with three.
+- Fix: 300 ns windows, as in `vf`, which hold at least two whole periods at every corner.
+
+## Model fit following edge noise
+
+- What failed: with 300 ns windows the tuning fit at typical went to order 6, and the model's
+  SNDR moved by 1.9 dB between two sweeps that differed only in window length.
+- Cause: the stop rule asked for a largest residual under 0.01% of span, below the 0.03% by which
+  fits over the two halves of one settled window differ from edge timing alone.
+- Fix: the fit stops at the lowest order under 0.03% of span. Typical and both slow corners then
+  take order 2.
+
+## Noise analyses without an AC input
+
+- What failed: the first noise deck aborted both `.noise` runs ("Noise input source vdrv has no
+  AC value").
+- Cause: ngspice needs an input source with an AC value for input-referred noise, even where
+  only the output noise is read.
+- Fix: a separate AC source on its own resistor is the noise input, so the AC analysis of the
+  node capacitance is not disturbed.
+
+## Code unknown after power-up
+
+- What failed: design review D8. After power-up with `en` low, `code` held whatever its flops
+  came up with, because its reset was synchronous and the clock is gated off in power-down. The
+  old reset test ran its clock through power-down and did not see it; run with the macro's
+  gating, the old RTL gives 169 unknown outputs.
+- Cause: the rule that `code` changes only on clock edges was kept by a synchronous reset alone.
+- Fix: the word register keeps its synchronous reset, and `code` is that word gated by `valid`,
+  which has an asynchronous clear. The reset test now starts without a clock and reads every
+  register.
