@@ -42,13 +42,13 @@ cvalid valid 0 5f
 .control
 * POWER-DOWN: INP HIGH, INN LOW
 * The step may be 2 ns: only the clock edges move, and they set their own steps.
-tran 1n 1.002u 0 2n
-meas tran idd_a1 avg i(vpin) from=0.202u to=0.602u
-meas tran idd_a2 avg i(vpin) from=0.602u to=1.002u
-meas tran inp_a1 avg i(vinp) from=0.202u to=0.602u
-meas tran inp_a2 avg i(vinp) from=0.602u to=1.002u
-meas tran inn_a1 avg i(vinn) from=0.202u to=0.602u
-meas tran inn_a2 avg i(vinn) from=0.602u to=1.002u
+tran 1n 0.602u 0 2n
+meas tran idd_a1 avg i(vpin) from=0.202u to=0.402u
+meas tran idd_a2 avg i(vpin) from=0.402u to=0.602u
+meas tran inp_a1 avg i(vinp) from=0.202u to=0.402u
+meas tran inp_a2 avg i(vinp) from=0.402u to=0.602u
+meas tran inn_a1 avg i(vinn) from=0.202u to=0.402u
+meas tran inn_a2 avg i(vinn) from=0.402u to=0.602u
 let pin_a1 = (abs(inp_a1) + abs(inn_a1) + abs(abs(inp_a1) - abs(inn_a1)))/2
 let pin_a2 = (abs(inp_a2) + abs(inn_a2) + abs(abs(inp_a2) - abs(inn_a2)))/2
 * The next run starts a new plot, so these values are carried in variables.
@@ -61,13 +61,13 @@ set pin_a2_val = "$&pin_a2"
 alterparam vp_off=0.45
 alterparam vn_off=0.75
 reset
-tran 1n 1.002u 0 2n
-meas tran idd_b1 avg i(vpin) from=0.202u to=0.602u
-meas tran idd_b2 avg i(vpin) from=0.602u to=1.002u
-meas tran inp_b1 avg i(vinp) from=0.202u to=0.602u
-meas tran inp_b2 avg i(vinp) from=0.602u to=1.002u
-meas tran inn_b1 avg i(vinn) from=0.202u to=0.602u
-meas tran inn_b2 avg i(vinn) from=0.602u to=1.002u
+tran 1n 0.602u 0 2n
+meas tran idd_b1 avg i(vpin) from=0.202u to=0.402u
+meas tran idd_b2 avg i(vpin) from=0.402u to=0.602u
+meas tran inp_b1 avg i(vinp) from=0.202u to=0.402u
+meas tran inp_b2 avg i(vinp) from=0.402u to=0.602u
+meas tran inn_b1 avg i(vinn) from=0.202u to=0.402u
+meas tran inn_b2 avg i(vinn) from=0.402u to=0.602u
 let pin_b1 = (abs(inp_b1) + abs(inn_b1) + abs(abs(inp_b1) - abs(inn_b1)))/2
 let pin_b2 = (abs(inp_b2) + abs(inn_b2) + abs(abs(inp_b2) - abs(inn_b2)))/2
 set idd_b1_val = "$&idd_b1"

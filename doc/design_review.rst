@@ -5,10 +5,10 @@ The plan was reviewed before design by reading it against the requirements, work
 cases by hand (R1 to R12). A second review of the plan added three cases (S1 to S3). The first
 complete circuit was reviewed from its netlists, benches and a clean-clone sign-off run (D0 to
 D11), and the changed ring load was reviewed by hand before it was built (C1 to C4). The corner
-work added E1 to E5, and two proposed rail clamps were reviewed by hand (P1 to P8, Q1 to Q7). Each row
-gives the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. The status column says whether that test or run exists now or is left to a named
-later step (step 2: corners, mismatch and the drawn core; step 3: model, logic bench and flow).
+work added E1 to E5, two proposed rail clamps were reviewed by hand (P1 to P8, Q1 to Q7), and
+the model, the logic's flow and the package added F1 to F3. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. The status column
+says whether that test or run exists now.
 
 .. list-table::
    :header-rows: 1
@@ -54,8 +54,8 @@ later step (step 2: corners, mismatch and the drawn core; step 3: model, logic b
        50 kHz of fd.
      - moderate, estimate
      - ``vf`` adds points at 0.5, 1, 2 and 10 mV of either sign and prints ``near_zero_pct``.
-     - ``vf`` on the schematic; on the extracted core in step 2
-     - run (schematic)
+     - ``vf`` on the extracted core
+     - run
    * - R6
      - An input far beyond full scale can fold the popcount back.
      - serious
@@ -78,8 +78,8 @@ later step (step 2: corners, mismatch and the drawn core; step 3: model, logic b
        released after the rails are up. It is off in power-down, because a node held low there
        opens a path from the pin through R_i and the first stage.
      - ``wake`` ``start_ns`` at every corner; recorded runs of a 5 ns ``en`` pulse and of
-       recovery from a stalled ring in step 2
-     - run (``wake``)
+       recovery from a stalled ring
+     - run
    * - R9
      - An asynchronous clear of the output word can be captured as a partial word.
      - moderate
@@ -94,8 +94,8 @@ later step (step 2: corners, mismatch and the drawn core; step 3: model, logic b
      - The frequency window is narrow: too fast at ff or too little span at ss.
      - serious
      - Centre about 30 MHz at typical. Five locked corners including ff at 85 C.
-     - ``vf`` at all five corners; crossing runs in step 2
-     - run (corners)
+     - ``vf`` at all five corners; crossing runs
+     - run
    * - R11
      - A mismatch seed with a purely even bow has HD2 of about -46.6 dBc.
      - moderate
@@ -105,9 +105,10 @@ later step (step 2: corners, mismatch and the drawn core; step 3: model, logic b
    * - R12
      - Rows that must hold on extracted transistors run on an unchecked netlist.
      - serious
-     - A configuration of kind analog for ``isetta_core`` comes with the drawn core.
-     - ``signoff run`` on the core's configuration, step 2
-     - step 2
+     - A configuration of kind analog for ``isetta_core`` checks DRC and LVS of the drawn core
+       and holds the nonlinearity row on its extracted netlist.
+     - ``signoff run`` on the core's configuration
+     - run
    * - S1
      - The ring's resistor-limited falling edge makes a phase's low time about 3/7 of a period,
        so near 42 MHz a low pulse can fall between two samples and lose two transitions, while
@@ -123,11 +124,10 @@ later step (step 2: corners, mismatch and the drawn core; step 3: model, logic b
        them on the extracted core, so layout capacitance could take the span under 12 MHz with
        every row met.
      - serious
-     - The core's configuration of kind analog will hold ``span_mhz`` and ``fmax_mhz`` as well as
-       ``nl_pct`` on the extracted ``vf`` run, and the wire loads stay wherever the schematic core
-       is simulated.
-     - ``signoff run`` on the core's configuration, step 2
-     - step 2
+     - Every bench of the macro simulates the extracted core, so ``span_mhz`` and ``fmax_mhz``
+       stand on it at five corners. The wire loads that lie outside the core stay as estimates.
+     - ``vf`` at five corners on the extracted core
+     - run
    * - S3
      - The samplers share the logic's clock edge outside the timed block, so a routed clock tree
        later than the sampler output can make the logic capture the new sample.
@@ -189,8 +189,8 @@ Review of the first circuit
      - ``supply`` drives the pins to 0.45 and 0.75 V in both orders, each run from its own
        operating point, and prints both half-windows. The restorers get a header and a
        middle-node pull-down on ``sleep``. ``iin_pd`` is still 16.8 nA at ff and 85 C, through
-       the rail that the clamp holds at 0 V, and ``idd_pd`` has not settled between its two
-       half-windows.
+       the rail that the clamp holds at 0 V. ``idd_pd``, read at the macro's pin, is 8.3 and
+       7.9 nA in its two 200 ns windows at typical.
      - ``supply`` at every corner
      - open (listed)
    * - D3
@@ -385,6 +385,47 @@ which came out of the hand review of the rail clamp below.
      - The recorded ``dip`` run drops ``en`` for 20 ns while both rings run and fails if a ring
        then settles over 45 MHz or the wake figures miss their limits.
      - ``make dip`` at three corners
+     - run
+
+Findings of the model and logic work
+------------------------------------
+
+These were found by simulation while the model, the logic's flow and the package were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - F1
+     - With the logic as its routed netlist (a clkbuf_16 clock tree, 20 input delay buffers and
+       153 decap cells beside 27 flops) the active current at typical is 273.7 uA against the
+       280 uA row, 32 uA more than with the Yosys netlist. Little room is left for the logic.
+     - moderate
+     - None yet. A clkbuf_4 tree needed a hold buffer on every sample input and gave 280.3 uA.
+     - ``supply`` at typical with the routed netlist
+     - run
+   * - F2
+     - The power-down current read at an ideal source beside the macro was 20.5 nA at typical,
+       while behind the package the macro's pin draws 7.7 nA and the board 4.4 nA. The board
+       current of a power-down window settles only with the decap's charge.
+     - minor
+     - ``supply`` reads the current at the macro's pin, behind the package.
+     - ``supply`` ``idd_pd_na``
+     - run
+   * - F3
+     - At ff and -40 C the zero offset moves by about 0.06% of span with the window timing of the
+       ``vf`` plan alone (-0.074% before the supply steps were added, -0.013% after, with an ideal
+       supply in both), so its margin under the 0.1% row is smaller than one run shows. The
+       rings probably pull each other by a phase-dependent amount.
+     - moderate
+     - None. The row is held at five corners in every CI run.
+     - ``vf`` ``offset_pct`` at five corners
      - run
 
 Review of a diode-stack rail clamp

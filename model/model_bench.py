@@ -27,9 +27,9 @@ PHASES = 7
 BOLTZMANN = 1.380649e-23
 
 # SWEEP
-# Eleven input steps over full scale, each settled for 60 ns and fitted over the next 300 ns,
+# Seven input steps over full scale, each settled for 60 ns and fitted over the next 300 ns,
 # which holds two whole periods of the slowest ring at ss and -40 C.
-SWEEP_VID = [round(0.06 * k, 9) for k in range(-5, 6)]
+SWEEP_VID = [round(0.1 * k, 9) for k in range(-3, 4)]
 EN_RISE = 20e-9
 LEAD = 400e-9
 SETTLE = 60e-9
@@ -37,7 +37,7 @@ WINDOW = 300e-9
 CLOCK_CYCLES = 12        # the clock gate opens, then the clock stops high
 MIN_PERIODS = 2
 HYSTERESIS = 0.2         # of vdd
-MAX_ORDER = 6
+MAX_ORDER = 4            # leaves two degrees of freedom over seven points
 # The fit stops at the lowest order whose largest residual is under this share of the span.
 # Fits over the two halves of a settled window differ by up to 0.03% of span from edge timing
 # alone, so a closer fit would follow that noise.
@@ -46,7 +46,7 @@ FIT_TOLERANCE_PCT = 0.03
 # AGREEMENT RUN
 AGREE_VID = 0.8 * FULL_SCALE
 AGREE_CYCLES = 300
-AGREE_STOP = 3.9e-6
+AGREE_STOP = 3.75e-6     # valid rises 643 ns after en at every corner, then 300 words
 
 # MODEL RUNS
 SINE_SAMPLES = 16384

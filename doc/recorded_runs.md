@@ -11,7 +11,9 @@ corner, and `make recorded` runs all three at typical, ss at -40 C and ff at -40
 and `stall` figures below are from `make pulse stall` at each of those corners on commit 4c21c98,
 with the core extracted (capacitance only) and the other blocks as schematics with estimated
 wire loads. In `pulse` and `dip` the logic runs as XSPICE gates with the step capped at 0.2 ns,
-as in the wake bench.
+as in the wake bench. All three ran with an ideal supply. Their decks have since been fed
+through the package and grid estimate of the whole-circuit benches and the logic now gates
+`code` with `valid`, and the runs were not repeated after either change.
 
 ## Short enable pulse
 
