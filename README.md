@@ -97,6 +97,15 @@ described below the table. Rows marked *pending* stand in `signoff/pending`.
 | failed checks of the logic's testbench | 0 of 18416 words | 0 | none (Verilator) | RTL with the model | `fdc_bench` |
 | routing violations, setup and hold slack of the logic | 0, 2.82 ns, 0.130 ns | 0, at least 0, at least 0 | slow and fast Liberty, 5% derate | routed gates | `fdc_flow` |
 
+A second clean-clone run, of commit ba0fe23 with the shorter windows, ended the same way (exit 0,
+SIGNOFF OPEN with only `iin_pd` failing, SIGNOFF PASS for the core, all four faults caught) in
+60.3 minutes wall and 272 CPU minutes. It is at CI's 60-minute target on 8 cores and over the
+240 CPU minutes that a 2-core machine allows: the supply bench with the routed logic takes about
+12 CPU minutes a corner, the model about 9, and the crossed-phases fault reruns the model at five
+corners with only two or three at a time. Its figures differ from the table only in the model
+(worst SNDR 57.8 dB at ss, 85 C, SFDR 66.9 dB, agreement at most 0.16%) and in `idd_pd`
+(7.9 nA over the shorter windows).
+
 `signoff run signoff/isetta_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS on the drawn core, and holds the nonlinearity row on its extracted netlist. The planted
 faults are all caught: the layout fault (one strap via left out of a resistor leg) by LVS; the

@@ -104,3 +104,8 @@ transistor run at 3.75 µs, which still holds the 300 words.
   code range. The transistor mean is quantised to 1/300 of a count, 0.15% of the code range.
 - The crossed-phases fault reads 11.2 to 11.7% here, because the whole circuit's mean code falls
   to five sevenths while the model's, built from the front end, does not.
+
+The clean-clone CI run of commit ba0fe23, with the seven-point sweep, gave a worst SNDR of
+57.8 dB at ss and 85 C (58.8 dB at typical), SFDR 66.9 dB at typical and agreement at most 0.16%.
+The SNDR moves by about 1 dB between sweeps, because the fitted tuning curve and edge fractions
+move with the timestep noise of the transistor run.
