@@ -341,3 +341,12 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - Fix: the word register keeps its synchronous reset, and `code` is that word gated by `valid`,
   which has an asynchronous clear. The reset test now starts without a clock and reads every
   register.
+
+## Power-down current read at the board
+
+- What failed: with the package in `supply`, the current of the bench's source read 4.4 nA in
+  power-down at typical, while the macro's pin drew 7.7 nA in the same run, and the ideal source
+  without the package had read 20.5 nA.
+- Cause: the package's decap sits between the board source and the macro, so the board current of
+  a short window follows the decap's charge as well as the macro.
+- Fix: `supply` reads the current through a 0 V meter at the macro's pin, behind the package.
