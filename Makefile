@@ -99,19 +99,19 @@ sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # RECORDED RUNS
-# A 5 ns en pulse before a normal wake, each ring's restart after its pin has stalled it, and a
-# 20 ns dip of en while both rings run.
+# A 5 ns en pulse before a normal wake, each ring's restart after its pin has stalled it, a
+# 20 ns dip of en while both rings run, and the pin currents after en falls.
 # Their results stand in doc/recorded_runs.md. The post script's log holds each run's table.
-RECORDED_CORNERS ?= tt_027C_1v80 ss_n40C_1v62 ff_n40C_1v98
+RECORDED_CORNERS ?= tt_027C_1v80 ss_n40C_1v62 ff_085C_1v98
 
-.PHONY: recorded pulse stall dip
+.PHONY: recorded pulse stall dip rundown
 
 recorded: build
 	@for corner in $(RECORDED_CORNERS); do \
-	  $(MAKE) --no-print-directory pulse stall dip CORNER=$$corner || exit 1; \
+	  $(MAKE) --no-print-directory pulse stall dip rundown CORNER=$$corner || exit 1; \
 	done
 
-pulse stall dip: build
+pulse stall dip rundown: build
 	signoff sim benches/recorded.toml $@ --corner $(CORNER) --samples 0
 	@cat build/signoff/recorded.sim.$@/spec/$@/$(CORNER)/post.log
 

@@ -15,8 +15,8 @@ riso iso_drv iso 1k
 rkick kick_drv kick 1k
 
 * RAILS
-xheada vdd vddr_a sleep 0 isetta_header
-xheadb vdd vddr_b sleep 0 isetta_header
+xheada vdd vddr_a inn sleep 0 isetta_header
+xheadb vdd vddr_b inp sleep 0 isetta_header
 
 * CORE
 xcore inp inn iso kick vddr_a vddr_b pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4 pb5 pb6 pb7 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd 0 isetta_core

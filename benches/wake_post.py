@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +18,7 @@ WINDOW_PERIODS = 4
 START_TOLERANCE = 0.1
 STALL_PERIODS = 2        # longest gap between rising edges in the settled fit, in periods
 MIN_CYCLES = 200
-INPUT_FRACTION = 0.8     # of full scale, with the zero offset that vf holds
+INPUT_FRACTION = 0.8     # of full scale, with the zero offset that vf holds, signed
 
 
 class PostError(ValueError):
@@ -32,6 +33,7 @@ class Wake:
     fd_settle: float
     starts: dict         # ring to start time
     count: counts.Tally
+    fraction: float = INPUT_FRACTION
 
     @property
     def fd(self):
@@ -40,6 +42,7 @@ class Wake:
     def figures(self):
         return {
             "wake_ns": (max(self.valid, self.fd_settle) - self.enable) * 1e9,
+            "valid_margin_ns": (self.valid - self.fd_settle) * 1e9,
             "start_ns": (max(self.starts.values()) - self.enable) * 1e9,
             "count_error_pct": self.count.error_pct,
             "code_range": self.code_range,
@@ -48,10 +51,10 @@ class Wake:
     @property
     def code_range(self):
         """Code from -1 to +1 of full scale, in counts per clock."""
-        return self.count.mean_code * 2 / INPUT_FRACTION
+        return self.count.mean_code * 2 / self.fraction
 
 
-def measure(run_dir, vdd):
+def measure(run_dir, vdd, min_cycles=MIN_CYCLES, fraction=INPUT_FRACTION):
     run = counts.read_run(Path(run_dir) / RAW_FILE, vdd)
     enable = run.enable_rise()
     valid = run.valid_rise(enable)
@@ -87,11 +90,11 @@ def measure(run_dir, vdd):
     # count window, from the first word with valid high
     first = run.valid_edge(enable) - 1 - counts.LATENCY
     last = len(run.words.times) - 1 - counts.LATENCY
-    if last - first < MIN_CYCLES:
+    if last - first < min_cycles:
         raise PostError(f"{max(last - first, 0)} whole clock cycles after valid, "
-                        f"at least {MIN_CYCLES} needed")
+                        f"at least {min_cycles} needed")
     count = run.tally(first, last)
-    return Wake(enable, valid, settled, fd_settle, starts, count)
+    return Wake(enable, valid, settled, fd_settle, starts, count, fraction)
 
 
 def table(wake):
@@ -100,6 +103,7 @@ def table(wake):
         f"en rises            {wake.enable * 1e9:12.3f} ns",
         f"valid rises         {wake.valid * 1e9:12.3f} ns",
         f"fd settles          {wake.fd_settle * 1e9:12.3f} ns",
+        f"valid after settled {(wake.valid - wake.fd_settle) * 1e9:12.3f} ns",
         f"ring A starts       {wake.starts['A'] * 1e9:12.3f} ns",
         f"ring B starts       {wake.starts['B'] * 1e9:12.3f} ns",
         f"ring A settled      {wake.settled['A'] / 1e6:12.5f} MHz",
@@ -114,9 +118,19 @@ def table(wake):
 
 
 def main(argv=None):
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--fraction", type=float, default=INPUT_FRACTION,
+                        help="input of the run, in signed fractions of full scale")
+    parser.add_argument("--cycles", type=int, default=MIN_CYCLES,
+                        help="least whole clock cycles counted after valid")
+    options, rest = parser.parse_known_args(argv)
     try:
-        folder, vdd = runfolder.folder_and_supply("Figures of the wake bench from wake.raw.", "wake.raw", argv)
-        wake = measure(folder, vdd)
+        if not 0.1 <= abs(options.fraction) <= 1:
+            raise ValueError(f"an input of {options.fraction:g} of full scale gives no code range")
+        if options.cycles < 1:
+            raise ValueError(f"{options.cycles} cycles leave nothing to count")
+        folder, vdd = runfolder.folder_and_supply("Figures of the wake bench from wake.raw.", "wake.raw", rest)
+        wake = measure(folder, vdd, options.cycles, options.fraction)
     except (ValueError, OSError) as err:
         print(f"wake_post: {err}", file=sys.stderr)
         return 1

@@ -576,3 +576,65 @@ estimates from the kit's leakage tables, good to about a factor of 2.
      - none needed
      - none
      - not built
+
+Review of the rail tie
+----------------------
+
+The third proposal for the pin current removed the rail clamp. Each header became two hvt PMOS
+in series whose middle node is pulled to vss in power-down, so that the upper device's hot
+leakage never reaches the rail, and each rail was tied in power-down to its own ring's pin
+through one 20 kohm network unit and an NMOS switch on ``sleep``. The rail, the stage outputs,
+the source nodes and their p-wells then all rest at the pin's voltage, and no junction on the
+pin's path is forward biased. The change was reviewed by hand from the requirements and the
+changed plan before it was built, with operating points of one to three devices for the
+leakage figures. Leakage figures are good to about a factor of 2 and run-down times to about
+50%. Cases that came out fine are summarised in H4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - H1
+     - When ``en`` falls at ss, -40 C and 1.62 V with the pin at 0.75 V, a standard-Vt tie
+       switch has 0.87 V of gate drive against 0.75 V of back bias and passes only 0.7 to
+       1.0 uA. The rings take the rail down only to about 0.6 V above the pin, and the pin then
+       sources about 0.9 uA for about 1.5 us, under 5 nA only after 2.5 to 3.3 us. ``supply``
+       starts from an operating point with ``en`` low and cannot see this.
+     - moderate
+     - The tie switch is low-Vt (nfet_01v8_lvt, w=1 l=0.5), about 8.5 uA at 0.5 V there, which
+       brings the estimate under 1 us at every corner.
+     - recorded ``rundown`` run at tt, ss -40 C, ss 85 C and ff 85 C
+     - run
+   * - H2
+     - With the 20 kohm unit on the pin side its drop lifts the switch's source, and the peak
+       tie current falls from 18 to 5.8 uA at tt with the pin at 0.75 V.
+     - minor
+     - The unit sits on the rail side, so the switch's source is the pin itself.
+     - schematic, ``rundown``
+     - run
+   * - H3
+     - A pin above the input range in power-down at ss, -40 C, 1.62 V weakens the tie (0.6 Mohm
+       at 0.85 V, 23 Mohm at 0.95 V with a standard-Vt switch), and the rail takes 15 to over
+       100 us to settle. The resting pin current stays under 1 nA.
+     - minor
+     - Outside the input range. The low-Vt switch of H1 moves the cut-off up by about 0.1 V.
+     - none
+     - closed
+   * - H4
+     - Cases that hold: resting pin current at ff, 1.98 V, 85 C of 0.15 to 0.19 nA (kick and
+       isolation devices, junctions under 0.005 nA each), power-down supply current at typical
+       unchanged near 7.7 nA, header drop 12.6 mV at 60 uA at ss, -40 C, 1.62 V, 2 to 5 pC out
+       of each pin when ``en`` falls with the pin moved 30 to 60 mV for about 100 ns, start from
+       the pin level with the kick within six stage delays, a 5 ns ``en`` pulse, a 20 ns ``en``
+       dip, a stalled ring with its pin at either rail, and tie leakage of 1 to 6 pA while
+       converting, under 1 ppm of the network's current.
+     - none
+     - none needed
+     - ``supply`` at every corner, ``wake``, recorded ``pulse``, ``stall`` and ``dip``
+     - run

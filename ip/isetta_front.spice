@@ -11,8 +11,8 @@
 .subckt isetta_front inp inn clk en ra1 ra2 ra3 ra4 ra5 ra6 ra7 rb1 rb2 rb3 rb4 rb5 rb6 rb7 gclk en_fdc vdd vss
 * CONTROL AND SUPPLY
 xctrl clk en gclk en_fdc sleep iso kick vdd vss isetta_ctrl
-xheada vdd vddr_a sleep vss isetta_header
-xheadb vdd vddr_b sleep vss isetta_header
+xheada vdd vddr_a inn sleep vss isetta_header
+xheadb vdd vddr_b inp sleep vss isetta_header
 
 * RINGS
 xcore inp inn iso kick vddr_a vddr_b pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4 pb5 pb6 pb7 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd vss isetta_core

@@ -283,7 +283,7 @@ def noise_deck(env):
         + circuit_text("isetta_stage", "isetta_rnet", "isetta_leg")
         + ".param vm=0.9\n"
         "vsup vdd 0 {vdd}\n"
-        "xhead vdd vddr 0 0 isetta_header\n"
+        "xhead vdd vddr pin 0 0 isetta_header\n"
         "vdrv drv 0 0.6\n"
         "* stage under test: input and output held at the trip point, output current sensed\n"
         "rsrc drv pin 500\n"

@@ -513,16 +513,34 @@ def test_window_track_of_a_steady_ring():
     rises = [phase.rises for phase in ring_phases(knots)]
     stamps, freqs = counts.window_track(rises)
     np.testing.assert_allclose(freqs, 31.7e6, rtol=1e-9)
-    expected = [time_at(knots, 4 * window + 1 / 7) for window in range(1, len(stamps) + 1)]
+    # one window ends at every merged rising edge from the 29th on
+    expected = [time_at(knots, 4 + edge / 7) for edge in range(1, len(stamps) + 1)]
     np.testing.assert_allclose(stamps, expected, rtol=0, atol=1e-15)
 
 
-def test_window_track_follows_a_step_on_its_window_bounds():
-    knots = ring_knots(5e-9, [(30e6, "cycle", 8 + 1 / 7), (33e6, None, None)], 1e-6)
+def test_window_track_follows_a_step_one_edge_at_a_time():
+    step = 8 + 1 / 7
+    knots = ring_knots(5e-9, [(30e6, "cycle", step), (33e6, None, None)], 1e-6)
     rises = [phase.rises for phase in ring_phases(knots)]
     stamps, freqs = counts.window_track(rises)
-    np.testing.assert_allclose(freqs[:2], 30e6, rtol=1e-9)
-    np.testing.assert_allclose(freqs[2:], 33e6, rtol=1e-9)
+    before = stamps <= time_at(knots, step) + 1e-15
+    after = stamps >= time_at(knots, step + 4) - 1e-15
+    np.testing.assert_allclose(freqs[before], 30e6, rtol=1e-9)
+    np.testing.assert_allclose(freqs[after], 33e6, rtol=1e-9)
+    between = freqs[~before & ~after]
+    assert len(between) == 27
+    assert np.all(np.diff(between) >= 0) and np.all((between > 30e6) & (between < 33e6))
+
+
+def test_settling_after_a_step_is_found_within_one_window():
+    step = 8 + 1 / 7
+    knots = ring_knots(5e-9, [(30e6, "cycle", step), (33e6, None, None)], 1e-6)
+    rises = [phase.rises for phase in ring_phases(knots)]
+    stamps, freqs = counts.window_track(rises)
+    settled = counts.settle_time(stamps, freqs, 33e6, 0.12e6)
+    assert time_at(knots, step) < settled <= time_at(knots, step + 4) + 1e-15
+    # a band wider than the step is met by the first window
+    assert counts.settle_time(stamps, freqs, 33e6, 4e6) == stamps[0]
 
 
 def test_window_track_without_a_phase_is_not_a_number():

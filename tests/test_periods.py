@@ -282,3 +282,63 @@ def test_extra_bytes_after_ascii_values_raise(tmp_path):
         stream.write(b" 2\t2e-9\n")
     with pytest.raises(periods.RawFileError):
         periods.read_raw(tmp_path / "x.raw")
+
+
+# CURRENTS
+
+def decay(tau=100e-9, peak=-50e-6, start=1e-6, stop=3e-6, points=20001):
+    time = np.linspace(0, stop, points)
+    current = np.where(time < start, 0.0, peak * np.exp(-(time - start) / tau))
+    return time, current
+
+
+def test_charge_of_an_exponential_decay():
+    time, current = decay()
+    assert periods.charge(time, current, 1e-6, 3e-6) == pytest.approx(-50e-6 * 100e-9, rel=1e-3)
+    assert periods.charge(time, current, 0.2e-6, 0.8e-6) == 0
+
+
+def test_period_means_of_a_steady_current_and_a_ramp():
+    time = np.linspace(0, 100e-9, 1001)
+    stops, means = periods.period_means(time, np.full_like(time, 3e-9), 0, 10e-9)
+    np.testing.assert_allclose(stops, np.arange(1, 11) * 10e-9)
+    np.testing.assert_allclose(means, 3e-9, rtol=1e-9)
+    stops, means = periods.period_means(time, time * 1e-3, 20e-9, 10e-9)
+    np.testing.assert_allclose(means, (stops - 5e-9) * 1e-3, rtol=1e-9)
+
+
+def test_time_within_a_bound_of_an_exponential_decay():
+    time, current = decay()
+    stops, means = periods.period_means(time, current, 1e-6, 10e-9)
+    for bound in (5e-9, 50e-9):
+        # the period whose mean first falls under the bound ends within one period of the
+        # instant the decay crosses it
+        crossing = 1e-6 + 100e-9 * np.log(50e-6 / bound)
+        assert crossing <= periods.time_within(stops, means, bound) < crossing + 10e-9
+    # the sign of the current does not matter
+    assert periods.time_within(stops, -means, 5e-9) == periods.time_within(stops, means, 5e-9)
+    # means already under the bound are within it from the first period's start
+    assert periods.time_within(stops, means * 1e-6, 5e-9) == pytest.approx(1e-6)
+
+
+def test_time_within_a_bound_that_is_never_met_fails():
+    time, current = decay(tau=1e-6)
+    stops, means = periods.period_means(time, current, 1e-6, 10e-9)
+    with pytest.raises(periods.MeasureError, match="still"):
+        periods.time_within(stops, means, 5e-9)
+    with pytest.raises(periods.MeasureError, match="still"):
+        periods.time_within(stops, np.where(stops > 2e-6, np.nan, 0.0), 5e-9)
+
+
+@pytest.mark.parametrize("damage", ["nan", "backwards", "outside"])
+def test_garbled_current_fails(damage):
+    time, current = decay()
+    start = 1e-6
+    if damage == "nan":
+        current[500] = np.nan
+    elif damage == "backwards":
+        time[500] = time[498]
+    else:
+        start = 4e-6
+    with pytest.raises(periods.MeasureError):
+        periods.charge(time, current, start, start + 1e-7)

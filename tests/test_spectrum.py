@@ -134,3 +134,12 @@ def test_record_without_header_fails(tmp_path):
     path.write_text("1\n2\n")
     with pytest.raises(spectrum.SpectrumError):
         spectrum.read_record(path)
+
+
+def test_short_record_with_no_noise_bin_left_fails():
+    # 2048 samples leave bins 2 to 10 in the band, and a sine in bin 3 with its second and
+    # third harmonics covers all of them
+    codes = _record(sigma=0.01, sine_bin=3, samples=2048)
+    with pytest.raises(spectrum.SpectrumError, match="no in-band bin is left for noise"):
+        spectrum.analyse(codes, 3, BAND, FS, -1.0)
+    assert spectrum.analyse(_record(sigma=0.01, sine_bin=3, samples=4096), 3, BAND, FS, -1.0)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import test_counts as model  # noqa: E402
 
 VDD = model.VDD
-FIGURES = ["wake_ns", "start_ns", "count_error_pct", "code_range"]
+FIGURES = ["wake_ns", "valid_margin_ns", "start_ns", "count_error_pct", "code_range"]
 STOP = 3.0e-6
 ENABLE = 100e-9
 CLOCK_START = 103.9e-9
@@ -26,12 +26,13 @@ CREEP = {"A": 0.09e6, "B": 0.03e6}
 KICK_CYCLES = 3
 
 # SYNTHETIC WAKE-UP
-# Each ring runs KICK_CYCLES at twice its frequency, then NEAR off its frequency up to a bound of
-# its fd windows, which fall every four cycles from phi = 1/7, then CREEP off for two windows,
-# and then settles exactly. fd is outside the band of 0.12 MHz while either ring is NEAR off and
-# inside it from then on, so it settles at the end of the first window after the later ring
-# leaves NEAR. Ring A's NEAR lies inside twice the band and its CREEP outside half of it, so a
-# band off by a factor of 2 either way moves the answer.
+# Each ring runs KICK_CYCLES at twice its frequency, then NEAR off its frequency up to a whole
+# number of four-cycle blocks from phi = 1/7, then CREEP off for two blocks, and then settles
+# exactly. fd is outside the band of 0.12 MHz while either ring is NEAR off and inside it from
+# then on, so fd over windows of four whole periods that slide one edge at a time settles
+# within four periods after the later ring leaves NEAR. Ring A's NEAR lies inside twice the
+# band and its CREEP outside half of it, so a band off by a factor of 2 either way moves the
+# answer.
 # The kick period that straddles the switch is more than 10 % fast for phases 1 to 5 and less
 # for phase 6, so a ring starts at phi = KICK_CYCLES + 6/7.
 
@@ -69,14 +70,42 @@ def count_window(bench):
     return first, last
 
 
+def sliding_settle(bench, band=0.12e6):
+    """fd settling time from four-period windows ending at every rising edge, worked out
+    directly from the synthetic edges."""
+    tracks = {}
+    for ring in "AB":
+        rises = [phase.rises[phase.rises >= ENABLE] for phase in bench.phases[ring]]
+        merged = np.sort(np.concatenate(rises))
+        stamps, freqs = [], []
+        for first, last in zip(merged[:-28], merged[28:]):
+            fits = []
+            for edges in rises:
+                inside = edges[(edges >= first) & (edges <= last)]
+                fits.append(np.nan if len(inside) < 4 else
+                            1 / np.polyfit(np.arange(len(inside)), inside, 1)[0])
+            stamps.append(last)
+            freqs.append(np.mean(fits))
+        tracks[ring] = np.array(stamps), np.array(freqs)
+    stamps = np.union1d(tracks["A"][0], tracks["B"][0])
+    latest = {ring: np.searchsorted(tracks[ring][0], stamps, "right") - 1 for ring in "AB"}
+    both = (latest["A"] >= 0) & (latest["B"] >= 0)
+    fd = tracks["A"][1][latest["A"][both]] - tracks["B"][1][latest["B"][both]]
+    outside = np.flatnonzero(~(np.abs(fd - (FREQ["A"] - FREQ["B"])) <= band))
+    return stamps[both][outside[-1] + 1]
+
+
 def expected_figures(scenario, bench):
     _, _, windows_a, windows_b = SCENARIOS[scenario]
-    settled = max(model.time_at(bench.rings["A"], 4 * (windows_a + 1) + 1 / 7),
-                  model.time_at(bench.rings["B"], 4 * (windows_b + 1) + 1 / 7))
+    near_end = max(model.time_at(bench.rings["A"], 4 * windows_a + 1 / 7),
+                   model.time_at(bench.rings["B"], 4 * windows_b + 1 / 7))
+    settled = sliding_settle(bench)
+    assert near_end < settled < near_end + 4 / min(FREQ.values())
     started = max(model.time_at(bench.rings[ring], KICK_CYCLES + 6 / 7) for ring in "AB")
     first, last = count_window(bench)
     mean = bench.differences()[first + 1:last + 1].mean()
     return {"wake_ns": (max(bench.valid_edge_time(), settled) - ENABLE) * 1e9,
+            "valid_margin_ns": (bench.valid_edge_time() - settled) * 1e9,
             "start_ns": (started - ENABLE) * 1e9,
             "count_error_pct": 0.0,
             "code_range": mean * 2 / 0.8}
@@ -140,8 +169,8 @@ def test_scenarios_cover_both_orders():
     for scenario in SCENARIOS:
         bench = wake_bench(scenario)
         _, _, windows_a, windows_b = SCENARIOS[scenario]
-        settled = {ring: model.time_at(bench.rings[ring], 4 * (windows + 1) + 1 / 7)
-                   for ring, windows in (("A", windows_a), ("B", windows_b))}
+        settled = {ring: model.time_at(bench.rings[ring], 4 * windows + 1 / 7)
+                   + 4 / FREQ[ring] for ring, windows in (("A", windows_a), ("B", windows_b))}
         started = {ring: model.time_at(bench.rings[ring], KICK_CYCLES + 6 / 7) for ring in "AB"}
         times[scenario] = settled, started, bench.valid_edge_time()
     settled, _, valid = times["valid last"]
@@ -190,6 +219,42 @@ def test_environment_gives_folder_and_supply(tmp_path):
                       args=[])
     assert result.returncode == 0, result.stderr
     assert figures_of(result.stdout)["count_error_pct"] == 0
+
+
+def test_valid_before_settling_gives_a_negative_margin(tmp_path):
+    bench = wake_bench("ring B last")
+    result = run_bench(tmp_path, bench)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["valid_margin_ns"] < -100
+    assert figures["wake_ns"] == pytest.approx(
+        figures["valid_margin_ns"] * -1 + (bench.valid_edge_time() - ENABLE) * 1e9, abs=1e-6)
+
+
+@pytest.mark.parametrize("fraction", [-0.8, 0.4])
+def test_code_range_of_another_input(tmp_path, fraction):
+    bench = wake_bench()
+    bench.write(tmp_path / "wake.raw")
+    first, last = count_window(bench)
+    mean = bench.differences()[first + 1:last + 1].mean()
+    result = run_post(tmp_path, args=["--dir", str(tmp_path), "--vdd", str(VDD),
+                                      "--fraction", str(fraction)])
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["code_range"] == pytest.approx(mean * 2 / fraction, abs=1e-6)
+
+
+@pytest.mark.parametrize("args, reason", [
+    (["--fraction", "0"], "gives no code range"),
+    (["--fraction", "-1.5"], "gives no code range"),
+    (["--cycles", "0"], "leave nothing to count"),
+    (["--cycles", "229"], "228 whole clock cycles after valid, at least 229 needed"),
+])
+def test_bad_options_exit_with_reason(tmp_path, args, reason):
+    wake_bench().write(tmp_path / "wake.raw")
+    result = run_post(tmp_path, args=["--dir", str(tmp_path), "--vdd", str(VDD)] + args)
+    assert result.returncode != 0
+    assert reason in result.stderr
+    assert not re.search(r"^\s*\S+\s*=", result.stdout, re.MULTILINE)
 
 
 # COUNT ERRORS

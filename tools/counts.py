@@ -235,21 +235,23 @@ def longest_gap(rises, start, stop):
 
 
 def window_track(rises, whole_periods=4):
-    """Ring frequency in consecutive windows of whole periods, each stamped with its end.
+    """Ring frequency over a window of whole periods that ends at every rising edge.
 
-    The rising edges of every phase are merged, and a window spans whole_periods times as
-    many of them as there are phases. Its frequency is the mean of the phases' own fits
-    inside it, or NaN where a phase has too few periods there, as while a ring starts.
+    The rising edges of every phase are merged, and the window ending at one of them starts
+    whole_periods times as many edges earlier as there are phases. Its frequency is the mean of
+    the phases' own fits inside it, or NaN where a phase has too few periods there, as while a
+    ring starts. Sliding the window by one edge puts a settling time within one edge of the
+    first window that lies wholly after the transient.
     """
     merged = np.sort(np.concatenate(rises))
-    bounds = merged[::whole_periods * len(rises)]
+    span = whole_periods * len(rises)
     freqs = []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
+    for start, stop in zip(merged[:-span], merged[span:]):
         try:
             freqs.append(ring_frequency(rises, start, stop, whole_periods - 1))
         except periods.TooFewPeriods:
             freqs.append(np.nan)
-    return bounds[1:], np.array(freqs)
+    return merged[span:], np.array(freqs)
 
 
 def difference_track(stamps_a, freqs_a, stamps_b, freqs_b):

@@ -310,3 +310,49 @@ def window_min(time, signal, start, stop):
     if not np.any(chosen):
         raise MeasureError(f"no sample in {start * 1e9:g} to {stop * 1e9:g} ns")
     return signal[chosen].min()
+
+
+# CURRENTS
+
+def _window(time, signal, start, stop):
+    time, signal = _checked(time, signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase from sample to sample")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"{start * 1e9:g} to {stop * 1e9:g} ns is not inside the run of "
+                           f"{time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
+    inner = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inner], [stop]])
+    values = np.concatenate([[np.interp(start, time, signal)], signal[inner],
+                             [np.interp(stop, time, signal)]])
+    return times, values
+
+
+def charge(time, current, start, stop):
+    """Integral of the current from start to stop, trapezoidal between samples."""
+    times, values = _window(time, current, start, stop)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def period_means(time, current, start, period):
+    """Mean current over each whole period from start to the end of the run, with the end of
+    each period."""
+    time, current = _checked(time, current)
+    stops = np.arange(start + period, time[-1] + period * 1e-6, period)
+    if len(stops) == 0:
+        raise MeasureError(f"no whole period of {period * 1e9:g} ns after {start * 1e9:g} ns")
+    means = [charge(time, current, stop - period, min(stop, time[-1])) / period for stop in stops]
+    return stops, np.array(means)
+
+
+def time_within(stops, means, bound):
+    """End of the first period from which every period's mean current stays within bound; the
+    start of the first period if all of them do."""
+    stops, means = np.asarray(stops, dtype=float), np.asarray(means, dtype=float)
+    over = np.flatnonzero(~(np.abs(means) <= bound))
+    if len(over) and over[-1] == len(means) - 1:
+        raise MeasureError(f"the current is still {means[-1]:.3g} A over the last period, "
+                           f"over {bound:.3g} A")
+    if len(over) == 0:
+        return float(stops[0] - (stops[1] - stops[0] if len(stops) > 1 else 0))
+    return float(stops[over[-1] + 1])

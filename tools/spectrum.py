@@ -141,7 +141,12 @@ def analyse(codes, sine_bin, band_hz, fs, level_dbfs):
         centre = _alias(harmonic * sine_bin, samples)
         low, high = centre - SIGNAL_HALF_WIDTH, centre + SIGNAL_HALF_WIDTH + 1
         noise_only[max(low, 0):high] = False
-    noise = power[noise_only].sum() * in_band.sum() / max(noise_only.sum(), 1)
+    if not noise_only.any():
+        raise SpectrumError(f"no in-band bin is left for noise beside the sine in bin {sine_bin} "
+                            f"and its harmonics: {band_bins} band bins are too few")
+    noise = power[noise_only].sum() * in_band.sum() / noise_only.sum()
+    if noise <= 0 or noise_distortion <= 0:
+        raise SpectrumError("the band holds no noise at all, so the record is not a converter's")
 
     return Analysis(
         sndr_db=10 * math.log10(signal / noise_distortion),

@@ -1,0 +1,40 @@
+isetta wake_low: from power-down to valid codes at -0.8 of full scale
+* The pins of the wake bench, swapped. The run is shorter, because only settling, valid and a
+* hundred words are read here, and the settled fit takes the last microsecond.
+* SUPPLY AND DRIVE
+vsup board 0 {vdd}
+xpackage board vdd package
+.include package.spice
+vinp inp_drv 0 0.48
+vinn inn_drv 0 0.72
+rinp inp_drv inp 500
+rinn inn_drv inn 500
+ven en_drv 0 PWL(0 0 20n 0 20.1n {vdd})
+ren en_drv en 50
+vclk clk_drv 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)
+rclk clk_drv clk 50
+
+* CIRCUIT
+xtop inp inn clk en qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 gclk en_fdc vdd 0 isetta_top
+xfdc gclk en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 code0 code1 code2 code3 valid vdd 0 isetta_fdc_xspice
+
+* OUTPUT LOAD
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+ccode3 code3 0 5f
+cvalid valid 0 5f
+
+.include ../ip/isetta_top.spice
+.include ../build/fdc/isetta_fdc_xspice.spice
+
+.save v(en) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
+* 0.2 ns steps at most, as in the wake bench, so that no sampler latch flips between clock edges
+.tran 0.1n 1.9u 0 0.2n
+
+.control
+set xtrtol=7
+run
+write wake.raw v(en) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
+.endc
+.end
