@@ -588,7 +588,7 @@ the source nodes and their p-wells then all rest at the pin's voltage, and no ju
 pin's path is forward biased. The change was reviewed by hand from the requirements and the
 changed plan before it was built, with operating points of one to three devices for the
 leakage figures. Leakage figures are good to about a factor of 2 and run-down times to about
-50%. Cases that came out fine are summarised in H4.
+50%. Cases that came out fine are summarised in H4, and H5 was found in simulation afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -626,6 +626,17 @@ leakage figures. Leakage figures are good to about a factor of 2 and run-down ti
      - Outside the input range. The low-Vt switch of H1 moves the cut-off up by about 0.1 V.
      - none
      - closed
+   * - H5
+     - Found in simulation after the change was built: the stage outputs that were high when the
+       rings stopped stay near 0.85 V, because their PMOS sits in weak inversion with its well on
+       vdd, and drain out through the pin at a few nA. At ss, -40 C the mean pin current over a
+       clock period stays above 10 nA for 1.3 to 1.8 us after ``en`` falls and above 5 nA for 2.4
+       to 3.4 us.
+     - minor
+     - None in the circuit. The row judges the resting state, and the time to 10 nA and to 5 nA
+       is a recorded figure in the datasheet.
+     - recorded ``rundown`` at tt, ss -40 C, ss 85 C and ff 85 C
+     - run
    * - H4
      - Cases that hold: resting pin current at ff, 1.98 V, 85 C of 0.15 to 0.19 nA (kick and
        isolation devices, junctions under 0.005 nA each), power-down supply current at typical

@@ -191,6 +191,13 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   figure (attempt 3 of 3) until the rest of the specification is built. The review points at
   the header's hot leakage (under about 5 nA a ring) or a path for it to vss that bypasses the
   rings.
+- Fix: the rail clamp is gone. Each header is two hvt PMOS in series whose middle node is pulled
+  to vss in power-down, and each rail is tied to its own ring's pin through one 20 kohm network
+  unit and a low-Vt NMOS on ``sleep``. The rail, the stage outputs and the source nodes then rest
+  at the pin's voltage, so no junction on the pin's path is forward biased. ``supply`` from a
+  converged operating point gives 0.147 nA at ff and 85 C (0.145 nA over the first window) and
+  0.013 nA at tt, with ``idd_pd`` 7.6 nA at tt. The change was reviewed by hand before it was
+  built (H1 to H5 in the design review).
 
 ## Supply bench timed out and lost its first measurements
 
@@ -350,3 +357,29 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - Cause: the package's decap sits between the board source and the macro, so the board current of
   a short window follows the decap's charge as well as the macro.
 - Fix: `supply` reads the current through a 0 V meter at the macro's pin, behind the package.
+
+## Pin current after en falls settles in microseconds, not in the reviewed 1 us
+
+- What failed: the recorded ``rundown`` run of the rail tie shows the mean pin current over a
+  clock period above 10 nA until 1.3 to 1.8 us after ``en`` falls at ss and -40 C, and above
+  5 nA until 2.4 to 3.4 us. The hand review of the tie had estimated under 1 us.
+- Cause: the rails reach the pin within about 0.5 us, but the stage outputs that were high when
+  the rings stopped are stranded near 0.85 V. Each one's PMOS has its gate at the pin's level and
+  its well on vdd, so body effect leaves it in weak inversion, and the outputs drain into the rail
+  and out through the pin at a few nA for microseconds.
+- Fix: none in the circuit. The resting current that the row judges is reached from a converged
+  operating point, and the tail is recorded as a datasheet figure (time from ``en`` falling to
+  the row's 10 nA and to 5 nA).
+
+## Wake settling read a window late
+
+- What failed: the review of the built macro read fd as settled 759 ns after ``en`` at ss and
+  -40 C, while ``valid`` rose at 643 ns.
+- Cause: ``wake`` fitted fd in consecutive blocks of four periods and stamped each block at its
+  end. Ring B runs at 12.8 MHz there, so a block lasts 312 ns, and the block from 447 to 759 ns
+  was the first wholly after start-up although it was already within 0.1 kHz of the settled
+  frequency. The rings themselves had settled by about 450 ns.
+- Fix: the four-period window now slides one rising edge at a time. fd then settles 480 ns after
+  ``en`` at ss and -40 C, 163 ns before ``valid``, at +0.8 and at -0.8 of full scale, and the new
+  rows ``valid_settled`` and ``valid_settled_low`` hold that margin at or above zero at every
+  corner.
