@@ -264,3 +264,29 @@ def test_codes_of_the_wrong_length_fail(tmp_path):
     lines[5] = "1.5"
     with pytest.raises(DatasheetError):
         datasheet.read_codes(_write(tmp_path, "codes.txt", "\n".join(lines) + "\n"))
+
+
+# SUPPLY EFFECTS
+
+class FixedFigures:
+    def __init__(self, **figures):
+        self.values = figures
+
+    def figure(self, bench, corner, name):
+        return self.values[name]
+
+
+@pytest.mark.parametrize("positive, negative, gain_pct, ripple_mv", [
+    # opposite changes scale the gain: 7 MHz/V over 0.8 of a 16 MHz span is 54.7 %/V, and
+    # sidebands of (0.547 v)^2 / 2 reach 0.259 of the -59 dB error at v = 1.476 mV
+    (-3.5, 3.5, -54.6875, 1.4764),
+    (3.5, -3.5, 54.6875, 1.4764),
+    # equal changes shift the offset: 1 MHz/V against a 7.13 MHz sine amplitude
+    (1.0, 1.0, 0.0, 4.0708),
+])
+def test_supply_effects_of_known_sensitivities(positive, negative, gain_pct, ripple_mv):
+    macro = FixedFigures(span_mhz=16.0, fd_vdd_pos_mhz_v=positive, fd_vdd_neg_mhz_v=negative,
+                         sndr_db=59.0)
+    gain, ripple = datasheet.supply_effects(macro, "tt_027C_1v80")
+    assert gain == pytest.approx(gain_pct, rel=1e-6)
+    assert ripple == pytest.approx(ripple_mv, rel=1e-4)

@@ -39,6 +39,7 @@ TRANSITIONS = 14          # restored transitions of one ring a period
 SINE_SAMPLES = 16384
 SINE_BIN = 27
 SINE_LEVEL_DBFS = -1.0
+SUPPLY_FRACTION = 0.8     # of full scale, where vf steps vdd
 SNDR_TOLERANCE_DB = 0.01  # between the plotted record and the figure that the model printed
 PLOT_LIMIT = 60_000       # bytes a PNG
 PLOT_DPI = 100
@@ -58,6 +59,7 @@ BENCHES = {
     "vf": ("`vf`", "ngspice", TRANSISTORS),
     "supply": ("`supply`", "ngspice", TRANSISTORS),
     "wake": ("`wake`", "ngspice", TRANSISTORS),
+    "wake_low": ("`wake_low`", "ngspice", TRANSISTORS),
     "top": ("`top`", "ngspice", TRANSISTORS),
     "model": ("`model`", "Verilator, ngspice", "model"),
     "fdc_reset": ("`fdc_reset`", "Icarus", "RTL"),
@@ -101,6 +103,12 @@ PARAMETERS = {
     ("isetta", "pulse_min"): "Shortest restored high or low time",
     ("isetta", "code_range"): "Full-scale code range after wake-up",
     ("isetta", "code_range_tt"): "Full-scale code range over the staircase",
+    ("isetta", "valid_settled"): "Time from fd settled to valid, +0.8 of full scale",
+    ("isetta", "valid_settled_low"): "Time from fd settled to valid, -0.8 of full scale",
+    ("isetta", "wake_low"): "Wake-up to valid codes, -0.8 of full scale",
+    ("isetta", "function_low"): "Count error after wake-up, -0.8 of full scale",
+    ("isetta", "code_range_low"): "Full-scale code range after wake-up at -0.8 of full scale",
+    ("isetta", "agreement_tt"): "Model against transistors at +0.8 of full scale, typical",
 }
 UNITS = {"uA": "µA", "": ""}
 
@@ -539,6 +547,11 @@ class Configuration:
         figures, path = self.figures(bench, corner)
         return figure(figures, name, path)
 
+    def simulated(self, bench, corner, name):
+        """Whether some row needs the figure at that corner, so that the bench printed it."""
+        return any(row.bench == bench and row.figure == name and
+                   any(value.corner == corner for value in row.values) for row in self.rows)
+
     def corner_label(self, corner, sample=None):
         details = self.corners[corner]
         text = f"{details['process']}, {details['vdd']:.2f} V, {details['temp']} °C"
@@ -865,13 +878,17 @@ def source(*benches):
     return f"From {names} ({views.pop()})."
 
 
-def per_corner(configuration, columns):
-    """One row a corner, each column a (heading, bench, figure, unit, digits)."""
+def per_corner(configuration, columns, partial=()):
+    """One row a corner, each column a (heading, bench, figure, unit, digits). Figures named in
+    partial are printed only at the corners where a row holds them."""
     rows = []
     for corner in corner_names(configuration):
         cells = [configuration.corner_label(corner)]
         for _, bench, name, unit, digits in columns:
-            cells.append(with_unit(configuration.figure(bench, corner, name), unit, digits))
+            if name in partial and not configuration.simulated(bench, corner, name):
+                cells.append("not simulated")
+            else:
+                cells.append(with_unit(configuration.figure(bench, corner, name), unit, digits))
         rows.append(cells)
     benches = list(dict.fromkeys(column[1] for column in columns))
     return (markdown_table(["Corner"] + [column[0] for column in columns], rows) + "\n\n"
@@ -911,11 +928,14 @@ def wake_table(sheet):
         enable, valid = sheet.wake_times[corner]
         rows.append([macro.corner_label(corner), with_unit((valid - enable) * 1e9, "ns"),
                      with_unit(macro.figure("wake", corner, "wake_ns"), "ns"),
+                     with_unit(macro.figure("wake", corner, "valid_margin_ns"), "ns"),
+                     with_unit(macro.figure("wake_low", corner, "valid_margin_ns"), "ns"),
                      with_unit(macro.figure("wake", corner, "start_ns"), "ns"),
                      with_unit(macro.figure("wake", corner, "count_error_pct"), "%")])
     table = markdown_table(["Corner", "en to valid", "Wake-up (fd settled and valid)",
+                            "fd settled before valid, +0.8 FS", "fd settled before valid, -0.8 FS",
                             "Ring start-up", "Count error after valid"], rows)
-    return table + "\n\n" + source("wake")
+    return table + "\n\n" + source("wake", "wake_low")
 
 
 def code_table(macro):
@@ -972,13 +992,40 @@ def rail_note(macro, limit):
             "inputs must be kept inside their range.")
 
 
+def supply_effects(macro, corner):
+    """Gain change per volt of vdd, and the in-band ripple amplitude that costs 1 dB of SNDR.
+
+    Opposite changes of fd at +-0.8 of full scale scale the gain, and their mean shifts the
+    offset. A ripple of amplitude v on vdd modulates a full-scale sine of amplitude A (in fd)
+    into sidebands of relative power (g v)^2 / 2 and adds a tone of relative power (o v / A)^2.
+    1 dB of SNDR allows (10^0.1 - 1) times the error power that the model's SNDR leaves.
+    """
+    span = macro.figure("vf", corner, "span_mhz")
+    positive = macro.figure("vf", corner, "fd_vdd_pos_mhz_v")
+    negative = macro.figure("vf", corner, "fd_vdd_neg_mhz_v")
+    gain = (positive - negative) / (2 * SUPPLY_FRACTION * span / 2)   # per volt
+    offset = (positive + negative) / 2                                # MHz per volt
+    amplitude = 10 ** (SINE_LEVEL_DBFS / 20) * span / 2               # MHz
+    allowed = (10 ** 0.1 - 1) * 10 ** (-macro.figure("model", corner, "sndr_db") / 10)
+    ripple = math.sqrt(allowed / (gain ** 2 / 2 + (offset / amplitude) ** 2))
+    return gain * 100, ripple * 1e3
+
+
 def supply_table(macro):
-    return per_corner(macro, [
-        ("fd per V of vdd, +0.8 FS", "vf", "fd_vdd_pos_mhz_v", "MHz/V", 3),
-        ("fd per V of vdd, -0.8 FS", "vf", "fd_vdd_neg_mhz_v", "MHz/V", 3),
-        ("input-referred, +0.8 FS", "vf", "vin_vdd_pos_mv_v", "mV/V", 3),
-        ("input-referred, -0.8 FS", "vf", "vin_vdd_neg_mv_v", "mV/V", 3),
-    ])
+    rows = []
+    for corner in corner_names(macro):
+        gain_pct, ripple_mv = supply_effects(macro, corner)
+        rows.append([macro.corner_label(corner)]
+                    + [with_unit(macro.figure("vf", corner, name), unit, 3)
+                       for name, unit in (("fd_vdd_pos_mhz_v", "MHz/V"),
+                                          ("fd_vdd_neg_mhz_v", "MHz/V"),
+                                          ("vin_vdd_pos_mv_v", "mV/V"),
+                                          ("vin_vdd_neg_mv_v", "mV/V"))]
+                    + [with_unit(gain_pct, "%/V", 3), with_unit(ripple_mv, "mV", 3)])
+    table = markdown_table(["Corner", "fd per V of vdd, +0.8 FS", "fd per V of vdd, -0.8 FS",
+                            "input-referred, +0.8 FS", "input-referred, -0.8 FS",
+                            "Gain change per V of vdd", "In-band ripple for 1 dB of SNDR"], rows)
+    return table + "\n\n" + source("vf") + " The ripple column also takes the model's SNDR."
 
 
 def power_table(macro):
@@ -986,7 +1033,7 @@ def power_table(macro):
         ("Active supply current", "supply", "idd_active_ua", "uA", 4),
         ("Power-down supply current", "supply", "idd_pd_na", "nA", 3),
         ("Input pin current in power-down", "supply", "iin_pd_na", "nA", 3),
-    ])
+    ], partial={"idd_active_ua", "idd_pd_na"})
 
 
 def dynamic_table(macro):

@@ -83,19 +83,31 @@ ${mismatch_table}
 ### Power-up
 
 The macro has no power-on reset. `en` must be held low while vdd ramps, and it may be raised
-once vdd is inside its range. With `en` low the headers are off, the clamps hold both ring rails
-at 0 V, the isolation gates open the input networks' return to vss, and the sampler clock is
-stopped. The logic is held in reset, so `code` is 0 and `valid` is low.
+once vdd is inside its range. With `en` low the headers are off, each ring rail is tied to its
+own input pin through a 20 kΩ resistor and a switch, the isolation gates open the input networks'
+return to vss, and the sampler clock is stopped. The rails, the ring nodes and the source nodes
+then rest at the pin voltages, so the pins draw only junction and off-device leakage. The logic
+is held in reset, so `code` is 0 and `valid` is low.
+
+When `en` falls, each rail gives up its charge through the tie into its own pin, 2 to 5 pC
+within about a microsecond, which moves a pin driven through 500 Ω by some tens of millivolts
+for about 100 ns. The stage nodes that were high when the rings stopped drain through the pins
+at a few nA for some microseconds more. The recorded runs give the time from `en` falling until
+the pin current stays under the 10 nA limit (at most 1.8 µs at ss, 1.62 V, −40 °C) and under
+5 nA (at most 3.4 µs), from `rundown` (extracted core, other blocks schematic).
 
 ### Wake-up
 
 Raising `en` turns the headers on and closes the isolation gates. After a delay it releases a
 kick device that has held one node of each ring low, so that each ring starts in its fundamental
 mode. The logic then blanks as described under Timing. Words are 0 until `valid` rises, and the
-first word with `valid` high is a whole count. The wake-up time in the table is the later of
-`valid` rising and fd settling within 1% of span, so where it exceeds the time to `valid`, fd was
-still settling when `valid` rose. The `wake` bench starts from power-down at +0.8 of full scale,
-and its worst wake-up time is ${wake_worst} at ${wake_worst_corner}.
+first word with `valid` high is a whole count. fd is fitted over four whole periods of each ring
+in a window that slides one rising edge at a time, and it is settled once every later window
+lies within 1% of span of its settled value. The wake-up time in the table is the later of
+`valid` rising and fd settling, and the table also gives how long before `valid` fd had
+settled, at +0.8 of full scale (`wake`) and at −0.8 (`wake_low`). A positive time means that
+every word flagged valid already carries the settled frequencies. The worst wake-up time is
+${wake_worst} at ${wake_worst_corner}.
 
 ${wake_table}
 
@@ -135,8 +147,17 @@ The points near zero input (±0.5 to ±10 mV) are included.
 The `vf` bench raises vdd by 30 mV at +0.8 and at −0.8 of full scale and measures the change of
 fd. The table gives it per volt of vdd, and referred to the input through the mean gain over full
 scale. Changes of opposite sign at the two ends mean that vdd scales the gain, and changes of the
-same sign mean that it shifts the offset. Supply noise inside the 500 kHz band reaches the code
-at these rates, so the supply of the macro must be filtered accordingly.
+same sign mean that it shifts the offset. The ring rails follow vdd through their headers, so
+the code's gain falls as vdd rises. The table gives that change per volt of vdd, and the
+amplitude of a sinusoidal vdd ripple inside the 500 kHz band that costs 1 dB of SNDR for a
+−1 dBFS sine at that corner. It is worked from the rates above and the model's SNDR, since the
+ripple's gain modulation puts sidebands of relative power (g·v)²/2 around the sine. Over the
+supply range of ±0.18 V the gain therefore moves by ±0.18 times the gain change per volt.
+
+Every bench feeds vdd through a package and grid model: 3 nH and 0.2 Ω of bond wire and lead,
+200 pF of decoupling at the macro with 1 Ω of series resistance, and 2 Ω of grid. The
+integration must provide at least that decoupling next to the macro, because the figures in this
+datasheet were taken with it.
 
 ${supply_table}
 
