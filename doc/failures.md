@@ -383,3 +383,24 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   ``en`` at ss and -40 C, 163 ns before ``valid``, at +0.8 and at -0.8 of full scale, and the new
   rows ``valid_settled`` and ``valid_settled_low`` hold that margin at or above zero at every
   corner.
+
+## Over-range limit in the ring rail not closed yet
+
+- What failed: a pin driven below the input range speeds its ring past 45 MHz at the fast
+  corners (55.3 MHz at ff and -40 C with the pin at 0 V, 45 MHz reached at 0.375 V), so phases
+  toggle twice in a clock and the code folds back. Three limits in the header were tried on the
+  front end: a plain current mirror in the rail, a single-stage common-gate comparator driving
+  the lower header device, and a sense resistor against a reference of the same res_high_po unit
+  (ratio 64) with a Miller-compensated comparator.
+- Cause: the window is narrow. The rail current at the edge of the range and at 45 MHz differ
+  by only 8.7% at ff and -40 C (70.5 and 76.6 uA) and 12% at ff and 85 C, while the ring moves
+  about 40 kHz per mV of rail, so the limit may add no more than about 0.4 mV of non-linear drop
+  in range. The mirror's current rose 37% as the rail fell and let the rail drop under the
+  restorers' switching point (a fold to zero). The single-stage comparator bent the rail drop
+  inside the range (about 0.7% of span by hand) and still let the ring reach 52.5 MHz. The
+  compensated loop met the limit in DC at all five corners but, with 1 pF of Miller capacitance,
+  had not closed 2 us after a step of the pin from 0.6 to 0 V.
+- Fix: none yet. The next attempt cuts the Miller capacitance to 0.1 to 0.2 pF so that the loop
+  closes within about 300 ns, checks its stability at ff where the rail pole sits near 4.5 MHz,
+  widens the limit's margin at ss and -40 C (5% today), and runs mismatch on the limit. It must be
+  reviewed by hand before it is built. The rows stand in the pending list as not built.
