@@ -31,7 +31,7 @@ build/fdc/isetta_fdc_xspice.spice: rtl/isetta_fdc.sv flow/synth_gates.ys tools/g
 flow: build/fdc/isetta_fdc.spice
 
 build/fdc/isetta_fdc.spice: rtl/isetta_fdc.sv flow/fdc_flow.sh flow/config.mk flow/isetta_fdc.sdc \
-  flow/isetta_fdc_post_cts.tcl flow/cdl_to_spice.py
+  flow/isetta_fdc_post_cts.tcl flow/isetta_fdc_caps.tcl flow/cdl_to_spice.py
 	PDK_ROOT=$(PDK_ROOT) bash flow/fdc_flow.sh build/flow $@
 
 # The co-simulated RTL is kept to check the XSPICE view against it (tests/test_fdc_views.py).

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Turn the routed CDL of isetta_fdc into the SPICE subcircuit that the benches simulate.
 
-usage: cdl_to_spice.py ROUTED.cdl KIT_CELLS.spice OUT.spice
+usage: cdl_to_spice.py ROUTED.cdl KIT_CELLS.spice WIRE_CAPS.txt OUT.spice
 """
 
+import math
 import re
 import sys
 
@@ -41,7 +42,27 @@ def kit_pins(path):
     return pins
 
 
-def convert(cdl_path, kit):
+def wire_caps(path):
+    """Net name and farads, a line each, as flow/isetta_fdc_caps.tcl writes them."""
+    caps = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                farads = float(fields[1]) if len(fields) == 2 else math.nan
+            except ValueError:
+                farads = math.nan
+            if not 0 <= farads < 1e-12:
+                raise NetlistError(f"{path}: unreadable or implausible line: {line.strip()[:60]}")
+            caps.append((fields[0], farads))
+    if not caps:
+        raise NetlistError(f"no wire capacitance in {path}")
+    return caps
+
+
+def convert(cdl_path, kit, caps):
     names = {}
 
     # Bus bits such as last_a\[6\] become last_a_6, in lower case like the rest of the project.
@@ -86,23 +107,39 @@ def convert(cdl_path, kit):
         raise NetlistError(f"no complete subcircuit {MODULE}")
     if header != PINS:
         raise NetlistError(f"pins are {' '.join(header)}, expected {' '.join(PINS)}")
-    return header, body
+
+    # WIRE LOADS
+    used = set(header) | {node for line in body for node in line.split()[1:-1]}
+    loads = []
+    for name, farads in caps:
+        mapped = net(name)
+        if mapped not in used:
+            raise NetlistError(f"wire capacitance of net {name}, which no cell or pin uses")
+        if farads > 0:
+            loads.append(f"cwire{len(loads)} {mapped} vss {farads * 1e15:.4f}f")
+    return header, body, loads
+
+
+def sum_ff(loads):
+    return sum(float(line.split()[-1].rstrip("f")) for line in loads)
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 5:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    cdl_path, kit_path, target = argv[1:]
+    cdl_path, kit_path, caps_path, target = argv[1:]
     try:
-        header, body = convert(cdl_path, kit_pins(kit_path))
+        header, body, loads = convert(cdl_path, kit_pins(kit_path), wire_caps(caps_path))
     except (OSError, NetlistError) as err:
         print(f"cdl_to_spice: {err}", file=sys.stderr)
         return 1
     text = [f"* Routed netlist of {MODULE}, written by OpenROAD's write_cdl; do not edit.",
-            f"* {len(body)} kit cells of sky130_fd_sc_hd, with the clock tree, taps, decaps and fillers.",
+            f"* {len(body)} kit cells of sky130_fd_sc_hd, with the clock tree, taps, decaps and fillers,",
+            f"* and {len(loads)} wire loads, {sum_ff(loads):.1f} fF in all, from OpenRCX.",
             f".subckt {MODULE} {' '.join(header)}",
             *body,
+            *loads,
             f".ends {MODULE}"]
     with open(target, "w") as handle:
         handle.write("\n".join(text) + "\n")

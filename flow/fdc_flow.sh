@@ -40,11 +40,20 @@ flow "$logs/6_report.log" || fail "the flow failed"
 flow "$results/6_final.sdc" "$results/6_final.cdl" || fail "write_cdl failed"
 echo "flow wall time $(( $(date +%s) - start )) s" >> "$log"
 
+# WIRE CAPACITANCE
+# OpenRCX extracts the routed wires with the platform's rules, and each net's total becomes one
+# capacitor to vss in the simulated netlist.
+caps=$results/6_final_caps.txt
+(cd "$work" && FDC_ODB="$results/6_final.odb" FDC_LIBERTY="$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" \
+  FDC_RCX_RULES="$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules" FDC_SPEF="$results/6_final_rcx.spef" \
+  FDC_CAPS="$caps" openroad -no_init -exit "$root/flow/isetta_fdc_caps.tcl") >> "$log" 2>&1 \
+  || fail "the extraction failed"
+
 # NETLIST
 if [ -n "$spice" ]; then
   mkdir -p "$(dirname "$spice")" || exit 1
   python3 "$root/flow/cdl_to_spice.py" "$results/6_final.cdl" "$kit/spice/sky130_fd_sc_hd.spice" \
-    "$spice" >> "$log" 2>&1 || fail "the routed netlist could not be converted"
+    "$caps" "$spice" >> "$log" 2>&1 || fail "the routed netlist could not be converted"
 fi
 
 # RESULTS
