@@ -135,6 +135,40 @@ def test_missing_log_fails(tmp_path):
         datasheet.read_figures(tmp_path / "post.log")
 
 
+BLOCK_LOG = """active run: 900 s of CPU
+valid rises 643.1 ns after en; window 772.05 to 1072.05 ns (30 clock periods)
+
+block                                                              uA
+rings and their networks, through the headers                      90.10
+restorers                                                          30.25
+logic, routed cells and wires                                      80.00
+sum of the blocks                                                 200.35
+whole, at the vdd pin                                             200.35
+difference                                                          0.001
+
+idd_active_ua = 200.35
+"""
+
+
+def test_block_table_known_answers(tmp_path):
+    blocks, totals = datasheet.read_block_table(_write(tmp_path, "command.log", BLOCK_LOG))
+    assert blocks == [("rings and their networks, through the headers", pytest.approx(90.10)),
+                      ("restorers", pytest.approx(30.25)),
+                      ("logic, routed cells and wires", pytest.approx(80.00))]
+    assert totals == pytest.approx({"sum": 200.35, "whole": 200.35, "difference": 0.001})
+
+
+@pytest.mark.parametrize("broken", [
+    BLOCK_LOG.replace("difference                                                          0.001\n", ""),
+    BLOCK_LOG.replace("30.25", "30.2x"),
+    BLOCK_LOG.replace("block  ", "blocks "),
+    BLOCK_LOG + "block again\n",
+])
+def test_garbled_block_table_fails(tmp_path, broken):
+    with pytest.raises(DatasheetError):
+        datasheet.read_block_table(_write(tmp_path, "command.log", broken))
+
+
 def test_labelled_time(tmp_path):
     path = _write(tmp_path, "post.log", "en rises                  20.050 ns\n"
                                         "valid rises              663.005 ns\n")

@@ -33,6 +33,7 @@ PENDING = "signoff/pending"
 LAYOUT_PICTURE = "isetta_core_layout.png"
 
 TYPICAL = "tt_027C_1v80"
+BLOCK_TOTALS = {"sum of the blocks": "sum", "whole, at the vdd pin": "whole", "difference": "difference"}
 FS = 100e6
 BAND = 500e3
 TRANSITIONS = 14          # restored transitions of one ring a period
@@ -981,12 +982,47 @@ def supply_table(macro):
     ])
 
 
+def read_block_table(path):
+    """The supply bench's active current by block: (block, uA) pairs, then the sum, the whole at
+    the vdd pin and their difference."""
+    lines = read_text(path).splitlines()
+    starts = [index for index, line in enumerate(lines) if line.split()[:1] == ["block"]]
+    if len(starts) != 1:
+        raise DatasheetError(f"{path}: {len(starts)} block tables, one expected")
+    blocks, totals = [], {}
+    for offset, line in enumerate(lines[starts[0] + 1:], start=starts[0] + 2):
+        label, _, value = line.rstrip().rpartition(" ")
+        label = label.strip()
+        if not label:
+            raise DatasheetError(f"{path}:{offset}: the block table ends before its difference")
+        number = parse_number(value, f"{path}:{offset}")
+        if label in BLOCK_TOTALS:
+            totals[BLOCK_TOTALS[label]] = number
+            if label == "difference":
+                break
+        else:
+            blocks.append((label, number))
+    if len(totals) != len(BLOCK_TOTALS) or not blocks:
+        raise DatasheetError(f"{path}: the block table lacks its blocks or totals")
+    return blocks, totals
+
+
 def power_table(macro):
-    return per_corner(macro, [
-        ("Active supply current", "supply", "idd_active_ua", "uA", 4),
-        ("Power-down supply current", "supply", "idd_pd_na", "nA", 3),
-        ("Input pin current in power-down", "supply", "iin_pd_na", "nA", 3),
-    ])
+    typical = [
+        ("Active supply current, mid-scale", "idd_active_ua", "uA", 4),
+        ("Power-down supply current, clock running", "idd_pd_na", "nA", 3),
+    ]
+    rows = [[heading, with_unit(macro.figure("supply", TYPICAL, name), unit, digits)]
+            for heading, name, unit, digits in typical]
+    blocks, totals = read_block_table(macro.log_path("supply", TYPICAL))
+    block_rows = [[label[0].upper() + label[1:], with_unit(value, "uA", 4)] for label, value in blocks]
+    block_rows.append(["Sum of the blocks", with_unit(totals["sum"], "uA", 4)])
+    return (markdown_table(["At typical", "Current"], rows) + "\n\n"
+            + "The active current by block, from the same run, is:\n\n"
+            + markdown_table(["Block", "Active current"], block_rows) + "\n\n"
+            + f"The blocks sum to the current at the vdd pin within "
+            + f"{with_unit(abs(totals['difference']) * 1e3, 'nA', 3)}.\n\n"
+            + per_corner(macro, [("Input pin current in power-down", "supply", "iin_pd_na", "nA", 3)]))
 
 
 def dynamic_table(macro):

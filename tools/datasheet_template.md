@@ -142,9 +142,12 @@ ${supply_table}
 
 ### Power
 
-All three currents come from `supply`, with the logic as its routed kit cells at transistor
-level and the clock running in power-down. The active current is taken at mid-scale input, and
-the pin current is the larger of the two pins with the pins at the two ends of the input range.
+All three currents come from `supply`, with the logic as its routed kit cells and their wire
+loads at transistor level, and the clock running in power-down. The active current is averaged
+over 30 clock periods in steady conversion, from the first rising clock edge 100 ns after valid
+rises, at mid-scale input. It is simulated at typical only, where its row stands. Each block
+draws vdd through a meter of its own in the bench's copy of the two top levels. The pin current
+is the larger of the two pins with the pins at the two ends of the input range.
 
 ${power_table}
 
