@@ -98,6 +98,15 @@ run: build
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
+# ACTIVE CURRENT BY BLOCK
+# The supply bench's log at typical holds the table, from the same run as the active current.
+.PHONY: blocks
+
+blocks: build
+	@signoff sim $(CONFIG) supply --corner tt_027C_1v80; status=$$?; \
+	sed -n '/^block /,/^difference/p' build/signoff/isetta.sim.supply/spec/supply/tt_027C_1v80/command.log; \
+	exit $$status
+
 # RECORDED RUNS
 # A 5 ns en pulse before a normal wake, each ring's restart after its pin has stalled it, and a
 # 20 ns dip of en while both rings run.

@@ -135,7 +135,7 @@ def main(argv):
         print(f"cdl_to_spice: {err}", file=sys.stderr)
         return 1
     text = [f"* Routed netlist of {MODULE}, written by OpenROAD's write_cdl; do not edit.",
-            f"* {len(body)} kit cells of sky130_fd_sc_hd, with the clock tree, taps, decaps and fillers,",
+            f"* {len(body)} kit cells of sky130_fd_sc_hd, with taps, decaps and fillers,",
             f"* and {len(loads)} wire loads, {sum_ff(loads):.1f} fF in all, from OpenRCX.",
             f".subckt {MODULE} {' '.join(header)}",
             *body,

@@ -25,9 +25,13 @@ export FAST_LIB_FILES = $(FDC_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
+# PORT BUFFERS
+# buffer_ports chose the delay cell clkdlybuf4s15_1, which switched with every sample input. The
+# ports are driven by the macro's own cells close by, so they are left unbuffered.
+export DONT_BUFFER_PORTS = 1
+
 # CLOCK TREE
-# The flow's own tree of clkbuf_16 is kept. A tree of clkbuf_4 needed a hold buffer on each sample
-# input and raised the supply bench's active current from 273.3 to 280.3 uA.
+# The hook after CTS takes the tree out again (see isetta_fdc_post_cts.tcl).
 
 # TIMING REPAIR
 # Repair after the tree is left to the hook, which first reads the SDC again with the clock

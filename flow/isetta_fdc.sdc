@@ -22,8 +22,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports en]
 set_load 0.005 [all_outputs]
 
 # SAMPLE INPUTS
-# The samplers' CLK pins sit on the clk net itself, so their delays count from the port's edge
-# and the hold check sees the insertion delay of this block's own tree.
+# The samplers' CLK pins sit on the clk net itself, so their delays count from the port's edge.
+# The logic's own flops sit on that net too once the tree is taken out, so the hold check sees
+# only the wire delay between them.
 # dfxtp_1 CLK to Q into about 4 fF (a short wire and one input pin): 0.1815 ns falling in
 # ff_n40C_1v95 at 10 ps clock slew and 3.78 fF, 0.7743 ns rising in ss_n40C_1v60 at 224 ps
 # clock slew and 4.04 fF.

@@ -350,3 +350,26 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - Cause: the package's decap sits between the board source and the macro, so the board current of
   a short window follows the decap's charge as well as the macro.
 - Fix: `supply` reads the current through a 0 V meter at the macro's pin, behind the package.
+
+## Active current averaged over blanking
+
+- What failed: `supply` averaged the active current from 400 to 700 ns after `en`, while `valid`
+  rose at 643 ns. Most of the window was blanking, with the outputs still, and the logic carried
+  no wire capacitance. Measured after `valid` with OpenRCX's wire loads, the current was
+  288.1 µA at typical against a row of 280 µA.
+- Cause: the window was fixed in time rather than tied to the end of blanking, and the routed
+  CDL has no parasitics.
+- Fix: the active run stops when `valid` rises and averages 30 clock periods from the first
+  rising clock edge 100 ns later. Each routed net gets its OpenRCX capacitance to vss.
+
+## Logic's clock tree and port buffers
+
+- What failed: with a meter on each block's supply, the logic drew 143.5 µA of the 288.1 µA.
+- Cause: CTS built a tree of three clkbuf_16, whose insertion delay exceeded the samplers'
+  shortest clock to Q, and `buffer_ports` put the delay cell clkdlybuf4s15_1 on every port,
+  which also held the sample inputs' hold checks. Without port buffers the hold repair put a
+  dlygate4sd3_1 on each of the 14 sample inputs instead.
+- Fix: no port buffers, and the hook after CTS takes the tree out, so every flop sits on the
+  gated clock with the samplers and hold is met with 0.14 ns to spare and no delay cell. The
+  logic fell to 93.6 µA. OpenROAD's `remove_buffers` stops with EST-0104 on the parasitics that
+  CTS estimated, so the hook reconnects the loads and deletes the buffers itself.
