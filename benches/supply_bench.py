@@ -261,8 +261,10 @@ def run_ngspice(folder, name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     output = log.read_text(errors="replace") if log.exists() else ""
+    # A failed measure ends its line with "failed!"; a failed gmin step that source stepping
+    # recovers is only a warning.
     errors = [line for line in output.splitlines()
-              if "error" in line.lower() or "failed" in line.lower()]
+              if "error" in line.lower() or line.rstrip().endswith("failed!")]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {deck.name}: {errors[:3] or result.returncode}")
     return output, cpu

@@ -43,7 +43,8 @@ xsync1 clk_int en_int vss vss vdd vdd sync1 sky130_fd_sc_hd__dfxtp_1
 xsync2 clk_int sync1 vss vss vdd vdd sync2 sky130_fd_sc_hd__dfxtp_1
 xhold sync2 clk_int vss vss vdd vdd hold sky130_fd_sc_hd__dlxtn_1
 xgate clk_int sync2 vss vss vdd vdd gclk_raw sky130_fd_sc_hd__dlclkp_1
-* size 16 keeps the edges on 100 fF under 300 ps at ss, -40 C
+* size 16 keeps the edges on the 40 flops of the samplers and the logic, with their wires,
+* under 300 ps at ss, -40 C
 xgbuf gclk_raw vss vss vdd vdd gclk sky130_fd_sc_hd__clkbuf_16
 
 .ends

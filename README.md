@@ -81,7 +81,7 @@ described below the table. Rows marked *pending* stand in `signoff/pending`.
 | fastest ring with a pin at a rail | 43.3 MHz (55.3 MHz at ff, −40 C) | 45 MHz (target, not a row) | every corner | extracted core | `vf` |
 | restorer margin over the highest ring low level | 0.70 V (least 0.53 V at ss, −40 C) | above zero | every corner | schematic restorer | `vf` |
 | fd per volt of vdd at +0.8 and −0.8 of full scale | −3.53 and +3.51 MHz/V (at most 148 mV of input per V, ff, 85 C) | none (datasheet) | every corner | extracted core | `vf` |
-| active supply current, mid-scale | 273.7 µA (175 µA at ss, −40 C to 416 µA at ff, 85 C) | at most 280 µA | typical | extracted core, logic as routed cells | `supply` |
+| active supply current, mid-scale, in steady conversion | 251.5 µA (simulated at typical only) | at most 280 µA | typical | extracted core, logic as routed cells with OpenRCX wire loads | `supply` |
 | power-down supply current, clock running | 7.7 nA (335 nA at ff, 85 C) | at most 100 nA | typical | extracted core, logic as routed cells | `supply` |
 | input pin current in power-down, pins at 0.45 and 0.75 V | 0.06 nA (16.8 nA at ff, 85 C) | at most 10 nA | every corner | extracted core | `supply`, *pending* at ff, 85 C |
 | wake-up to valid codes | 642.7 ns (worst 759.2 ns at ss, −40 C) | at most 1000 ns | every corner | extracted core, logic as XSPICE gates | `wake` |
@@ -105,6 +105,23 @@ SIGNOFF OPEN with only `iin_pd` failing, SIGNOFF PASS for the core, all four fau
 corners with only two or three at a time. Its figures differ from the table only in the model
 (worst SNDR 57.8 dB at ss, 85 C, SFDR 66.9 dB, agreement at most 0.16%) and in `idd_pd`
 (7.9 nA over the shorter windows).
+
+Since then `supply` makes its active run at typical only, where its rows stand, and averages it
+over 30 clock periods from the first rising clock edge 100 ns after `valid` rises. The logic now
+carries OpenRCX's wire capacitance, and it has no clock tree and no port buffers. Its figures
+at typical are 251.5 µA active and 7.2 nA in power-down, and it takes 17 CPU minutes at typical
+and under 3 at each other corner, against about 12 at every corner before. The active current by
+block, from that run, is:
+
+| block | active current |
+|---|---|
+| rings and their networks, through the headers | 72.76 µA |
+| headers, with clamp and decap | 0.04 µA |
+| restorers | 12.87 µA |
+| samplers | 33.96 µA |
+| control: first clock gate, clock gate and its buffer, enable buffers | 38.32 µA |
+| logic, routed cells and wires | 93.57 µA |
+| sum, equal to the current at the vdd pin within 1 nA | 251.53 µA |
 
 `signoff run signoff/isetta_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS on the drawn core, and holds the nonlinearity row on its extracted netlist. The planted
@@ -135,6 +152,7 @@ Two commands do all the set-up and checking, from the project root:
   configuration in `signoff/`, then it prints `signoff/pending`.
 
 `make sim BENCH=vf CORNER=ss_n40C_1v62` runs one bench at one corner while designing.
+`make blocks` runs `supply` at typical and prints the active current by block from the same run.
 `make layout` draws the core's GDS (never committed), `make flow` runs the logic through the
 OpenROAD flow and writes its routed netlist, `make model` compiles the real-number model,
 `make crossings` runs the core's bench at the crossings of the specification's ranges, and
