@@ -31,7 +31,7 @@ build/fdc/isetta_fdc_xspice.spice: rtl/isetta_fdc.sv flow/synth_gates.ys tools/g
 flow: build/fdc/isetta_fdc.spice
 
 build/fdc/isetta_fdc.spice: rtl/isetta_fdc.sv flow/fdc_flow.sh flow/config.mk flow/isetta_fdc.sdc \
-  flow/isetta_fdc_post_cts.tcl flow/cdl_to_spice.py
+  flow/isetta_fdc_post_cts.tcl flow/isetta_fdc_caps.tcl flow/cdl_to_spice.py
 	PDK_ROOT=$(PDK_ROOT) bash flow/fdc_flow.sh build/flow $@
 
 # The co-simulated RTL is kept to check the XSPICE view against it (tests/test_fdc_views.py).
@@ -97,6 +97,15 @@ run: build
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# ACTIVE CURRENT BY BLOCK
+# The supply bench's log at typical holds the table, from the same run as the active current.
+.PHONY: blocks
+
+blocks: build
+	@signoff sim $(CONFIG) supply --corner tt_027C_1v80; status=$$?; \
+	sed -n '/^block /,/^difference/p' build/signoff/isetta.sim.supply/spec/supply/tt_027C_1v80/command.log; \
+	exit $$status
 
 # RECORDED RUNS
 # A 5 ns en pulse before a normal wake, each ring's restart after its pin has stalled it, a

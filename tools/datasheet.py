@@ -33,6 +33,7 @@ PENDING = "signoff/pending"
 LAYOUT_PICTURE = "isetta_core_layout.png"
 
 TYPICAL = "tt_027C_1v80"
+BLOCK_TOTALS = {"sum of the blocks": "sum", "whole, at the vdd pin": "whole", "difference": "difference"}
 FS = 100e6
 BAND = 500e3
 TRANSITIONS = 14          # restored transitions of one ring a period
@@ -547,11 +548,6 @@ class Configuration:
         figures, path = self.figures(bench, corner)
         return figure(figures, name, path)
 
-    def simulated(self, bench, corner, name):
-        """Whether some row needs the figure at that corner, so that the bench printed it."""
-        return any(row.bench == bench and row.figure == name and
-                   any(value.corner == corner for value in row.values) for row in self.rows)
-
     def corner_label(self, corner, sample=None):
         details = self.corners[corner]
         text = f"{details['process']}, {details['vdd']:.2f} V, {details['temp']} °C"
@@ -878,17 +874,13 @@ def source(*benches):
     return f"From {names} ({views.pop()})."
 
 
-def per_corner(configuration, columns, partial=()):
-    """One row a corner, each column a (heading, bench, figure, unit, digits). Figures named in
-    partial are printed only at the corners where a row holds them."""
+def per_corner(configuration, columns):
+    """One row a corner, each column a (heading, bench, figure, unit, digits)."""
     rows = []
     for corner in corner_names(configuration):
         cells = [configuration.corner_label(corner)]
         for _, bench, name, unit, digits in columns:
-            if name in partial and not configuration.simulated(bench, corner, name):
-                cells.append("not simulated")
-            else:
-                cells.append(with_unit(configuration.figure(bench, corner, name), unit, digits))
+            cells.append(with_unit(configuration.figure(bench, corner, name), unit, digits))
         rows.append(cells)
     benches = list(dict.fromkeys(column[1] for column in columns))
     return (markdown_table(["Corner"] + [column[0] for column in columns], rows) + "\n\n"
@@ -1028,12 +1020,47 @@ def supply_table(macro):
     return table + "\n\n" + source("vf") + " The ripple column also takes the model's SNDR."
 
 
+def read_block_table(path):
+    """The supply bench's active current by block: (block, uA) pairs, then the sum, the whole at
+    the vdd pin and their difference."""
+    lines = read_text(path).splitlines()
+    starts = [index for index, line in enumerate(lines) if line.split()[:1] == ["block"]]
+    if len(starts) != 1:
+        raise DatasheetError(f"{path}: {len(starts)} block tables, one expected")
+    blocks, totals = [], {}
+    for offset, line in enumerate(lines[starts[0] + 1:], start=starts[0] + 2):
+        label, _, value = line.rstrip().rpartition(" ")
+        label = label.strip()
+        if not label:
+            raise DatasheetError(f"{path}:{offset}: the block table ends before its difference")
+        number = parse_number(value, f"{path}:{offset}")
+        if label in BLOCK_TOTALS:
+            totals[BLOCK_TOTALS[label]] = number
+            if label == "difference":
+                break
+        else:
+            blocks.append((label, number))
+    if len(totals) != len(BLOCK_TOTALS) or not blocks:
+        raise DatasheetError(f"{path}: the block table lacks its blocks or totals")
+    return blocks, totals
+
+
 def power_table(macro):
-    return per_corner(macro, [
-        ("Active supply current", "supply", "idd_active_ua", "uA", 4),
-        ("Power-down supply current", "supply", "idd_pd_na", "nA", 3),
-        ("Input pin current in power-down", "supply", "iin_pd_na", "nA", 3),
-    ], partial={"idd_active_ua", "idd_pd_na"})
+    typical = [
+        ("Active supply current, mid-scale", "idd_active_ua", "uA", 4),
+        ("Power-down supply current, clock running", "idd_pd_na", "nA", 3),
+    ]
+    rows = [[heading, with_unit(macro.figure("supply", TYPICAL, name), unit, digits)]
+            for heading, name, unit, digits in typical]
+    blocks, totals = read_block_table(macro.log_path("supply", TYPICAL))
+    block_rows = [[label[0].upper() + label[1:], with_unit(value, "uA", 4)] for label, value in blocks]
+    block_rows.append(["Sum of the blocks", with_unit(totals["sum"], "uA", 4)])
+    return (markdown_table(["At typical", "Current"], rows) + "\n\n"
+            + "The active current by block, from the same run, is:\n\n"
+            + markdown_table(["Block", "Active current"], block_rows) + "\n\n"
+            + f"The blocks sum to the current at the vdd pin within "
+            + f"{with_unit(abs(totals['difference']) * 1e3, 'nA', 3)}.\n\n"
+            + per_corner(macro, [("Input pin current in power-down", "supply", "iin_pd_na", "nA", 3)]))
 
 
 def dynamic_table(macro):
