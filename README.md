@@ -13,7 +13,10 @@ is loaded by thin-oxide NMOS gate capacitance, which does not follow the resisto
 corners as a MIM capacitor would. The fourteen phases are restored to full swing by restorers
 that switch near three quarters of vdd, which evens out the slow resistor-set fall and the fast
 rise, and are sampled at 100 MHz. The logic counts the transitions of each ring per clock and
-outputs their difference. Even-order terms of the tuning curve cancel in the difference.
+outputs their difference. Even-order terms of the tuning curve cancel in the difference. Each
+ring runs from its own rail behind a stacked high-Vt header. In power-down the header's middle
+node goes to vss and the rail is tied to the ring's own input pin, so the rail, the stage nodes
+and the source nodes rest at the pin's voltage and the pins draw only leakage.
 
 The core (both rings and both networks) is drawn by a klayout.db script and every bench runs its
 extracted netlist. It measures 175 × 118 µm.
@@ -33,9 +36,9 @@ inn ─500Ω─ R-net A (7 × R_i, R_s = 7 R_i) ─ ring A (7 inverters) ─┤
             isolation gate in each return to vss                    │ 14 phases
                                                                     ▼
                               level restorers (14) ─► samplers (14 × dfxtp_1) ─► FDC ─► code[3:0], valid
-vdd ─ header A ─ vddr_a (clamp, decap)                                   ▲               ▲
-vdd ─ header B ─ vddr_b (clamp, decap)          clk ─► first gate ─► dlclkp_1 ──────────┘
-en  ─► enable buffers ─► headers, clamps, isolation gates, kick pulse, clock gate, FDC reset
+vdd ─ header A ─ vddr_a (tie to inn, decap)                              ▲               ▲
+vdd ─ header B ─ vddr_b (tie to inp, decap)     clk ─► first gate ─► dlclkp_1 ──────────┘
+en  ─► enable buffers ─► headers, rail ties, isolation gates, kick pulse, clock gate, FDC reset
 ```
 
 ## Ports
