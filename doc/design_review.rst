@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design by reading it against the requirements, working concrete
-cases by hand (R1 to R12). A second review of the plan added three cases (S1 to S3). The first
-complete circuit was reviewed from its netlists, benches and a clean-clone sign-off run (D0 to
-D11), and the changed ring load was reviewed by hand before it was built (C1 to C4). The corner
-work added E1 to E5, two proposed rail clamps were reviewed by hand (P1 to P8, Q1 to Q7), and
-the model, the logic's flow and the package added F1 to F3. Each row gives the failing case, its
+The plan was reviewed before design by reading it against the requirements, working concrete cases
+by hand (R1 to R12). A second review of the plan added three cases (S1 to S3). The first complete
+circuit was reviewed from its netlists, benches and a clean-clone sign-off run (D0 to D11), and
+the changed ring load was reviewed by hand before it was built (C1 to C4). The corner work added
+E1 to E5, two proposed rail clamps were reviewed by hand (P1 to P8, Q1 to Q7), and the model, the
+logic's flow and the package added F1 to F3. The rail tie was reviewed by hand before it was built
+(H1 to H5), and the review of the built macro added G1 to G8. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. The status column
 says whether that test or run exists now.
 
@@ -626,17 +627,6 @@ leakage figures. Leakage figures are good to about a factor of 2 and run-down ti
      - Outside the input range. The low-Vt switch of H1 moves the cut-off up by about 0.1 V.
      - none
      - closed
-   * - H5
-     - Found in simulation after the change was built: the stage outputs that were high when the
-       rings stopped stay near 0.85 V, because their PMOS sits in weak inversion with its well on
-       vdd, and drain out through the pin at a few nA. At ss, -40 C the mean pin current over a
-       clock period stays above 10 nA for 1.3 to 1.8 us after ``en`` falls and above 5 nA for 2.4
-       to 3.4 us.
-     - minor
-     - None in the circuit. The row judges the resting state, and the time to 10 nA and to 5 nA
-       is a recorded figure in the datasheet.
-     - recorded ``rundown`` at tt, ss -40 C, ss 85 C and ff 85 C
-     - run
    * - H4
      - Cases that hold: resting pin current at ff, 1.98 V, 85 C of 0.15 to 0.19 nA (kick and
        isolation devices, junctions under 0.005 nA each), power-down supply current at typical
@@ -648,4 +638,107 @@ leakage figures. Leakage figures are good to about a factor of 2 and run-down ti
      - none
      - none needed
      - ``supply`` at every corner, ``wake``, recorded ``pulse``, ``stall`` and ``dip``
+     - run
+   * - H5
+     - Found in simulation after the change was built: the stage outputs that were high when the
+       rings stopped stay near 0.85 V, because their PMOS sits in weak inversion with its well on
+       vdd, and drain out through the pin at a few nA. Over tt, ss -40 C, ss 85 C and ff 85 C the
+       mean pin current over a clock period stays above 10 nA for at most 2.5 us after ``en``
+       falls and above 5 nA for at most 3.9 us.
+     - minor
+     - None in the circuit. The row judges the resting state, and the time to 10 nA and to 5 nA
+       is a recorded figure in the datasheet.
+     - recorded ``rundown`` at tt, ss -40 C, ss 85 C and ff 85 C
+     - run
+
+Review of the built macro
+-------------------------
+
+The landed macro was reviewed from its netlists, benches, post scripts and waveforms, a
+clean-clone ``.ci/run`` and runs beside the project's benches (the whole circuit over range, a
+coherent sine through the whole transistor circuit, a wake at -0.8 of full scale). The rows
+below give each finding with the work that answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - G1
+     - ``idd_active`` (273.7 of 280 uA) was averaged from 400 to 700 ns after ``en`` while
+       ``valid`` rose at 643 ns, and the routed logic carried no wire capacitance. Measured in
+       steady conversion with OpenRCX's wire loads it was 288.1 uA.
+     - serious
+     - ``supply`` averages 30 clock periods from the first rising edge 100 ns after ``valid``
+       rises in the same run, and each routed net carries its extracted capacitance. The logic
+       has no port buffers and no clock tree, so it needs no delay cells for hold. 251.2 uA at
+       typical, with a table by block from the same run.
+     - ``supply`` at typical, ``make blocks``
+     - run
+   * - G2
+     - ``valid`` rose 643 ns after ``en`` at ss and -40 C while fd was read as settled only at
+       759 ns, at +0.8 and at -0.8 of full scale.
+     - serious
+     - The settling was read from blocks of four periods stamped at their ends, one 312 ns
+       block late. A window sliding one edge at a time puts fd within 1% of span 480 ns after
+       ``en`` there, 163 ns before ``valid``. Rows ``valid_settled`` and ``valid_settled_low``
+       hold the time from settling to ``valid`` at or above zero, and ``wake_low`` adds the
+       wake at -0.8 of full scale at every corner.
+     - ``wake`` and ``wake_low`` at five corners
+     - run
+   * - G3
+     - A pin beyond the input range folds the code back: a pin at vss takes its ring to
+       55.3 MHz at ff and -40 C.
+     - serious
+     - Not repaired yet. Three limits in the ring rail were tried on the front end (failure
+       notes), and the rows are listed in the pending list as not built.
+     - ``vf`` single-pin steps and a whole-circuit over-range run, not built
+     - open
+   * - G4
+     - ``iin_pd`` failed at ff and 85 C (16.79 nA), and the power-down state came from a
+       transient fallback.
+     - serious
+     - Stacked header with its middle node on vss and the rail tied to its own pin in
+       power-down (H1 to H5). 0.15 nA at ff and 85 C from an operating point that converges,
+       with two windows that agree.
+     - ``supply`` at five corners, recorded ``pulse``, ``stall``, ``dip`` and ``rundown``
+     - run
+   * - G5
+     - The code's gain follows vdd (about 54% per volt at typical), and the datasheet said
+       nothing of it.
+     - moderate
+     - The datasheet gives the gain change per volt of vdd and the in-band ripple that costs
+       1 dB of SNDR at every corner, worked from ``vf``'s supply steps and the model's SNDR. A
+       rail that does not follow vdd is not built.
+     - ``vf`` supply steps, datasheet
+     - run
+   * - G6
+     - The model's SNDR was held against the transistors only through a DC mean code, and the
+       spectrum code stopped with Python's math domain error on a record with no noise bin.
+     - moderate
+     - The spectrum code refuses such a record with its own error. The dynamic comparison is
+       a recorded run described in the model notes.
+     - ``tests/test_spectrum.py``, recorded ``sine``
+     - run
+   * - G7
+     - The recorded runs predated the package and the gated code, and the decoupling that the
+       benches assume was not stated.
+     - minor
+     - ``pulse``, ``stall``, ``dip`` and the new ``rundown`` re-recorded with the package at tt,
+       ss -40 C and ff 85 C. The datasheet states 200 pF with 1 ohm next to the macro as an
+       integration requirement.
+     - ``make recorded``, datasheet
+     - run
+   * - G8
+     - CI took about 60 minutes and 272 CPU minutes, and ``supply`` ran its routed logic at five
+       corners for rows at typical only.
+     - moderate
+     - ``supply`` runs its active window at typical only, and the crossed-phases and copied-pin
+       faults are aimed at rows at typical, so each reruns one short run.
+     - clean-clone ``.ci/run``, README
      - run

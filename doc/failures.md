@@ -360,9 +360,10 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 
 ## Pin current after en falls settles in microseconds, not in the reviewed 1 us
 
-- What failed: the recorded ``rundown`` run of the rail tie shows the mean pin current over a
-  clock period above 10 nA until 1.3 to 1.8 us after ``en`` falls at ss and -40 C, and above
-  5 nA until 2.4 to 3.4 us. The hand review of the tie had estimated under 1 us.
+- What failed: the recorded ``rundown`` runs of the rail tie show the mean pin current over a
+  clock period above 10 nA until 1.3 to 2.5 us after ``en`` falls, and above 5 nA until 2.4 to
+  3.9 us, at tt, ss -40 C, ss 85 C and ff 85 C. The hand review of the tie had estimated under
+  1 us.
 - Cause: the rails reach the pin within about 0.5 us, but the stage outputs that were high when
   the rings stopped are stranded near 0.85 V. Each one's PMOS has its gate at the pin's level and
   its well on vdd, so body effect leaves it in weak inversion, and the outputs drain into the rail

@@ -92,9 +92,10 @@ is held in reset, so `code` is 0 and `valid` is low.
 When `en` falls, each rail gives up its charge through the tie into its own pin, 2 to 5 pC
 within about a microsecond, which moves a pin driven through 500 Ω by some tens of millivolts
 for about 100 ns. The stage nodes that were high when the rings stopped drain through the pins
-at a few nA for some microseconds more. The recorded runs give the time from `en` falling until
-the pin current stays under the 10 nA limit (at most 1.8 µs at ss, 1.62 V, −40 °C) and under
-5 nA (at most 3.4 µs), from `rundown` (extracted core, other blocks schematic).
+at a few nA for some microseconds more. Over the recorded corners (tt, ss at −40 and 85 °C, ff at
+85 °C) the pin current stays under the 10 nA limit from at most 2.5 µs after `en` falls and
+under 5 nA from at most 3.9 µs, and 8 µs after it is 0.7 to 2.4 nA, from the recorded `rundown`
+runs of commit ffd0eac (extracted core, other blocks schematic).
 
 ### Wake-up
 
