@@ -115,6 +115,16 @@ pulse stall dip rundown: build
 	signoff sim benches/recorded.toml $@ --corner $(CORNER) --samples 0
 	@cat build/signoff/recorded.sim.$@/spec/$@/$(CORNER)/post.log
 
+# SINE
+# The whole circuit and the model, fitted at the same corner, on one coherent sine of 4096
+# clocks. Its results stand in doc/model.md. Each corner has its own folder, so that two
+# corners can run at once.
+.PHONY: sine
+
+sine: build
+	signoff sim benches/recorded.toml sine --corner $(CORNER) --samples 0 --out build/signoff/recorded.sim.sine.$(CORNER)
+	@cat build/signoff/recorded.sim.sine.$(CORNER)/spec/sine/$(CORNER)/command.log
+
 # CROSSINGS
 # The core's short bench at the crossings of the specification's ranges that the locked corners
 # leave out. Their results stand in doc/crossings.md.

@@ -458,9 +458,23 @@ def environment():
     return env
 
 
-def main():
-    env = environment()
-    folder = Path(env["dir"])
+@dataclass
+class Fitted:
+    noise: StageNoise
+    rings: dict
+    span: float
+    code_range: float
+    fits: dict
+    networks: dict
+    centre: dict
+    jitters: dict
+    noise_psd: dict
+    parameters: Path
+    quiet: Path
+
+
+def fit_model(env, folder):
+    """The model's ring parameters at this corner, from the stage noise and the front end's sweep."""
     vdd, temp = float(env["vdd"]), float(env["temp"])
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
@@ -487,6 +501,19 @@ def main():
     write_parameters(parameters, rings, fits, networks, noise_psd, noise.corner)
     quiet = folder / "model_quiet.params"
     without_noise(parameters, quiet)
+    return Fitted(noise, rings, span, code_range, fits, networks, centre, jitters, noise_psd,
+                  parameters, quiet)
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+    fitted = fit_model(env, folder)
+    noise, span, code_range = fitted.noise, fitted.span, fitted.code_range
+    fits, networks, centre = fitted.fits, fitted.networks, fitted.centre
+    jitters, noise_psd = fitted.jitters, fitted.noise_psd
+    parameters, quiet = fitted.parameters, fitted.quiet
 
     # model records
     sine_args = ["+mode=sine", f"+samples={SINE_SAMPLES}", f"+bin={SINE_BIN}",

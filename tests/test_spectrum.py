@@ -143,3 +143,50 @@ def test_short_record_with_no_noise_bin_left_fails():
     with pytest.raises(spectrum.SpectrumError, match="no in-band bin is left for noise"):
         spectrum.analyse(codes, 3, BAND, FS, -1.0)
     assert spectrum.analyse(_record(sigma=0.01, sine_bin=3, samples=4096), 3, BAND, FS, -1.0)
+
+
+# HARMONICS, ERROR BINS AND TONES
+
+def _short(samples=4096, sine_bin=5, parts=((1, 1.0, 0.3),)):
+    n = np.arange(samples)
+    return sum(amplitude * np.sin(2 * np.pi * order * sine_bin * n / samples + phase)
+               for order, amplitude, phase in parts)
+
+
+def test_harmonics_read_their_levels():
+    codes = _short(parts=((1, 1.0, 0.3), (2, 0.01, 1.0), (3, 0.002, -0.4)))
+    levels = spectrum.harmonics(codes, 5, BAND, FS)
+    assert levels[2] == pytest.approx(-40.0, abs=0.01)
+    assert levels[3] == pytest.approx(-53.98, abs=0.01)
+    assert levels[4] < -200
+    # the fifth harmonic, bin 25, lies above the 20 band bins
+    assert sorted(levels) == [2, 3, 4]
+
+
+def test_harmonic_at_half_level_reads_6_db_lower():
+    full = spectrum.harmonics(_short(parts=((1, 1.0, 0), (3, 0.004, 0))), 5, BAND, FS)
+    half = spectrum.harmonics(_short(parts=((1, 1.0, 0), (3, 0.002, 0))), 5, BAND, FS)
+    assert full[3] - half[3] == pytest.approx(6.02, abs=0.01)
+
+
+def test_error_bins_place_a_tone_and_leave_out_the_sine():
+    codes = _short(parts=((1, 1.0, 0.3),)) + 0.001 * np.sin(2 * np.pi * 13 * np.arange(4096) / 4096)
+    levels = spectrum.error_bins(codes, 5, BAND, FS)
+    assert set(levels) == set(range(21)) - {4, 5, 6}
+    # a Hann window puts a quarter of the tone's power in its centre bin, as with the sine
+    assert levels[13] == pytest.approx(-60.0 - 10 * np.log10(1.5), abs=0.01)
+    assert max(value for index, value in levels.items() if abs(index - 13) > 1) < -200
+
+
+def test_tone_gives_amplitude_and_phase():
+    n = np.arange(4096)
+    codes = 0.5 * np.cos(2 * np.pi * 5 * n / 4096 + 0.7) + 2.0
+    value = spectrum.tone(codes, 5)
+    assert abs(value) == pytest.approx(0.5, rel=1e-9)
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-9)
+    assert np.angle(spectrum.tone(-codes, 5)) == pytest.approx(0.7 - np.pi, abs=1e-9)
+
+
+def test_harmonics_of_an_empty_bin_fail():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.harmonics(np.zeros(4096), 5, BAND, FS)

@@ -96,6 +96,14 @@ def _alias(harmonic_bin, samples):
     return min(folded, samples - folded)
 
 
+def hann_power(codes):
+    """Power of each bin under a periodic Hann window, the mean taken out first."""
+    codes = np.asarray(codes, dtype=float)
+    samples = len(codes)
+    window = np.hanning(samples + 1)[:samples]
+    return np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
+
+
 def analyse(codes, sine_bin, band_hz, fs, level_dbfs):
     """SNDR, SFDR and noise of a coherent sine record in the band from DC to band_hz."""
     codes = np.asarray(codes, dtype=float)
@@ -112,8 +120,7 @@ def analyse(codes, sine_bin, band_hz, fs, level_dbfs):
         raise SpectrumError(f"sine bin {sine_bin} shares a factor with {samples} samples, so the "
                             "record repeats within itself")
 
-    window = np.hanning(samples + 1)[:samples]  # periodic Hann
-    power = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
+    power = hann_power(codes)
 
     peak = DC_BINS + int(np.argmax(power[DC_BINS:band_bins + 1]))
     if peak != sine_bin:
@@ -155,3 +162,45 @@ def analyse(codes, sine_bin, band_hz, fs, level_dbfs):
         noise_floor_dbfs=10 * math.log10(noise / signal) + level_dbfs,
         band_bins=band_bins,
     )
+
+
+# HARMONICS AND ERROR BINS
+
+def _band_bins(samples, band_hz, fs):
+    return int(math.floor(band_hz * samples / fs))
+
+
+def harmonics(codes, sine_bin, band_hz, fs, orders=HARMONICS):
+    """Level in dBc of each harmonic from the second to orders whose bin, folded, lies in the band."""
+    power = hann_power(codes)
+    samples = len(codes)
+    band_bins = _band_bins(samples, band_hz, fs)
+    signal = _group(power, sine_bin)
+    if signal <= 0:
+        raise SpectrumError(f"bin {sine_bin} holds no sine")
+    levels = {}
+    for order in range(2, orders + 1):
+        centre = _alias(order * sine_bin, samples)
+        if DC_BINS + SIGNAL_HALF_WIDTH <= centre <= band_bins:
+            levels[order] = 10 * math.log10(max(_group(power, centre), 1e-300) / signal)
+    return levels
+
+
+def error_bins(codes, sine_bin, band_hz, fs):
+    """Power in dBc of every in-band bin outside the sine's own three, bins 0 and 1 included."""
+    power = hann_power(codes)
+    band_bins = _band_bins(len(codes), band_hz, fs)
+    signal = _group(power, sine_bin)
+    if signal <= 0:
+        raise SpectrumError(f"bin {sine_bin} holds no sine")
+    return {index: 10 * math.log10(max(power[index], 1e-300) / signal)
+            for index in range(band_bins + 1) if abs(index - sine_bin) > SIGNAL_HALF_WIDTH}
+
+
+def tone(codes, sine_bin):
+    """Complex amplitude of a coherent sine, so that codes hold |a| cos(2 pi k n / N + angle(a))."""
+    codes = np.asarray(codes, dtype=float)
+    samples = len(codes)
+    if samples == 0:
+        raise SpectrumError("the record is empty")
+    return 2 * np.fft.rfft(codes)[sine_bin] / samples
