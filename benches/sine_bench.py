@@ -154,6 +154,28 @@ def ring_tracking(run, fitted, samples, sine_bin, start, stop):
     return result
 
 
+# MODEL SPREAD
+# A record this short scatters by a few dB with the rings' phases at its start, so the model
+# also runs WINDOWS records' length of the same sine, and every window is analysed alone.
+WINDOWS = 16
+
+
+def model_spread(folder, parameters, samples, sine_bin, level_dbfs):
+    """SNDR, HD2 and HD3 of each of WINDOWS consecutive records of the model."""
+    if math.gcd(WINDOWS * sine_bin, WINDOWS * samples) != WINDOWS:
+        raise SineError(f"bin {sine_bin} of {samples} is not coherent")
+    record = model.run_model(folder, parameters, folder / "model_windows.txt", "+mode=sine",
+                             f"+samples={WINDOWS * samples}", f"+bin={WINDOWS * sine_bin}",
+                             f"+level_dbfs={level_dbfs}")
+    rows = []
+    for window in range(WINDOWS):
+        codes = record.codes[window * samples:(window + 1) * samples]
+        levels = spectrum.harmonics(codes, sine_bin, BAND, FS)
+        rows.append((spectrum.analyse(codes, sine_bin, BAND, FS, level_dbfs).sndr_db,
+                     levels[2], levels[3]))
+    return np.array(rows)
+
+
 # ANALYSIS
 
 def analyse(codes, samples, sine_bin, level_dbfs):
@@ -175,6 +197,8 @@ def main():
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--bin", type=int, default=SINE_BIN, dest="sine_bin")
     parser.add_argument("--level", type=float, default=LEVEL_DBFS)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the transistor runs already in the run folder")
     args = parser.parse_args()
 
     env = model.environment()
@@ -182,13 +206,15 @@ def main():
     vdd = float(env["vdd"])
 
     # model fitted at this corner, run without noise
-    fitted = model.fit_model(env, folder)
+    fitted = model.fit_model(env, folder, args.reuse)
     sine_args = ["+mode=sine", f"+samples={args.samples}", f"+bin={args.sine_bin}",
                  f"+level_dbfs={args.level}"]
     model_record = model.run_model(folder, fitted.quiet, folder / "model_sine.txt", *sine_args)
+    spread = model_spread(folder, fitted.quiet, args.samples, args.sine_bin, args.level)
 
     # whole circuit
-    model.run_ngspice(folder, "sine.sp", sine_deck(env, args.samples, args.sine_bin, args.level))
+    if not args.reuse:
+        model.run_ngspice(folder, "sine.sp", sine_deck(env, args.samples, args.sine_bin, args.level))
     run = counts.read_run(folder / "sine.raw", vdd, extra=("v(inp)", "v(inn)", "v(inp_drv)", "v(inn_drv)"))
     codes, per_clock, tally = transistor_record(run, args.samples)
     write_record(folder / "transistor_sine.txt", codes, args.samples, args.sine_bin, args.level)
@@ -227,6 +253,19 @@ def main():
         print(f"{ring:>4}  {track.offset / fitted.span * 100:>13.4f}  {track.gain_error * 100:>12.4f}  "
               f"{track.quadrature * 100:>5.3f}  {track.amplitudes[2] / swing * 100:>16.4f}  "
               f"{track.amplitudes[3] / swing * 100:>16.4f}  {track.rest_rms * 100:>21.3f}")
+    for ring, other in (("a", "b"), ("b", "a")):
+        pulled, share = tracking.coupling(tracks[ring].rises, tracks[ring].residual, tracks[other].rises)
+        largest = max(pulled, key=pulled.get)
+        print(f"ring {ring} phase error with the other ring's phase: {share * 100:.1f}% of its variance, "
+              f"largest at harmonic {largest}, {pulled[largest] * 100:.3f}% of a cycle")
+    # ring B's frequency enters fd with a minus sign
+    fd_error = {order: tracks["a"].errors[order] - tracks["b"].errors[order] for order in tracks["a"].errors}
+    fd_dbc = {order: 20 * math.log10(max(abs(error), 1e-30) / swing) for order, error in fd_error.items()}
+    print("fd error against the model, dB of the fd swing: "
+          + ", ".join(f"H{order} {level:.1f}" for order, level in fd_dbc.items()))
+    print(f"model over {WINDOWS} records: SNDR {spread[:, 0].min():.2f} to {spread[:, 0].max():.2f} dB, "
+          f"median {np.median(spread[:, 0]):.2f} dB; median HD2 {np.median(spread[:, 1]):.1f} dBc, "
+          f"median HD3 {np.median(spread[:, 2]):.1f} dBc")
     print()
 
     model_result, model_levels, _ = analysed["model"]
@@ -245,6 +284,10 @@ def main():
         "hd2_model_dbc": model_levels[2],
         "hd3_transistor_dbc": tran_levels[3],
         "hd3_model_dbc": model_levels[3],
+        "sndr_model_median_db": float(np.median(spread[:, 0])),
+        "sndr_model_least_db": float(spread[:, 0].min()),
+        "fd_h2_error_dbc": fd_dbc[2],
+        "fd_h3_error_dbc": fd_dbc[3],
         "gain_difference_db": 20 * math.log10(gain),
         "count_error_pct": tally.error_pct,
     }

@@ -473,16 +473,21 @@ class Fitted:
     quiet: Path
 
 
-def fit_model(env, folder):
-    """The model's ring parameters at this corner, from the stage noise and the front end's sweep."""
+def fit_model(env, folder, reuse=False):
+    """The model's ring parameters at this corner, from the stage noise and the front end's sweep,
+    simulated here or, with reuse, read from the folder's earlier runs."""
     vdd, temp = float(env["vdd"]), float(env["temp"])
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     # stage noise first: the sweep reads its slews at the stage's trip point
-    output = run_ngspice(folder, "noise.sp", noise_deck(env))
+    if reuse:
+        output = (folder / "noise.log").read_text(errors="replace")
+    else:
+        output = run_ngspice(folder, "noise.sp", noise_deck(env))
     noise = read_noise(folder, output, temp)
 
-    run_ngspice(folder, "sweep.sp", sweep_deck(env))
+    if not reuse:
+        run_ngspice(folder, "sweep.sp", sweep_deck(env))
     rings = read_sweep(folder, vdd, noise.trip)
     fd = rings["a"].freq - rings["b"].freq
     vid = np.array(SWEEP_VID)

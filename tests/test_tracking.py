@@ -87,3 +87,34 @@ def test_short_or_unordered_edges_fail():
         tracking.phase_error(rises + STOP, time, freq, F_IN)
     with pytest.raises(tracking.TrackingError):
         tracking.phase_error(rises, time, np.full_like(time, np.nan), F_IN)
+
+
+def test_error_phasors_cancel_between_equal_rings():
+    time = _grid()
+    ring = _frequency(time, third=-8e3)
+    first = tracking.phase_error(_rises(time, ring), time, _frequency(time), F_IN)
+    second = tracking.phase_error(_rises(time, ring)[3:], time, _frequency(time), F_IN)
+    assert abs(first.errors[3]) == pytest.approx(8e3, rel=0.01)
+    assert abs(first.errors[3] - second.errors[3]) < 100
+
+
+def test_coupling_finds_a_pull_by_the_other_ring():
+    time = _grid()
+    rises = _rises(time, _frequency(time))
+    other = _rises(time, _frequency(time, swing=-SWING, offset=1e6))
+    other_phase = np.interp(rises, other, np.arange(len(other)))
+    pull = 0.002 * np.sin(2 * np.pi * other_phase + 0.4) + 0.0005 * np.cos(4 * np.pi * other_phase)
+    amplitudes, share = tracking.coupling(rises, pull, other)
+    assert amplitudes[1] == pytest.approx(0.002, rel=0.01)
+    assert amplitudes[2] == pytest.approx(0.0005, rel=0.02)
+    assert share > 0.99
+    unrelated = 0.002 * np.sin(2 * np.pi * 7.3e5 * rises)
+    amplitudes, share = tracking.coupling(rises, unrelated, other)
+    assert amplitudes[1] < 2e-4 and share < 0.05
+
+
+def test_coupling_needs_one_error_an_edge():
+    time = _grid()
+    rises = _rises(time, _frequency(time))
+    with pytest.raises(tracking.TrackingError):
+        tracking.coupling(rises, np.zeros(len(rises) - 1), rises)

@@ -15,10 +15,13 @@ class TrackingError(ValueError):
 class Track:
     offset: float        # mean frequency of the ring less the model's, Hz
     amplitudes: dict     # harmonic of the input to the amplitude of the frequency error, Hz
+    errors: dict         # the same errors as phasors
     gain_error: float    # error at the input frequency in phase with the model's swing, of the swing
     quadrature: float    # error a quarter period behind the swing, of the swing; a lag is positive
     swing: float         # model's frequency swing at the input frequency, Hz
     rest_rms: float      # phase error left after the fit, cycles
+    rises: np.ndarray = None
+    residual: np.ndarray = None   # that phase error at each rising edge
 
 
 def harmonic_fit(time, values, freq_in, orders, linear):
@@ -75,5 +78,38 @@ def phase_error(rises, time, model_freq, freq_in, orders=HARMONICS):
         raise TrackingError("the model's frequency does not move at the input frequency")
     relative = errors[1] / swing
     return Track(float(offset), {order: float(abs(error)) for order, error in errors.items()},
+                 {order: complex(error) for order, error in errors.items()},
                  float(relative.real), float(-relative.imag), float(abs(swing)),
-                 float(math.sqrt(np.mean(residual ** 2))))
+                 float(math.sqrt(np.mean(residual ** 2))), rises, residual)
+
+
+def coupling(rises, residual, other_rises, orders=14):
+    """Amplitude in cycles of each harmonic of the other ring's phase, up to orders, in a ring's
+    phase error, and the share of the error's variance that they hold together.
+
+    A ring pulled by the other moves with the phase between them. The other ring's phase at
+    each edge is interpolated between its own whole cycles, and edges outside them are left out.
+    """
+    rises = np.asarray(rises, dtype=float)
+    residual = np.asarray(residual, dtype=float)
+    other = np.asarray(other_rises, dtype=float)
+    if rises.shape != residual.shape:
+        raise TrackingError("one phase error is needed an edge")
+    if len(other) < MIN_CYCLES + 1 or np.any(np.diff(other) <= 0):
+        raise TrackingError("the other ring needs rising edges in time order")
+    chosen = (rises >= other[0]) & (rises <= other[-1])
+    if np.count_nonzero(chosen) < 4 * orders + 2:
+        raise TrackingError("too few edges overlap the other ring's")
+    angle = 2 * np.pi * np.interp(rises[chosen], other, np.arange(len(other)))
+    columns = [np.ones(np.count_nonzero(chosen))]
+    for order in range(1, orders + 1):
+        columns += [np.sin(order * angle), np.cos(order * angle)]
+    basis = np.column_stack(columns)
+    values = residual[chosen]
+    coeff, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    amplitudes = {order: float(math.hypot(coeff[2 * order - 1], coeff[2 * order]))
+                  for order in range(1, orders + 1)}
+    left = values - basis @ coeff
+    total = np.var(values)
+    share = float(1 - np.var(left) / total) if total > 0 else 0.0
+    return amplitudes, share
