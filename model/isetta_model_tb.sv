@@ -65,15 +65,19 @@ module isetta_model_tb;
       $fdisplay(out, "# vid_v %0.6f", vid);
 
     // WAKE
+    // The sine's phase is set from the clock edge that raises valid, so that the input is one
+    // continuous sine from there on. Set at the record itself, it jumped under the record's
+    // first words, which counted the input before the jump.
     start = 1e12;
     #20.3 en = 1'b1;
     wait (valid);
+    start = $realtime + (SETTLE + 1) * PERIOD;
     repeat (SETTLE) @(posedge clk);
 
     // RECORD
     // Each word is read just before the edge that replaces it.
     #(PERIOD - 0.5);
-    start = $realtime + 0.5;
+    if ($realtime + 0.5 != start) $fatal(1, "the record starts at %0t, the sine at %0t", $realtime + 0.5, start);
     for (int n = 0; n < samples; n++) begin
       if ($isunknown(code) || !valid) $fatal(1, "word %0d is unknown or not valid", n);
       $fdisplay(out, "%0d", $signed(code));

@@ -37,6 +37,9 @@ WINDOW = 300e-9
 CLOCK_CYCLES = 12        # the clock gate opens, then the clock stops high
 MIN_PERIODS = 2
 HYSTERESIS = 0.2         # of vdd
+# The whole circuit on a sine carries a cubic term at -69 dB of the fd swing at typical that a
+# second-order fit leaves out, so the fit starts at the third order.
+MIN_ORDER = 3
 MAX_ORDER = 4            # leaves two degrees of freedom over seven points
 # The fit stops at the lowest order whose largest residual is under this share of the span.
 # Fits over the two halves of a settled window differ by up to 0.03% of span from edge timing
@@ -257,7 +260,7 @@ def fit_tuning(vpin, freq, span):
     """Polynomial in vpin - COMMON of the lowest order that fits within the tolerance."""
     x = vpin - COMMON
     best = None
-    for order in range(1, MAX_ORDER + 1):
+    for order in range(MIN_ORDER, MAX_ORDER + 1):
         coeff = np.polyfit(x, freq, order)
         residual = float(np.max(np.abs(np.polyval(coeff, x) - freq)) / abs(span) * 100)
         if best is None or residual < best[2]:
