@@ -427,6 +427,26 @@ These were found by simulation while the model, the logic's flow and the package
      - None. The row is held at five corners in every CI run.
      - ``vf`` ``offset_pct`` at five corners
      - run
+   * - F4
+     - The model's sine records carried a slow component in bins 0 and 1 (about -58 dBc in 4096
+       words at typical) that the whole circuit's did not, because the testbench set the sine's
+       phase at the record's first word and the first words counted the input before the jump.
+     - minor
+     - The sine's phase is set at the edge that raises ``valid``, 21 clocks before the record.
+       The SNDR, which leaves out bins 0 and 1, did not change.
+     - recorded ``sine`` at tt and ss 85 C, ``model``
+     - run
+   * - F5
+     - On a 4096-clock sine the whole circuit's fd carried a third harmonic 68.8 dB under the fd
+       swing at typical that the model's second-order tuning fit left out. The transistors' SNDR
+       (58.4 dB at tt, 61.6 dB at ss 85 C) lies inside the spread of the model's own 4096-clock
+       records (55.5 to 64.3 dB and 57.7 to 61.8 dB), and ring pulling, the pins' and the
+       rings' supply left no measurable part in the rings' phase.
+     - minor
+     - The tuning fit starts at the third order, after which the fd error is about 80 dB or more
+       under the swing at every harmonic.
+     - recorded ``sine`` at tt and ss 85 C, ``model``
+     - run
 
 Review of a diode-stack rail clamp
 ----------------------------------

@@ -115,7 +115,9 @@ model's does not; the second circuit fault (one sampler's D pin copied from the 
 the staircase's count error (11.8%); and the logic fault (a popcount that stops one phase short)
 by the logic's testbench (9264 failures).
 
-The model and its jitter estimate are described in `doc/model.md`. The crossings of the
+The model and its jitter estimate are described in `doc/model.md`, with a 4096-clock sine of
+the whole circuit against the model at tt and at ss, 85 C, whose SNDR lies inside the spread
+of the model's own records of that length. The crossings of the
 specification's ranges that the corners leave out are in `doc/crossings.md`, and the recorded
 runs of a 5 ns `en` pulse, of a ring stalled by its pin and of a 20 ns `en` dip are in
 `doc/recorded_runs.md`. Both were run outside CI and before the package was added.
@@ -138,7 +140,8 @@ Two commands do all the set-up and checking, from the project root:
 `make layout` draws the core's GDS (never committed), `make flow` runs the logic through the
 OpenROAD flow and writes its routed netlist, `make model` compiles the real-number model,
 `make crossings` runs the core's bench at the crossings of the specification's ranges, and
-`make recorded` runs the short `en` pulse, the stalled rings and the `en` dip.
+`make recorded` runs the short `en` pulse, the stalled rings and the `en` dip, and
+`make sine CORNER=...` runs the whole circuit and the model on one coherent sine.
 `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from a whole sign-off run in
 `build/signoff`. `make setup` installs the Python packages (numpy, pytest, matplotlib).
 

@@ -246,6 +246,13 @@ SNDR and SFDR come from the model with a −1 dBFS coherent sine in bin 27 (165 
 with a 300-cycle transistor run. The spectrum is from tt, 1.80 V, 27 °C, the corner with the
 lowest SNDR.
 
+The model was also held against the whole circuit on a −1 dBFS sine of 4096 clocks at tt, 1.80 V,
+27 °C and at ss, 1.62 V, 85 °C (`make sine`, outside CI, no device noise in either). The
+transistors gave 58.4 and 61.6 dB, inside the 55.5 to 64.3 and 57.7 to 61.8 dB that the
+model's own records of that length give, so the SNDR carries no allowance for the model.
+The rings differ from the model's tuning curves by about 80 dB under the fd swing or less at
+every harmonic.
+
 | Corner | SNDR (estimate) | SNDR without jitter | SFDR (estimate) | Noise floor (estimate) | Period jitter (estimate) | In-band fd noise (estimate) | Model against transistors (estimate) |
 |---|---|---|---|---|---|---|---|
 | tt, 1.80 V, 27 °C | 59 dB | 59.4 dB | 66.1 dB | -59.9 dBFS | 5.64 ps | 2.23 kHz rms | 0.039% |

@@ -383,3 +383,24 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   ``en`` at ss and -40 C, 163 ns before ``valid``, at +0.8 and at -0.8 of full scale, and the new
   rows ``valid_settled`` and ``valid_settled_low`` hold that margin at or above zero at every
   corner.
+
+## Model's sine jumped under the first words of its record
+
+- What failed: the model's sine records carried a slow component in bins 0 and 1, about
+  −58 dBc in a 4096-word record at typical, which the transistors' record of the same sine did
+  not have. Bench `sine` at typical and at ss, 85 C.
+- Cause: the testbench set the sine's phase at the record's first word, so until then the input
+  was a sine of another phase. The first two words counted that input (the first read −2 where
+  the sine crosses zero), which moved the record's mean.
+- Fix: the phase is set at the clock edge that raises `valid`, 21 clocks before the record, so
+  the input is one continuous sine under every recorded word.
+
+## Tuning fit of the second order left out a cubic term
+
+- What failed: on a 4096-clock sine the whole circuit's fd carried a third harmonic 68.8 dB under
+  the fd swing at typical (74.0 dB at ss, 85 C) more than the model's. Bench `sine`.
+- Cause: the fit stopped at the lowest order whose largest residual over the seven sweep points
+  was under 0.03% of span. One point in mid-scale is off by about 0.02% from edge timing at every
+  order, so the second order passed and the rings' cubic term was dropped.
+- Fix: the fit starts at the third order. The third harmonic of the fd error then falls to
+  85.3 dB under the swing at typical and 99.1 dB at ss, 85 C.

@@ -23,6 +23,8 @@ Each ring is a phase accumulator stepped every nanosecond, half a nanosecond off
   `en` on the ungated clock, a latch gate, one register a phase on the gated clock, and the RTL.
 - The rings start a fixed 200 ns after `en` rises. The model runs record only words after
   `valid` and 20 more clocks, so this delay does not enter its figures.
+- The sine's phase is zero at the clock edge where the record starts, and the input follows that
+  sine from the edge that raised `valid`, so no word of the record counts an input before it.
 
 ## Parameters from the transistors
 
@@ -35,8 +37,10 @@ in its own run folder, so it shares no result with another bench.
 | `sweep.sp` | the front end (`isetta_front`) with the extracted core, 500 Ω sources and the package estimate; seven steps over full scale, 300 ns windows | each ring's frequency, pin voltage, edge fractions, slew at the trip point |
 | `agreement.sp` | the whole circuit (`isetta_top` with the logic as XSPICE gates) at +0.8 of full scale | the mean of 300 words after `valid` |
 
-The polynomial order is the lowest from 1 to 4 whose largest residual over the seven points is
-under 0.03% of span, the scatter of a fitted frequency from edge timing. The bench prints the order of each ring and the residual. R_in and V_open
+The polynomial order is 3, or 4 where the largest residual of the third order over the seven
+points is over 0.03% of span, the scatter of a fitted frequency from edge timing. A second-order
+fit, which that rule allowed before, leaves out a cubic term that the whole circuit shows on a
+sine (below). The bench prints the order of each ring and the residual. R_in and V_open
 come from a straight line of v_pin against v_source.
 
 ## Jitter, an estimate
@@ -109,3 +113,99 @@ The clean-clone CI run of commit ba0fe23, with the seven-point sweep, gave a wor
 57.8 dB at ss and 85 C (58.8 dB at typical), SFDR 66.9 dB at typical and agreement at most 0.16%.
 The SNDR moves by about 1 dB between sweeps, because the fitted tuning curve and edge fractions
 move with the timestep noise of the transistor run.
+
+## Sine against the transistors
+
+The SNDR row is held against the transistors by one coherent sine that fits a whole-circuit run.
+`make sine CORNER=...` runs bench `sine` of `benches/recorded.toml` (`benches/sine_bench.py`)
+outside CI. In one run folder it fits the model at that corner from its own sweep, runs the model
+without noise, and runs the whole circuit (extracted core, the other blocks as schematics, the
+package estimate, the logic as XSPICE gates) on the same sine. The sine is −1 dBFS in bin 5 of
+4096 clocks (122 kHz), so that its second to fourth harmonics fall in the 20 band bins and eight
+bins of noise are left beside them. Each input is an ngspice `SIN` source behind 500 Ω, the step
+is capped at 0.2 ns, and the record starts with the word of the gclk edge before the sine's zero
+crossing at 1002 ns, as in the model's testbench. Both records go through `tools/spectrum.py`.
+The same run also gives:
+
+- the transistors' words against each ring's own transitions per clock (`counts.tally`);
+- each ring's phase, one cycle a rising edge of its first phase, against the phase that the
+  model's tuning curve accumulates at that ring's simulated pin voltage, fitted to an offset and
+  the first four harmonics of the input (`tools/tracking.py`), and the part of what is left that
+  follows the other ring's phase;
+- sixteen consecutive 4096-word records of the model on the same sine, because a record this
+  short scatters by several dB with the rings' phases at its start.
+
+A whole-circuit run takes 330,000 to 340,000 timepoints and about 80 CPU minutes on a loaded
+machine.
+
+### Results
+
+These come from `signoff sim benches/recorded.toml sine` of commit 513ea29 at tt, 1.80 V, 27 C
+and at ss, 1.62 V, 85 C, read again with `--reuse` at commit a6e7f7e, which fits the model from
+the same sweep with the third-order rule and the continuous sine. Transistor figures are
+extracted core with schematic blocks, model figures are model, and there is no device noise in
+either.
+
+| figure | tt, transistors | tt, model | tt, model over 16 records | ss 85 C, transistors | ss 85 C, model | ss 85 C, model over 16 records |
+|---|---|---|---|---|---|---|
+| SNDR | 58.4 dB | 60.3 dB | 55.5 to 64.3 dB, median 59.4 dB | 61.6 dB | 58.4 dB | 57.7 to 61.8 dB, median 59.7 dB |
+| SFDR | 62.6 dB | 62.7 dB | | 63.4 dB | 60.3 dB | |
+| HD2 | −68.1 dBc | −71.6 dBc | median −68.9 dBc | −74.4 dBc | −67.6 dBc | median −68.7 dBc |
+| HD3 | −66.6 dBc | −62.7 dBc | median −63.4 dBc | −63.4 dBc | −60.3 dBc | median −67.7 dBc |
+| HD4 | −61.2 dBc | −60.9 dBc | | −63.6 dBc | −69.2 dBc | |
+| bins 0 and 1 | −74.8 dBc | −65.8 dBc | median −74.8 dBc | −78.7 dBc | −80.2 dBc | median −81.3 dBc |
+| bins 2 and 3 | −72.9 dBc | −84.5 dBc | median −85.2 dBc | −92.1 dBc | −86.0 dBc | median −85.4 dBc |
+| noise bins 7, 8, 12, 13, 17, 18 | −61.0 dBc | −71.8 dBc | median −68.9 dBc | −71.8 dBc | −66.1 dBc | median −64.5 dBc |
+| SNDR of the rings' own transitions per clock | 57.1 dB | | | 62.3 dB | | |
+
+| figure | tt | ss 85 C |
+|---|---|---|
+| count error of the transistor words | 0 of 4096 clocks | 0 of 4096 clocks |
+| fundamental, transistors against model | +0.008 dB | +0.004 dB |
+| ring offset against the model, A and B | +0.025%, +0.031% of span | −0.002%, +0.000% of span |
+| ring gain error, A and B | +0.10%, +0.10% | +0.05%, +0.05% |
+| fd error at the second harmonic, of the fd swing | −79.7 dB | −93.8 dB |
+| fd error at the third harmonic, of the fd swing | −85.3 dB (−68.8 dB with the second-order fit) | −99.1 dB (−74.0 dB with it) |
+| fd phase left after the fit, as code error in the noise bins | −70.9 dBc | −96.3 dBc |
+| share of each ring's leftover phase that follows the other ring | 2.0%, 1.6% | 1.9%, 1.4% |
+| pin against the model's static network | −0.001 dB, 0.005 degrees | 0.000 dB, 0.008 degrees |
+
+- The transistors lie inside the model's spread at both corners, 1.0 dB under its median at
+  typical and 1.9 dB over it at ss and 85 C. Against the model's record that starts where the
+  transistors' does, they are 1.9 dB worse at typical and 3.2 dB better at ss and 85 C. No
+  difference of more than 2 dB from the model's median was found.
+- The rings follow the model's tuning curves closely. Each ring lags the model by 1.3 ns at
+  typical and 2.3 ns at ss and 85 C, a delay that costs no SNDR. The pins follow the model's
+  static network, and neither the other ring (ring pulling) nor the rings' supply through the
+  package leaves a measurable part in the phase.
+- The one systematic difference was a cubic term of the tuning curve that the second-order fit
+  left out. It put a third harmonic 68.8 dB under the fd swing at typical (74.0 dB at ss and
+  85 C), which would take about 0.5 dB from a 59 dB SNDR. The fit now starts at the third order,
+  after which the fd error at every harmonic is 80 dB or more under the fd swing.
+- The samplers count every transition (count error zero). The SNDR of the rings' own
+  transitions per clock differs from that of the words by 1.3 and 0.7 dB, because a transition
+  within the samplers' aperture of a clock edge falls on either side of it. That moves
+  quantisation error between adjacent words and is scatter of the same kind.
+- What is left between the records is the quantisation pattern, which is set by the rings'
+  phases at the record's start and by the fourteen edge fractions. At typical the transistors
+  carry 7 dB more than the model's median in the noise bins, of which their phase error against
+  the model explains only −70.9 dBc. Whether the edge fractions (fitted over 300 ns windows and
+  interpolated between seven points) or the start phases set this was not separated, since one
+  4096-clock record cannot do it.
+- The model's slow component in bins 0 and 1 was its testbench. The sine's phase was set at the
+  record's first word, so the first words counted the input before a phase jump (the first word
+  read −2 at typical, −58 dBc in bin 0). The sine is now continuous from the edge that raises
+  `valid`, and bins 0 and 1 fall to the level of the other records.
+
+With both changes (commit a6e7f7e) `signoff sim signoff/isetta.toml model` gives, with jitter:
+
+| corner | SNDR | without jitter | SFDR | agreement | order A, B |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 58.2 dB | 60.6 dB | 65.8 dB | 0.039% | 3, 3 |
+| ss, 1.62 V, 85 C | 59.0 dB | 60.3 dB | 67.1 dB | 0.002% | 3, 3 |
+
+The SNDR row keeps its margin in the model over the specification's 46 dB (57.8 dB at worst in
+the clean-clone CI run of ba0fe23). The transistors' records lie 1.9 dB under to 3.2 dB over the
+model's record with the same start, and inside the spread of the model's own records, so no
+separate allowance for the model is carried in that margin. One 4096-clock record is expected
+to differ from another by up to about 3 dB from the quantisation pattern alone.

@@ -159,6 +159,13 @@ SNDR and SFDR come from the model with a −1 dBFS coherent sine in bin 27 (165 
 with a 300-cycle transistor run. The spectrum is from ${spectrum_corner}, the corner with the
 lowest SNDR.
 
+The model was also held against the whole circuit on a −1 dBFS sine of 4096 clocks at tt, 1.80 V,
+27 °C and at ss, 1.62 V, 85 °C (`make sine`, outside CI, no device noise in either). The
+transistors gave 58.4 and 61.6 dB, inside the 55.5 to 64.3 and 57.7 to 61.8 dB that the
+model's own records of that length give, so the SNDR carries no allowance for the model.
+The rings differ from the model's tuning curves by about 80 dB under the fd swing or less at
+every harmonic.
+
 ${dynamic_table}
 
 ![Spectrum of the model's sine record at the worst corner](${plot_spectrum})
