@@ -181,7 +181,7 @@ either.
 - The one systematic difference was a cubic term of the tuning curve that the second-order fit
   left out. It put a third harmonic 68.8 dB under the fd swing at typical (74.0 dB at ss and
   85 C), which would take about 0.5 dB from a 59 dB SNDR. The fit now starts at the third order,
-  after which the fd error at every harmonic is 80 dB or more under the fd swing.
+  after which the fd error at every harmonic is about 80 dB or more under the fd swing.
 - The samplers count every transition (count error zero). The SNDR of the rings' own
   transitions per clock differs from that of the words by 1.3 and 0.7 dB, because a transition
   within the samplers' aperture of a clock edge falls on either side of it. That moves
@@ -195,7 +195,8 @@ either.
 - The model's slow component in bins 0 and 1 was its testbench. The sine's phase was set at the
   record's first word, so the first words counted the input before a phase jump (the first word
   read −2 at typical, −58 dBc in bin 0). The sine is now continuous from the edge that raises
-  `valid`, and bins 0 and 1 fall to the level of the other records.
+  `valid`, and bins 0 and 1 lie within the −85 to −66 dBc of the model's sixteen records at
+  typical, a spread that comes from the quantisation pattern's slow part.
 
 With both changes (commit a6e7f7e) `signoff sim signoff/isetta.toml model` gives, with jitter:
 
