@@ -37,6 +37,9 @@ WINDOW = 300e-9
 CLOCK_CYCLES = 12        # the clock gate opens, then the clock stops high
 MIN_PERIODS = 2
 HYSTERESIS = 0.2         # of vdd
+# The whole circuit on a sine carries a cubic term at -69 dB of the fd swing at typical that a
+# second-order fit leaves out, so the fit starts at the third order.
+MIN_ORDER = 3
 MAX_ORDER = 4            # leaves two degrees of freedom over seven points
 # The fit stops at the lowest order whose largest residual is under this share of the span.
 # Fits over the two halves of a settled window differ by up to 0.03% of span from edge timing
@@ -257,7 +260,7 @@ def fit_tuning(vpin, freq, span):
     """Polynomial in vpin - COMMON of the lowest order that fits within the tolerance."""
     x = vpin - COMMON
     best = None
-    for order in range(1, MAX_ORDER + 1):
+    for order in range(MIN_ORDER, MAX_ORDER + 1):
         coeff = np.polyfit(x, freq, order)
         residual = float(np.max(np.abs(np.polyval(coeff, x) - freq)) / abs(span) * 100)
         if best is None or residual < best[2]:
@@ -458,17 +461,36 @@ def environment():
     return env
 
 
-def main():
-    env = environment()
-    folder = Path(env["dir"])
+@dataclass
+class Fitted:
+    noise: StageNoise
+    rings: dict
+    span: float
+    code_range: float
+    fits: dict
+    networks: dict
+    centre: dict
+    jitters: dict
+    noise_psd: dict
+    parameters: Path
+    quiet: Path
+
+
+def fit_model(env, folder, reuse=False):
+    """The model's ring parameters at this corner, from the stage noise and the front end's sweep,
+    simulated here or, with reuse, read from the folder's earlier runs."""
     vdd, temp = float(env["vdd"]), float(env["temp"])
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     # stage noise first: the sweep reads its slews at the stage's trip point
-    output = run_ngspice(folder, "noise.sp", noise_deck(env))
+    if reuse:
+        output = (folder / "noise.log").read_text(errors="replace")
+    else:
+        output = run_ngspice(folder, "noise.sp", noise_deck(env))
     noise = read_noise(folder, output, temp)
 
-    run_ngspice(folder, "sweep.sp", sweep_deck(env))
+    if not reuse:
+        run_ngspice(folder, "sweep.sp", sweep_deck(env))
     rings = read_sweep(folder, vdd, noise.trip)
     fd = rings["a"].freq - rings["b"].freq
     vid = np.array(SWEEP_VID)
@@ -487,6 +509,19 @@ def main():
     write_parameters(parameters, rings, fits, networks, noise_psd, noise.corner)
     quiet = folder / "model_quiet.params"
     without_noise(parameters, quiet)
+    return Fitted(noise, rings, span, code_range, fits, networks, centre, jitters, noise_psd,
+                  parameters, quiet)
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+    fitted = fit_model(env, folder)
+    noise, span, code_range = fitted.noise, fitted.span, fitted.code_range
+    fits, networks, centre = fitted.fits, fitted.networks, fitted.centre
+    jitters, noise_psd = fitted.jitters, fitted.noise_psd
+    parameters, quiet = fitted.parameters, fitted.quiet
 
     # model records
     sine_args = ["+mode=sine", f"+samples={SINE_SAMPLES}", f"+bin={SINE_BIN}",
