@@ -19,7 +19,7 @@ PIN_LOW, PIN_HIGH = 0.45, 0.75
 
 # POWER-DOWN WINDOWS
 # Two consecutive windows of whole clock periods from a rising edge, so that settling shows.
-PD_WINDOWS = [(202e-9, 402e-9), (402e-9, 602e-9)]
+PD_WINDOWS = [(102e-9, 202e-9), (202e-9, 302e-9)]
 
 # ACTIVE WINDOW
 # It opens at the first rising clock edge at least 100 ns after valid rises in the same run, so it
