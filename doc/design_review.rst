@@ -7,7 +7,7 @@ circuit was reviewed from its netlists, benches and a clean-clone sign-off run (
 the changed ring load was reviewed by hand before it was built (C1 to C4). The corner work added
 E1 to E5, two proposed rail clamps were reviewed by hand (P1 to P8, Q1 to Q7), and the model, the
 logic's flow and the package added F1 to F3. The rail tie was reviewed by hand before it was built
-(H1 to H5), and the review of the built macro added G1 to G8. Each row gives the failing case, its
+(H1 to H6), and the review of the built macro added G1 to G8. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. The status column
 says whether that test or run exists now.
 
@@ -609,7 +609,8 @@ the source nodes and their p-wells then all rest at the pin's voltage, and no ju
 pin's path is forward biased. The change was reviewed by hand from the requirements and the
 changed plan before it was built, with operating points of one to three devices for the
 leakage figures. Leakage figures are good to about a factor of 2 and run-down times to about
-50%. Cases that came out fine are summarised in H4, and H5 was found in simulation afterwards.
+50%. Cases that came out fine are summarised in H4, and H5 and H6 were found in simulation
+afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -670,6 +671,17 @@ leakage figures. Leakage figures are good to about a factor of 2 and run-down ti
        is a recorded figure in the datasheet.
      - recorded ``rundown`` at tt, ss -40 C, ss 85 C and ff 85 C
      - run
+   * - H6
+     - Found in the clean-clone run of 8763e23: at ff, 1.98 V, -40 C the operating point with
+       ``inp`` at 0.75 V puts ring B's stage outputs at 0.50 to 0.66 V, below its rail and its
+       source nodes, and that pin draws 2.56 nA into the macro, while with the pins swapped ring
+       A's outputs rest at 0.77 to 0.87 V and its pin draws 0.01 nA. At cold the floating stage
+       outputs settle where picoamp leakages balance, so the resting pin current depends on that
+       state. The device that sinks the 2.56 nA has not been placed.
+     - minor
+     - None yet. The row holds with margin (10 nA, and under the 5 nA aim) at every corner.
+     - ``supply`` at ff, -40 C
+     - open
 
 Review of the built macro
 -------------------------
@@ -724,8 +736,8 @@ below give each finding with the work that answers it.
        transient fallback.
      - serious
      - Stacked header with its middle node on vss and the rail tied to its own pin in
-       power-down (H1 to H5). 0.15 nA at ff and 85 C from an operating point that converges,
-       with two windows that agree.
+       power-down (H1 to H6). 0.15 nA at ff and 85 C and at most 2.56 nA (ff, -40 C) over the
+       five corners, from operating points that converge, with two windows that agree.
      - ``supply`` at five corners, recorded ``pulse``, ``stall``, ``dip`` and ``rundown``
      - run
    * - G5

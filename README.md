@@ -57,94 +57,100 @@ rises. A positive vid speeds ring A and slows ring B, and fd = f_A − f_B.
 
 ## Results
 
-The figures below come from one clean-clone `bash .ci/run` of commit cf4d9b7 on 8 cores, laid
-out as CI lays it, with an empty HOME. It took 58.7 minutes wall and 259 CPU minutes, nearly all
-of it ngspice, and ended with exit 0: SIGNOFF OPEN for `signoff/isetta.toml` (the one failing row,
-`iin_pd`, is in `signoff/pending`) and SIGNOFF PASS for `signoff/isetta_core.toml`. The core is
-extracted (capacitance only) in every bench, and the other blocks are schematics with junction
-areas and estimated wire loads, fed from the board through an estimated package and grid. In the
-mixed benches the logic runs as XSPICE gates made from the RTL (`flow/synth_gates.ys`), and in
-`supply` as its routed kit cells at transistor level. `doc/datasheet.md` is generated from the
-same run and gives every figure by corner. Commits after cf4d9b7 shorten the power-down windows
-of `supply`, the model's sweep and its transistor run to bring CI's time down; their own CI run is
-described below the table. Rows marked *pending* stand in `signoff/pending`.
+The figures below come from one clean-clone `bash .ci/run` of commit 8763e23 on 8 cores, laid
+out as CI lays it, with an empty HOME. It took 43.0 minutes wall and 227.5 CPU minutes, nearly
+all of it ngspice, and ended with exit 0 and SIGNOFF PASS for both `signoff/isetta.toml` and
+`signoff/isetta_core.toml`. The core is extracted (capacitance only) in every bench, and the
+other blocks are schematics with junction areas and estimated wire loads, fed from the board
+through an estimated package and grid. In the mixed benches the logic runs as XSPICE gates made
+from the RTL (`flow/synth_gates.ys`), and in `supply` as its routed kit cells at transistor
+level with OpenRCX's wire capacitance. `doc/datasheet.md` is generated from the same run and
+gives every figure by corner. `signoff/pending` lists only the over-range rows, which are not
+built yet.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
 | differential span | 16.27 MHz (worst 14.06 MHz at ff, 85 C) | at least 12 MHz | every corner | extracted core | `vf` |
-| nonlinearity, % of span, near-zero points included | 0.048% (worst 0.055% at ff, −40 C) | at most 0.2% | every corner | extracted core | `vf` |
-| nonlinearity of the core alone | 0.027% (worst 0.046% at ff, 85 C) | at most 0.2% | every corner | extracted core | `core_vf` |
-| nonlinearity under mismatch | 0.050% worst of 8 seeds | at most 0.35% | typical | extracted core | `vf` |
-| even bow, % of span | 0.011% (0.036% worst mismatch seed) | 0.13% (design target) | every corner | extracted core | `vf` |
-| offset at zero input | −0.017% (worst −0.017% at typical) | within ±0.1% | every corner | extracted core | `vf` |
-| offset under mismatch, one sigma | 0.86% | none (reported before trim) | typical | extracted core | `vf` |
+| nonlinearity, % of span, near-zero points included | 0.049% (worst 0.062% at ff, −40 C) | at most 0.2% | every corner | extracted core | `vf` |
+| nonlinearity of the core alone | 0.027% (worst 0.048% at ff, 85 C) | at most 0.2% | every corner | extracted core | `core_vf` |
+| nonlinearity under mismatch | 0.046% worst of 8 seeds | at most 0.35% | typical | extracted core | `vf` |
+| even bow, % of span | 0.006% (0.032% worst mismatch seed) | 0.13% (design target) | every corner | extracted core | `vf` |
+| offset at zero input | −0.011% (worst −0.011% at typical) | within ±0.1% | every corner | extracted core | `vf` |
+| offset under mismatch, one sigma | 1.09% | none (reported before trim) | typical | extracted core | `vf` |
 | fastest ring over full scale | 31.9 MHz (worst 42.9 MHz at ff, −40 C) | at most 45 MHz | every corner | extracted core | `vf` |
 | shortest restored high or low time | 15.2 ns (worst 11.2 ns at ff, 85 C) | at least 10.3 ns (project row) | every corner | extracted core | `vf` |
-| smallest gap between restored transitions, T/14 | 0.78 (worst 0.69 at ff, 85 C) | 0.8 (design target) | every corner | extracted core | `vf` |
-| fastest ring with a pin at a rail | 43.3 MHz (55.3 MHz at ff, −40 C) | 45 MHz (target, not a row) | every corner | extracted core | `vf` |
+| smallest gap between restored transitions, T/14 | 0.78 (worst 0.70 at ff, 85 C) | 0.8 (design target) | every corner | extracted core | `vf` |
+| fastest ring with a pin at a rail | 43.3 MHz (55.3 MHz at ff, −40 C) | 45 MHz (target, *pending* as a row) | every corner | extracted core | `vf` |
 | restorer margin over the highest ring low level | 0.70 V (least 0.53 V at ss, −40 C) | above zero | every corner | schematic restorer | `vf` |
-| fd per volt of vdd at +0.8 and −0.8 of full scale | −3.53 and +3.51 MHz/V (at most 148 mV of input per V, ff, 85 C) | none (datasheet) | every corner | extracted core | `vf` |
-| active supply current, mid-scale, in steady conversion | 251.5 µA (simulated at typical only) | at most 280 µA | typical | extracted core, logic as routed cells with OpenRCX wire loads | `supply` |
-| power-down supply current, clock running | 7.7 nA (335 nA at ff, 85 C) | at most 100 nA | typical | extracted core, logic as routed cells | `supply` |
-| input pin current in power-down, pins at 0.45 and 0.75 V | 0.06 nA (16.8 nA at ff, 85 C) | at most 10 nA | every corner | extracted core | `supply`, *pending* at ff, 85 C |
-| wake-up to valid codes | 642.7 ns (worst 759.2 ns at ss, −40 C) | at most 1000 ns | every corner | extracted core, logic as XSPICE gates | `wake` |
+| fd per volt of vdd at +0.8 and −0.8 of full scale | −3.49 and +3.49 MHz/V (gain −54% per volt; 1.2 mV of in-band ripple costs 1 dB at ff, 85 C) | none (datasheet) | every corner | extracted core | `vf` |
+| active supply current, mid-scale, in steady conversion | 251.2 µA | at most 280 µA (252 µA target) | typical | extracted core, logic as routed cells with wires | `supply` |
+| power-down supply current, clock running | 6.7 nA | at most 100 nA | typical | extracted core, logic as routed cells with wires | `supply` |
+| input pin current in power-down, pins at 0.45 and 0.75 V | 0.013 nA (worst 2.56 nA at ff, −40 C) | at most 10 nA | every corner | extracted core | `supply` |
+| wake-up to valid codes, +0.8 and −0.8 of full scale | 642.7 ns (worst 643.0 ns at ss, −40 C) | at most 1000 ns | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
+| fd settled before `valid`, +0.8 and −0.8 of full scale | 346.6 ns (least 162.9 ns at ss, −40 C) | at least 0 (project rows) | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
 | ring start-up | 174.2 ns (worst 245.6 ns at ss, −40 C) | at most 300 ns | every corner | extracted core, logic as XSPICE gates | `wake` |
-| count error after wake, +0.8 of full scale | 0% at every corner | at most 1% | every corner | extracted core, logic as XSPICE gates | `wake` |
-| code range over full scale | 2.27 counts (least 1.96 at ff, 85 C) | at least 1.68 counts (project row) | every corner | extracted core, logic as XSPICE gates | `wake` |
+| count error after wake, +0.8 and −0.8 of full scale | 0% at every corner | at most 1% | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
+| code range over full scale, from +0.8 and −0.8 | 2.27 and 2.28 counts (least 1.96 at ff, 85 C) | at least 1.68 counts (project rows) | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
 | count error over the staircase | 0% | at most 1% | typical | extracted core, logic as XSPICE gates | `top` |
-| code range over the staircase | 2.27 counts | at least 1.68 counts (project row) | typical | extracted core, logic as XSPICE gates | `top` |
-| SNDR, −1 dBFS sine, 500 kHz band | 59.0 dB (worst 59.0 dB at typical) | at least 46 dB | every corner | model, jitter estimated | `model` |
-| SFDR | 66.1 dB | at least 56 dB (stretch) | typical | model, jitter estimated | `model` |
-| model's mean code at +0.8 of full scale against 300 transistor words | 0.039% (worst 0.16% at ff, −40 C) | at most 1% of the code range | every corner | model against extracted core | `model` |
+| code range over the staircase | 2.28 counts | at least 1.68 counts (project row) | typical | extracted core, logic as XSPICE gates | `top` |
+| SNDR, −1 dBFS sine, 500 kHz band | 58.2 dB (worst 58.2 dB at typical) | at least 46 dB | every corner | model, jitter estimated | `model` |
+| SFDR | 65.8 dB | at least 56 dB (stretch) | typical | model, jitter estimated | `model` |
+| model's mean code at +0.8 of full scale against 300 transistor words | 0.039% (worst 0.18% at ff, −40 C) | at most 1% of the code range | every corner | model against extracted core | `model` |
 | unknown outputs and failed register checks after reset | 0 and 0 | 0 | none (Icarus) | RTL | `fdc_reset` |
 | failed checks of the logic's testbench | 0 of 18416 words | 0 | none (Verilator) | RTL with the model | `fdc_bench` |
-| routing violations, setup and hold slack of the logic | 0, 2.82 ns, 0.130 ns | 0, at least 0, at least 0 | slow and fast Liberty, 5% derate | routed gates | `fdc_flow` |
+| routing violations, setup and hold slack of the logic | 0, 2.79 ns, 0.138 ns | 0, at least 0, at least 0 | slow and fast Liberty, 5% derate | routed gates | `fdc_flow` |
 
-A second clean-clone run, of commit ba0fe23 with the shorter windows, ended the same way (exit 0,
-SIGNOFF OPEN with only `iin_pd` failing, SIGNOFF PASS for the core, all four faults caught) in
-60.3 minutes wall and 272 CPU minutes. It is at CI's 60-minute target on 8 cores and over the
-240 CPU minutes that a 2-core machine allows: the supply bench with the routed logic takes about
-12 CPU minutes a corner, the model about 9, and the crossed-phases fault reruns the model at five
-corners with only two or three at a time. Its figures differ from the table only in the model
-(worst SNDR 57.8 dB at ss, 85 C, SFDR 66.9 dB, agreement at most 0.16%) and in `idd_pd`
-(7.9 nA over the shorter windows).
+The active current by block comes from the same `supply` run at typical, in which each block
+draws vdd through a meter of its own in the bench's copy of the two top levels (`make blocks`
+repeats it). The table is in the datasheet. The logic, with no clock tree and no port buffers,
+draws about 94 µA of the 251 µA, the samplers about 34 µA and the control with its clock
+buffer about 38 µA.
 
-Since then `supply` makes its active run at typical only, where its rows stand, and averages it
-over 30 clock periods from the first rising clock edge 100 ns after `valid` rises. The logic now
-carries OpenRCX's wire capacitance, and it has no clock tree and no port buffers. Its figures
-at typical are 251.5 µA active and 7.2 nA in power-down, and it takes 17 CPU minutes at typical
-and under 3 at each other corner, against about 12 at every corner before. The active current by
-block, from that run, is:
+## Time that each bench costs
 
-| block | active current |
-|---|---|
-| rings and their networks, through the headers | 72.76 µA |
-| headers, with clamp and decap | 0.04 µA |
-| restorers | 12.87 µA |
-| samplers | 33.96 µA |
-| control: first clock gate, clock gate and its buffer, enable buffers | 38.32 µA |
-| logic, routed cells and wires | 93.57 µA |
-| sum, equal to the current at the vdd pin within 1 nA | 251.53 µA |
+CI's time is a budget like current. The run above took 43.0 minutes wall on 8 cores and
+227.5 CPU minutes, so a 2-core machine needs about two hours. The table gives the wall time of
+each bench's runs in that run, taken from its run folders. Every ngspice run has one thread and
+the machine ran at most 8 at a time, so this stands close to their CPU time. It adds up to
+212 minutes, and the rest is the build, the unit tests and the four planted faults.
+
+| bench | runs | minutes in all | longest run | what the runs need |
+|---|---|---|---|---|
+| `vf` | 13 | 50.7 | 4.8 | five corners and eight mismatch seeds at typical |
+| `model` | 5 | 51.0 | 15.0 | V-F sweep, noise, 300-cycle transistor run and the model at each corner |
+| `wake` | 5 | 41.1 | 11.4 | wake at +0.8 of full scale with 200 words after `valid` |
+| `supply` | 5 | 29.0 | 19.4 | power-down at every corner, the active run with the routed logic at typical only |
+| `wake_low` | 5 | 23.0 | 6.7 | wake at −0.8 of full scale with 100 words after `valid` |
+| `top` | 1 | 12.1 | 12.1 | the staircase at typical |
+| `vf` of the core | 5 | 3.4 | 0.9 | the core alone at five corners, with DRC, LVS and extraction |
+| `fdc_flow`, `fdc_bench`, `fdc_reset` | 3 | 1.8 | 1.7 | the logic's flow, testbench and reset test |
+
+The crossed-phases fault reruns the model at typical only, and the copied-pin fault the short
+wake at −0.8 of full scale at typical, through rows held at typical for that purpose.
 
 `signoff run signoff/isetta_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS on the drawn core, and holds the nonlinearity row on its extracted netlist. The planted
-faults are all caught: the layout fault (one strap via left out of a resistor leg) by LVS; the
-first circuit fault (phase 3 of the two rings crossed on the way to the samplers) by the model's
-agreement at every corner (11.2 to 11.7%), since the whole circuit's mean code falls while the
+faults are all caught in the same run: the layout fault (one strap via left out of a resistor
+leg) by LVS; the first circuit fault (phase 3 of the two rings crossed on the way to the samplers)
+by the model's agreement at typical (11.2%), since the whole circuit's mean code falls while the
 model's does not; the second circuit fault (one sampler's D pin copied from the line above) by
-the staircase's count error (11.8%); and the logic fault (a popcount that stops one phase short)
-by the logic's testbench (9264 failures).
+the count error of the short wake at −0.8 of full scale (8.6%); and the logic fault (a popcount
+that stops one phase short) by the logic's testbench (9264 failures).
 
 The model and its jitter estimate are described in `doc/model.md`, with a 4096-clock sine of
 the whole circuit against the model at tt and at ss, 85 C, whose SNDR lies inside the spread
 of the model's own records of that length. The crossings of the
-specification's ranges that the corners leave out are in `doc/crossings.md`, and the recorded
-runs of a 5 ns `en` pulse, of a ring stalled by its pin and of a 20 ns `en` dip are in
-`doc/recorded_runs.md`. Both were run outside CI and before the package was added.
+specification's ranges that the corners leave out are in `doc/crossings.md`, run outside CI
+before the package and the rail ties were added. The recorded runs of a 5 ns `en` pulse, of a
+ring stalled by its pin, of a 20 ns `en` dip and of the pin currents after `en` falls are in
+`doc/recorded_runs.md`, run outside CI on commit ffd0eac with the package and the rail ties at
+tt, ss −40 C and ff 85 C (the last also at ss 85 C).
 
-What was not run: the whole-circuit benches at the crossings, the recorded runs at every corner,
-and mismatch on anything but `vf`. The model's SNDR carries noise estimated from `.noise`, since
-ngspice devices are silent in transient.
+What was not run: the whole-circuit benches at the crossings, the core's bench at the crossings
+since the rail ties, the recorded runs at every corner, and mismatch on anything but `vf`. The
+over-range rows (no ring over 45 MHz for either pin from 0 V to vdd, no fold-back of the mean
+code) are not built and stand in `signoff/pending`. The model's SNDR carries noise estimated
+from `.noise`, since ngspice devices are silent in transient.
 
 ## Using it
 
@@ -161,7 +167,8 @@ Two commands do all the set-up and checking, from the project root:
 `make layout` draws the core's GDS (never committed), `make flow` runs the logic through the
 OpenROAD flow and writes its routed netlist, `make model` compiles the real-number model,
 `make crossings` runs the core's bench at the crossings of the specification's ranges, and
-`make recorded` runs the short `en` pulse, the stalled rings and the `en` dip, and
+`make recorded` runs the short `en` pulse, the stalled rings, the `en` dip and the pin currents
+after `en` falls, and
 `make sine CORNER=...` runs the whole circuit and the model on one coherent sine.
 `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from a whole sign-off run in
 `build/signoff`. `make setup` installs the Python packages (numpy, pytest, matplotlib).

@@ -194,10 +194,11 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - Fix: the rail clamp is gone. Each header is two hvt PMOS in series whose middle node is pulled
   to vss in power-down, and each rail is tied to its own ring's pin through one 20 kohm network
   unit and a low-Vt NMOS on ``sleep``. The rail, the stage outputs and the source nodes then rest
-  at the pin's voltage, so no junction on the pin's path is forward biased. ``supply`` from a
-  converged operating point gives 0.147 nA at ff and 85 C (0.145 nA over the first window) and
-  0.013 nA at tt, with ``idd_pd`` 7.6 nA at tt. The change was reviewed by hand before it was
-  built (H1 to H5 in the design review).
+  at the pin's voltage, so no junction on the pin's path is forward biased. In the clean-clone
+  run of 8763e23 ``supply`` from a converged operating point gives 0.15 nA at ff and 85 C and
+  0.013 nA at tt, with ``idd_pd`` 6.7 nA at tt, and the two windows agree at every corner. The
+  worst corner is now ff and -40 C with 2.56 nA (H6 in the design review). The change was
+  reviewed by hand before it was built (H1 to H5).
 
 ## Supply bench timed out and lost its first measurements
 

@@ -105,7 +105,8 @@ each pin, and the mean over the last 0.5 µs.
 The rails reach their pins within about 0.5 µs. What follows is the drain of the stage outputs
 that were high when the rings stopped, stranded near 0.85 V behind PMOS devices in weak
 inversion, and it still leaves 0.7 to 2.4 nA after 8 µs. The resting state that the `iin_pd` row
-judges, from a converged operating point, draws 0.013 nA at typical and 0.15 nA at ff and 85 C.
+judges, from a converged operating point, draws 0.013 nA at typical, 0.15 nA at ff and 85 C and
+2.56 nA at ff and -40 C in the clean-clone run of 8763e23.
 
 ## Failures
 
