@@ -17,8 +17,8 @@ xkick p1 kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 
 * The NMOS sits in an isolated p-well with its body on its source, because body effect at ss and
 * -40 C would otherwise leave no overlap between the two devices at 1.62 V. The PMOS well is on
-* vdd, so that in power-down the clamped rail reverse-biases it and the nodes float up to the
-* source level with no path to vss.
+* vdd, so that in power-down, with the rail tied to the pin, the well stays reverse-biased and the
+* nodes rest near the source level with no path to vss.
 .subckt isetta_stage in out vddr s vdd vss
 xp out in vddr vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low Vt for overlap at 1.62 V, -40 C
 xn out in s s sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, so the resistors set the fall
