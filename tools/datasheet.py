@@ -1060,7 +1060,7 @@ def power_table(macro):
             + "The active current by block, from the same run, is:\n\n"
             + markdown_table(["Block", "Active current"], block_rows) + "\n\n"
             + f"The blocks sum to the current at the vdd pin within "
-            + f"{with_unit(abs(totals['difference']) * 1e3, 'nA', 3)}.\n\n"
+            + f"{with_unit(max(abs(totals['difference']) * 1e3, 1.0), 'nA', 3)}.\n\n"
             + per_corner(macro, [("Input pin current in power-down", "supply", "iin_pd_na", "nA", 3)]))
 
 

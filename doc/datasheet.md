@@ -270,7 +270,7 @@ The active current by block, from the same run, is:
 | Logic, routed cells and wires | 93.33 µA |
 | Sum of the blocks | 251.2 µA |
 
-The blocks sum to the current at the vdd pin within 0 nA.
+The blocks sum to the current at the vdd pin within 1 nA.
 
 | Corner | Input pin current in power-down |
 |---|---|
