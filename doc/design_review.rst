@@ -674,12 +674,18 @@ afterwards.
    * - H6
      - Found in the clean-clone run of 8763e23: at ff, 1.98 V, -40 C the operating point with
        ``inp`` at 0.75 V puts ring B's stage outputs at 0.50 to 0.66 V, below its rail and its
-       source nodes, and that pin draws 2.56 nA into the macro, while with the pins swapped ring
-       A's outputs rest at 0.77 to 0.87 V and its pin draws 0.01 nA. At cold the floating stage
-       outputs settle where picoamp leakages balance, so the resting pin current depends on that
-       state. The device that sinks the 2.56 nA has not been placed.
+       source nodes, and that pin draws 2.56 nA into the macro over both windows, while with the
+       pins swapped ring A's outputs rest at 0.77 to 0.87 V and its pin draws 0.01 nA. That
+       operating point, and both at ss and -40 C, came only from ngspice's transient fallback
+       after gmin and source stepping failed. A plain operating point of the same deck outside
+       signoff, which converged by true gmin stepping, gives 0.013 nA on that pin, and the kick
+       and isolation devices carry femtoamps there. At cold the floating stage outputs settle
+       where picoamp leakages balance, so the state that the fallback leaves is not the only
+       one, and what sinks the 2.56 nA has not been placed.
      - minor
-     - None yet. The row holds with margin (10 nA, and under the 5 nA aim) at every corner.
+     - None yet. The row holds with margin (10 nA, and under the 5 nA aim) at every corner, and
+       the two windows agree. ``supply`` should say in its log when a power-down operating
+       point came from the fallback.
      - ``supply`` at ff, -40 C
      - open
 
