@@ -104,7 +104,9 @@ The active current by block comes from the same `supply` run at typical, in whic
 draws vdd through a meter of its own in the bench's copy of the two top levels (`make blocks`
 repeats it). The table is in the datasheet. The logic, with no clock tree and no port buffers,
 draws about 94 µA of the 251 µA, the samplers about 34 µA and the control with its clock
-buffer about 38 µA.
+buffer about 38 µA. The power-down figures come from an operating point that converges at tt
+and at both 85 C corners. At ss and ff at −40 C ngspice reached it only through its transient
+fallback, and the two windows that follow agree within 1% (design review H6).
 
 ## Time that each bench costs
 
