@@ -66,7 +66,9 @@ through an estimated package and grid. In the mixed benches the logic runs as XS
 from the RTL (`flow/synth_gates.ys`), and in `supply` as its routed kit cells at transistor
 level with OpenRCX's wire capacitance. `doc/datasheet.md` is generated from the same run and
 gives every figure by corner. `signoff/pending` lists only the over-range rows, which are not
-built yet.
+built yet. A second clean-clone run, of commit fa9843f (documents and one comment changed), gave
+the same verdicts and the same value for every row in 36.7 minutes wall and 186 CPU minutes on
+an otherwise idle machine.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
