@@ -450,3 +450,16 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   order, so the second order passed and the rings' cubic term was dropped.
 - Fix: the fit starts at the third order. The third harmonic of the fd error then falls to
   85.3 dB under the swing at typical and 99.1 dB at ss, 85 C.
+
+## Cold power-down operating points reached only by the transient fallback
+
+- What failed: in the clean-clone runs of 8763e23 and fa9843f the power-down operating points of
+  ``supply`` at ss and -40 C (both pin orders) and at ff and -40 C (``inp`` at 0.75 V) failed
+  gmin and source stepping and came from ngspice's transient fallback. At ff and -40 C that state
+  draws 2.56 nA on ``inp`` over both windows, against 0.013 nA from a plain operating point of the
+  same deck that converged by true gmin stepping outside signoff's compatibility mode.
+- Cause: at -40 C the stage outputs in power-down float behind devices that carry picoamps, so
+  the solver's starting point decides where they rest. What carries the 2.56 nA is not placed.
+- Fix: none yet. The row holds under its 10 nA limit and the 5 nA aim, with the two windows
+  agreeing within 1%. The bench should say in its log when a power-down operating point came
+  from the fallback (design review H6).
