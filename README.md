@@ -68,7 +68,9 @@ level with OpenRCX's wire capacitance. `doc/datasheet.md` is generated from the 
 gives every figure by corner. `signoff/pending` lists only the over-range rows, which are not
 built yet. A second clean-clone run, of commit fa9843f (documents and one comment changed), gave
 the same verdicts and the same value for every row in 36.7 minutes wall and 186 CPU minutes on
-an otherwise idle machine.
+an otherwise idle machine. A third, of commit 21199ac in a fresh clone with shared/ beside it and an
+empty HOME, ended exit 0 with SIGNOFF PASS on both configurations in 36.1 minutes wall and
+193.5 CPU minutes.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
