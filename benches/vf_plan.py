@@ -23,7 +23,8 @@ SUPPLY_VIDS = (-0.24, 0.24)
 
 FULL_SCALE = [round(0.06 * k, 9) for k in range(-5, 6)]
 NEAR_ZERO = [-10e-3, -2e-3, -1e-3, -0.5e-3, 0.5e-3, 1e-3, 2e-3, 10e-3]
-RAILS = [(0.0, 0.0), (SUPPLY, SUPPLY), (0.0, SUPPLY), (SUPPLY, 0.0)]  # (inp, inn)
+# One pin at a rail with the other at the common mode, each ring at vss first (inp, inn)
+RAILS = [(COMMON, 0.0), (0.0, COMMON), (COMMON, SUPPLY), (SUPPLY, COMMON)]
 
 
 @dataclass(frozen=True)

@@ -34,8 +34,8 @@ KICK_CYCLES = 2         # at 1.5 times the first window's frequency, after the r
 # + 10 MHz/V^3 x^3 + 10 kHz. Rail rings are chosen per point, 0 is a frozen ring and
 # 5 MHz a ring too slow for two whole periods in the window.
 
-RAIL_FREQS = {(0.0, 0.0): (40e6, 41e6), ("vdd", "vdd"): (16e6, 16.5e6),
-              (0.0, "vdd"): (44e6, 0.0), ("vdd", 0.0): (5e6, 43e6)}
+RAIL_FREQS = {(0.6, 0.0): (40e6, 41e6), (0.0, 0.6): (16e6, 16.5e6),
+              (0.6, "vdd"): (44e6, 0.0), ("vdd", 0.6): (5e6, 43e6)}
 NEAR_BUMP = {2e-3: -50e3}  # extra on ring A at these near-zero points
 SHORT_PHASE = ("B", 2)     # ring and phase index with the odd duty cycle
 GLITCH_PHASE = ("A", 0)    # carries a 2 ns pulse in the settle time of step 3
@@ -577,7 +577,7 @@ def test_plan_order_and_timing():
     assert [step.vid * 1e3 for step in PLAN if step.kind == "near"] \
         == pytest.approx([-10, -2, -1, -0.5, 0.5, 1, 2, 10])
     assert [(step.inp, step.inn) for step in PLAN[21:]] \
-        == [(0.0, 0.0), ("vdd", "vdd"), (0.0, "vdd"), ("vdd", 0.0)]
+            == [(0.6, 0.0), (0.0, 0.6), (0.6, "vdd"), ("vdd", 0.6)]
     assert PLAN[0].start == vf_plan.LEAD
     for before, step in zip(PLAN, PLAN[1:]):
         assert step.start == before.stop

@@ -135,6 +135,23 @@ class Tally:
         return 100.0 * self.miscount / self.cycles / CODE_RANGE
 
 
+def phase_cycles(rises, start, stop):
+    """Whole and fractional periods of a ring between two times, each phase's count of rising
+    edges interpolated linearly inside the periods that hold the two times, averaged over the
+    phases."""
+    cycles = []
+    for edges in rises:
+        edges = np.asarray(edges, dtype=float)
+        position = []
+        for time in (start, stop):
+            index = int(np.searchsorted(edges, time, side="right"))
+            if index < 1 or index >= len(edges):
+                raise periods.MeasureError(f"no rising edge of a phase on both sides of {ns(time)}")
+            position.append(index + (time - edges[index - 1]) / (edges[index] - edges[index - 1]))
+        cycles.append(position[1] - position[0])
+    return float(np.mean(cycles))
+
+
 def least_miscount(codes, low, high):
     """Least sum over the cycles of |code - count|, where the count difference summed up to
     each edge may lie anywhere in [low, high] because of the transitions near that edge.

@@ -959,9 +959,9 @@ def range_table(sheet):
                 for ring, level in pins.items():
                     if level == "vdd":
                         at_vdd.append(step.fa if ring == "A" else step.fb)
-        if len(at_vdd) != 4:
+        if len(at_vdd) != 2:
             raise DatasheetError(f"vf at {corner}: {len(at_vdd)} rings with a pin at vdd in the "
-                                 "rail steps, 4 expected")
+                                 "rail steps, 2 expected")
         fastest = max(at_vdd)
         rows.append([macro.corner_label(corner),
                      with_unit(macro.figure("vf", corner, "fmax_mhz"), "MHz"),

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+import argparse
+from dataclasses import dataclass
+from pathlib import Path
+
+EN_RISE = 50e-9
+EN_EDGE = 100e-12
+EDGE = 1e-9
+COMMON = 0.6
+# One pin moves out from the edge of the range to vss with the other at the common mode, first
+# inn (positive side) and then inp (negative side).
+LEVELS = [0.45, 0.3, 0.15, 0.0]
+FIRST_LENGTH = 0.95e-6  # covers wake-up, valid near 0.7 us, then about 25 cycles
+LENGTH = 0.35e-6
+SETTLE = 100e-9         # from a step's start to its count window
+TAIL = 20e-9            # after the last step, so that its last words are read inside the run
+MIN_CYCLES = 10
+
+
+@dataclass(frozen=True)
+class Step:
+    index: int
+    side: str     # positive (inn moves) or negative (inp moves)
+    inp: float
+    inn: float
+    start: float
+    stop: float
+
+    @property
+    def pin(self):
+        return self.inn if self.side == "positive" else self.inp
+
+    @property
+    def from_valid(self):
+        """The first step counts from valid, not from a fixed time."""
+        return self.index == 0
+
+    @property
+    def window_start(self):
+        return None if self.from_valid else self.start + SETTLE
+
+
+def steps():
+    pins = [("positive", COMMON, level) for level in LEVELS]
+    pins += [("negative", level, COMMON) for level in LEVELS]
+    plan = []
+    for index, (side, inp, inn) in enumerate(pins):
+        start = 0.0 if index == 0 else FIRST_LENGTH + (index - 1) * LENGTH
+        stop = FIRST_LENGTH + index * LENGTH
+        plan.append(Step(index, side, inp, inn, round(start, 15), round(stop, 15)))
+    return plan
+
+
+def stop_time():
+    return steps()[-1].stop + TAIL
+
+
+# STIMULUS TEXT
+
+def _time(seconds):
+    return f"{round(seconds * 1e9, 6):g}n"
+
+
+def _pwl(name, node, points):
+    pairs = [f"{_time(time)} {level}" for time, level in points]
+    lines = [f"{name} {node} 0 PWL({pairs[0]}"]
+    for first in range(1, len(pairs), 4):
+        lines.append("+ " + " ".join(pairs[first:first + 4]))
+    lines[-1] += ")"
+    return lines
+
+
+def _staircase(levels, plan):
+    points = [(0.0, levels[0])]
+    for step, level in zip(plan[1:], levels[1:]):
+        points.append((step.start, points[-1][1]))
+        points.append((step.start + EDGE, level))
+    points.append((stop_time(), points[-1][1]))
+    return [(time, f"{level:.9g}") for time, level in points]
+
+
+def stimulus_text():
+    plan = steps()
+    enable = [(0.0, "0"), (EN_RISE, "0"), (EN_RISE + EN_EDGE, "{vdd}"), (stop_time(), "{vdd}")]
+    lines = [
+        "* Written by benches/overrange_plan.py at build time",
+        f".param overrange_stop={stop_time():.9g}",
+    ]
+    lines += _pwl("Vinp", "inp_drv", _staircase([step.inp for step in plan], plan))
+    lines += _pwl("Vinn", "inn_drv", _staircase([step.inn for step in plan], plan))
+    lines += _pwl("Ven", "en_drv", enable)
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the over-range bench stimulus.")
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args()
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(stimulus_text())
+
+
+if __name__ == "__main__":
+    main()
