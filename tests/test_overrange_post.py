@@ -25,12 +25,12 @@ CLOCK_START = 54.3e-9
 SWITCH = 0.5e-9  # from a step's start to the rings' new frequency
 
 # SYNTHETIC RINGS
-# A ring runs at 38.5 MHz with its pin at 0.6 V and 29 MHz/V faster as its pin falls, unless a
+# A ring runs at 38.5123 MHz with its pin at 0.6 V and 29.07 MHz/V faster as its pin falls, unless a
 # limit holds it.
 
 
 def pin_freq(level, limit=None):
-    freq = 38.5e6 + 29e6 * (0.6 - level)
+    freq = 38.5123e6 + 29.07e6 * (0.6 - level)
     return freq if limit is None else min(freq, limit)
 
 
@@ -108,7 +108,7 @@ def test_rising_codes_fall_by_their_least_step(tmp_path):
     assert result.returncode == 0, result.stderr
     codes = codes_of(result.stdout)
     np.testing.assert_allclose(codes, expected_codes(), atol=1e-6)
-    step = 14 * 29e6 * 0.15 / 100e6
+    step = 14 * 29.07e6 * 0.15 / 100e6
     assert figures_of(result.stdout)["fall_counts"] == pytest.approx(-step, abs=1e-6)
     assert figures_of(result.stdout)["fmax_mhz"] == pytest.approx(pin_freq(0.0) / 1e6, rel=1e-6)
 
