@@ -976,13 +976,27 @@ def rail_note(macro, limit):
     over = [corner for corner in corner_names(macro)
             if macro.figure("vf", corner, "fmax_rail_mhz") > limit]
     if not over:
-        return (f"The fastest ring with a pin at a rail stays below {with_unit(limit, 'MHz')} at "
-                "every corner, so an over-range input saturates the code.")
+        return (f"The fastest ring with one pin at a rail and the other at 0.6 V stays below "
+                f"{with_unit(limit, 'MHz')} at every corner, so an over-range input saturates the "
+                "code.")
     names = " and at ".join(macro.corner_label(corner) for corner in over)
-    return (f"The fastest ring with a pin at a rail runs above {with_unit(limit, 'MHz')} at "
+    return (f"The fastest ring with one pin at a rail and the other at 0.6 V runs above "
+            f"{with_unit(limit, 'MHz')} at "
             f"{names}. There an input driven well beyond full scale towards vss "
             "can make a phase toggle twice in one clock, and the code is then wrong, so the "
             "inputs must be kept inside their range.")
+
+
+def overrange_note(macro):
+    row = macro.row("overrange_fall")
+    if not row.values:
+        raise DatasheetError("row overrange_fall has no values")
+    falls = " and ".join(f"{with_unit(value.value, 'counts')} at {macro.corner_label(value.corner)}"
+                         for value in sorted(row.values, key=lambda value: value.corner))
+    return ("The `overrange` bench moves one pin at a time from the edge of the range to vss, "
+            "with the other at 0.6 V, through the whole circuit and its logic. The largest fall "
+            f"of the mean code as the pin moves further out is {falls} (row overrange_fall, at "
+            "most 0).")
 
 
 def supply_effects(macro, corner):
@@ -1176,6 +1190,7 @@ def render(sheet, run_name):
         "range_table": range_table(sheet),
         "ring_limit": with_unit(ring_limit, "MHz"),
         "rail_note": rail_note(macro, ring_limit),
+        "overrange_note": overrange_note(macro),
         "supply_table": supply_table(macro),
         "power_table": power_table(macro),
         "fom_sndr": number(sndr, 3),

@@ -120,11 +120,14 @@ The input pins work from 0.45 to 0.75 V, which gives vid = ±0.3 V around a 0.6 
 A pin driven towards vdd slows its ring until it stalls, and a pin driven towards vss speeds its
 ring up. An input beyond full scale therefore saturates the code rather than folding it back, as
 long as the faster ring stays below ${ring_limit}, where a phase could otherwise toggle twice in
-one clock. The `vf` bench drives each pin to vss and to vdd at every corner.
+one clock. The `vf` bench drives each pin to vss and to vdd, with the other at 0.6 V, at every
+corner.
 
 ${range_table}
 
 ${rail_note}
+
+${overrange_note}
 
 ### What the code means
 
