@@ -407,6 +407,28 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   widens the limit's margin at ss and -40 C (5% today), and runs mismatch on the limit. It must be
   reviewed by hand before it is built. The rows stand in the pending list as not built.
 
+## Over-range limit, second attempt
+
+- What failed: two more limits in the header, each built as a first cut on the schematic front
+  end at ff and -40 C. A current limit sensed by a 0.42 um replica of the lower header device
+  (same gate and source, a 5.4 Mohm reference) never limited, because the replica stops
+  tracking its 6 um fingers once the gate leaves vss (current ratio 112 with the gate at 0 V,
+  10 at 1.2 V). Its faster variants oscillated or stuck with the rail near 1.1 V, and at ss and
+  -40 C its gate rested 60 to 100 mV above vss in range. A frequency limit balancing nine pump
+  cells on a restored phase against four on `gclk`, integrated on the lower device's gate,
+  settled at 49 MHz with the pin at vss, moved the ring 7 to 29 kHz in range (204 kHz at ff,
+  85 C), oscillated with a 500 ns period without a 1 pF capacitor, and drew 5.2 uA a ring.
+- Cause: a replica that tracks the whole device needs a whole 6 um finger and about 9 uA of
+  reference a ring. The pump's balance frequency moves 3.5 MHz as its node goes from 0.2 to
+  1.2 V, through the output mirrors' drain voltage, and sits 1.4 to 3.4 MHz lower at ff and
+  85 C, while the window between the fastest ring in range and 45 MHz is under 5% on the
+  extracted core. The schematic rings also run about 7.5% faster than the extracted core at
+  the same current (46.1 against 42.9 MHz at 0.45 V), so a limit tuned on the schematic has no
+  window at all.
+- Fix: none yet. The rows `ring_fmax_pin` and `overrange_fall` are built and stand in the
+  pending list. A third attempt must be tuned on the extracted core and hold its bias under
+  1 uA a ring, because the active current has 0.8 uA of margin to its target.
+
 ## Active current averaged over blanking
 
 - What failed: `supply` averaged the active current from 400 to 700 ns after `en`, while `valid`
