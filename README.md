@@ -57,20 +57,19 @@ rises. A positive vid speeds ring A and slows ring B, and fd = f_A − f_B.
 
 ## Results
 
-The figures below come from one clean-clone `bash .ci/run` of commit 8763e23 on 8 cores, laid
-out as CI lays it, with an empty HOME. It took 43.0 minutes wall and 227.5 CPU minutes, nearly
-all of it ngspice, and ended with exit 0 and SIGNOFF PASS for both `signoff/isetta.toml` and
+The figures below come from one clean-clone `bash .ci/run` of commit 4330f47 on 8 cores, with
+shared/ beside the clone and an empty HOME. It took 40.0 minutes wall and 211.6 CPU minutes,
+nearly all of it ngspice, and ended with exit 0, SIGNOFF OPEN for `signoff/isetta.toml` (30 of
+32 rows met, the two over-range rows open, every planted fault caught) and SIGNOFF PASS for
 `signoff/isetta_core.toml`. The core is extracted (capacitance only) in every bench, and the
 other blocks are schematics with junction areas and estimated wire loads, fed from the board
 through an estimated package and grid. In the mixed benches the logic runs as XSPICE gates made
 from the RTL (`flow/synth_gates.ys`), and in `supply` as its routed kit cells at transistor
 level with OpenRCX's wire capacitance. `doc/datasheet.md` is generated from the same run and
-gives every figure by corner. `signoff/pending` lists only the over-range rows, which are not
-built yet. A second clean-clone run, of commit fa9843f (documents and one comment changed), gave
-the same verdicts and the same value for every row in 36.7 minutes wall and 186 CPU minutes on
-an otherwise idle machine. A third, of commit 21199ac in a fresh clone with shared/ beside it and an
-empty HOME, ended exit 0 with SIGNOFF PASS on both configurations in 36.1 minutes wall and
-193.5 CPU minutes.
+gives every figure by corner. `signoff/pending` lists only the two over-range rows, which are
+built and not met. Every other row has exactly the value of the earlier clean-clone run of
+21199ac (compared row by row), which ended in SIGNOFF PASS on both configurations before the
+over-range rows existed.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
@@ -84,7 +83,8 @@ empty HOME, ended exit 0 with SIGNOFF PASS on both configurations in 36.1 minute
 | fastest ring over full scale | 31.9 MHz (worst 42.9 MHz at ff, −40 C) | at most 45 MHz | every corner | extracted core | `vf` |
 | shortest restored high or low time | 15.2 ns (worst 11.2 ns at ff, 85 C) | at least 10.3 ns (project row) | every corner | extracted core | `vf` |
 | smallest gap between restored transitions, T/14 | 0.78 (worst 0.70 at ff, 85 C) | 0.8 (design target) | every corner | extracted core | `vf` |
-| fastest ring with a pin at a rail | 43.3 MHz (55.3 MHz at ff, −40 C) | 45 MHz (target, *pending* as a row) | every corner | extracted core | `vf` |
+| fastest ring with one pin at vss or vdd, the other at 0.6 V | 43.3 MHz (55.3 MHz at ff, −40 C, *pending*) | at most 45 MHz (project row) | every corner | extracted core | `vf` |
+| largest fall of the mean code as one pin moves from 0.45 V to vss | 0.49 counts at ff, −40 C, 0.04 at ff, 85 C (*pending*) | at most 0 (project row) | ff, both temperatures | extracted core, logic as XSPICE gates | `overrange` |
 | restorer margin over the highest ring low level | 0.70 V (least 0.53 V at ss, −40 C) | above zero | every corner | schematic restorer | `vf` |
 | fd per volt of vdd at +0.8 and −0.8 of full scale | −3.49 and +3.49 MHz/V (gain −54% per volt; 1.2 mV of in-band ripple costs 1 dB at ff, 85 C) | none (datasheet) | every corner | extracted core | `vf` |
 | active supply current, mid-scale, in steady conversion | 251.2 µA | at most 280 µA (252 µA target) | typical | extracted core, logic as routed cells with wires | `supply` |
@@ -114,22 +114,23 @@ fallback, and the two windows that follow agree within 1% (design review H6).
 
 ## Time that each bench costs
 
-CI's time is a budget like current. The run above took 43.0 minutes wall on 8 cores and
-227.5 CPU minutes, so a 2-core machine needs about two hours. The table gives the wall time of
+CI's time is a budget like current. The run above took 40.0 minutes wall on 8 cores and
+211.6 CPU minutes, so a 2-core machine needs about two hours. The table gives the wall time of
 each bench's runs in that run, taken from its run folders. Every ngspice run has one thread and
 the machine ran at most 8 at a time, so this stands close to their CPU time. It adds up to
-212 minutes, and the rest is the build, the unit tests and the four planted faults.
+198 minutes, and the rest is the build, the unit tests and the four planted faults.
 
 | bench | runs | minutes in all | longest run | what the runs need |
 |---|---|---|---|---|
-| `vf` | 13 | 50.7 | 4.8 | five corners and eight mismatch seeds at typical |
-| `model` | 5 | 51.0 | 15.0 | V-F sweep, noise, 300-cycle transistor run and the model at each corner |
-| `wake` | 5 | 41.1 | 11.4 | wake at +0.8 of full scale with 200 words after `valid` |
-| `supply` | 5 | 29.0 | 19.4 | power-down at every corner, the active run with the routed logic at typical only |
-| `wake_low` | 5 | 23.0 | 6.7 | wake at −0.8 of full scale with 100 words after `valid` |
-| `top` | 1 | 12.1 | 12.1 | the staircase at typical |
-| `vf` of the core | 5 | 3.4 | 0.9 | the core alone at five corners, with DRC, LVS and extraction |
-| `fdc_flow`, `fdc_bench`, `fdc_reset` | 3 | 1.8 | 1.7 | the logic's flow, testbench and reset test |
+| `model` | 5 | 46.7 | 14.0 | V-F sweep, noise, 300-cycle transistor run and the model at each corner |
+| `vf` | 13 | 35.1 | 3.6 | five corners and eight mismatch seeds at typical |
+| `wake` | 5 | 27.6 | 9.0 | wake at +0.8 of full scale with 200 words after `valid` |
+| `overrange` | 2 | 23.7 | 15.0 | one pin from 0.45 V to vss on each side, at ff and both temperatures |
+| `supply` | 5 | 23.5 | 13.9 | power-down at every corner, the active run with the routed logic at typical only |
+| `wake_low` | 5 | 23.5 | 7.2 | wake at −0.8 of full scale with 100 words after `valid` |
+| `top` | 1 | 13.0 | 13.0 | the staircase at typical |
+| `vf` of the core | 5 | 3.1 | 0.8 | the core alone at five corners, with DRC, LVS and extraction |
+| `fdc_flow`, `fdc_bench`, `fdc_reset` | 3 | 1.7 | 1.6 | the logic's flow, testbench and reset test |
 
 The crossed-phases fault reruns the model at typical only, and the copied-pin fault the short
 wake at −0.8 of full scale at typical, through rows held at typical for that purpose.
@@ -154,8 +155,9 @@ tt, ss −40 C and ff 85 C (the last also at ss 85 C).
 
 What was not run: the whole-circuit benches at the crossings, the core's bench at the crossings
 since the rail ties, the recorded runs at every corner, and mismatch on anything but `vf`. The
-over-range rows (no ring over 45 MHz for either pin from 0 V to vdd, no fold-back of the mean
-code) are not built and stand in `signoff/pending`. The model's SNDR carries noise estimated
+over-range rows (no ring over 45 MHz for either pin from 0 V to vdd, no fall of the mean code
+as a pin moves out) are built and not met, and stand in `signoff/pending` with the attempts in
+`doc/failures.md`. The model's SNDR carries noise estimated
 from `.noise`, since ngspice devices are silent in transient.
 
 ## Using it
