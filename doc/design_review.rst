@@ -733,10 +733,12 @@ below give each finding with the work that answers it.
      - A pin beyond the input range folds the code back: a pin at vss takes its ring to
        55.3 MHz at ff and -40 C.
      - serious
-     - Not repaired yet. The rows are built and stand in the pending list after two of three
-       attempts: a current limit in the ring rail, then a replica-sensed current limit and a
-       frequency limit balanced against the clock (failure notes). The window is 42.9 MHz in
-       range against 45 MHz, under 5%, on the extracted core at ff and -40 C.
+     - Not repaired yet. The rows are built and stand in the pending list after three
+       attempts (failure notes): a current limit in the ring rail, then a replica-sensed current
+       limit and a frequency limit balanced against the clock, then a clamp of each network's
+       input behind a 1 kohm series resistor, which held 43.7 MHz on the extracted front end at
+       ff but is not in the macro. The window is 42.9 MHz in range against 45 MHz, under 5%, on
+       the extracted core at ff and -40 C.
      - ``vf`` rail steps (one pin at vss or vdd, the other at 0.6 V), row ``ring_fmax_pin``
        at every corner; ``overrange`` bench, row ``overrange_fall`` at ff and both
        temperatures

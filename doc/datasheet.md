@@ -108,8 +108,8 @@ pending list. Stretch rows gate nothing.
 
 Notes on the failing rows:
 
-1. Fastest ring with one pin at vss or vdd, the other at 0.6 V (project row): 55.3 MHz at ff and -40 C with a pin at vss and the other at 0.6 V (row 45 MHz), so a phase can toggle twice in a clock; each ring speeds up linearly as its pin falls (about 29 MHz/V there) and nothing in the rail limits it. Two attempts of three are recorded in the failure notes: a current limit in the ring rail (met the limit in DC, did not close in 2 us) and, second, a replica-sensed current limit and a frequency limit that balances a pump on a ring phase against one on the clock (the replica does not track its device once the gate moves, and the pump balance moves 3.5 MHz with its node, 5 uA a ring); none holds 45 MHz without touching the input range, where the fastest ring is 42.9 MHz.
-2. Largest fall of the mean code as one pin moves out to vss (project row): 0.64 counts at ff and -40 C (row 0): the mean code rises to +1.46 with inn at 0.15 V and falls to +0.83 with inn at vss, where ring A runs at 55.4 MHz and words miss transitions; 0.38 counts at ff and 85 C, where words already miss transitions with inn at 0.15 V and ring A at 49.1 MHz because the shortest restored pulse is then under a clock period. It has the same cause as row ring_fmax_pin, and the same two attempts.
+1. Fastest ring with one pin at vss or vdd, the other at 0.6 V (project row): 55.3 MHz at ff and -40 C with a pin at vss and the other at 0.6 V (row 45 MHz; 52.2 MHz at ff and 85 C), so a phase can toggle twice in a clock; each ring speeds up linearly as its pin falls (about 29 MHz/V there) and nothing in the macro limits it. Three attempts are recorded in the failure notes. The first two put a limit in the ring rail (a current limit that met the limit in DC but did not close in 2 us; a replica-sensed current limit that never limited; a frequency limit balanced against the clock that settled at 49 MHz and moved the ring in range). The third, a clamp of each network's input behind a 1 kohm series resistor, held ring A at 43.7 MHz at ff at both temperatures on the extracted core in a front-end study, with no shift in range over 2.2 kHz, but costs 10% of span (12.65 MHz at ff and 85 C), draws up to 300 uA from a pin driven to vss, leaks 0.11 nA onto each pin in power-down, and its reference settles about 1 us after wake; it is not in the macro yet.
+2. Largest fall of the mean code as one pin moves out to vss (project row): 0.49 counts at ff and -40 C (row 0): the mean code rises to +1.34 with inn at 0.15 V and falls to +0.86 with inn at vss, where ring A runs at 55.4 MHz and words miss 89% of a count a clock; 0.04 counts at ff and 85 C, where words already miss transitions with inn at 0.15 V and ring A at 49.1 MHz, because the shortest restored pulse is then under a clock period. The figure scatters between runs (0.64 and 0.38 counts in a run with 350 ns steps), since a window holds 10 to 23 words. It has the same cause as row ring_fmax_pin and the same three attempts.
 
 2 binding rows fail and are shown as failing in the table.
 

@@ -429,6 +429,27 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   pending list. A third attempt must be tuned on the extracted core and hold its bias under
   1 uA a ring, because the active current has 0.8 uA of margin to its target.
 
+## Over-range limit, third attempt
+
+- What failed: a clamp of each network's input node, studied on the front end with the
+  extracted core and not yet wired into the macro. A 1 kohm res_high_po sits between each pin
+  and the node where its ring's seven R_i strings join, and a subthreshold OTA compares that
+  node with 24/106 of vdd from a shared divider and drives a PMOS from vdd into it. It held
+  ring A at 43.73 MHz at ff and -40 C and 43.27 MHz at ff and 85 C with the pin at vss, rising
+  monotonically as the pin falls, and moved the ring by at most 2.2 kHz in range at ff, tt and
+  ss -40 C. It closed 229 ns after a step of the pin from 0.45 V to vss, drew 0.81 uA for both
+  rings at typical and added nothing to the rail.
+- Cause of what is still open: the series resistor costs about 10% of span (14.03 to 12.65 MHz
+  at ff and 85 C, 0.65 MHz over the row), and the ring's own current through it moves the node.
+  The OTA's offset (one sigma 11.2 mV over 30 mismatch runs at ff and -40 C) leaves the set
+  point 12 mV above the 44 MHz point, so a -3 sigma sample reaches about 44.6 MHz. The drive
+  PMOS leaks 0.11 nA onto each pin in power-down, the divider's time constant brings the
+  reference within 1% only about 1 us after wake, and a pin driven to vss draws about 300 uA.
+- Fix: not built yet. Next are a longer drive channel for the power-down leakage, larger OTA
+  mirrors for the offset, a reference that settles inside the blanking time, a smaller series
+  resistor with the span margin measured at every corner, and a hand review of the change
+  before it is wired into the core. The two rows stay in the pending list after three attempts.
+
 ## Active current averaged over blanking
 
 - What failed: `supply` averaged the active current from 400 to 700 ns after `en`, while `valid`
