@@ -3,6 +3,8 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
+from top_plan import _pwl, _time  # the same PWL text as the staircase bench
+
 EN_RISE = 50e-9
 EN_EDGE = 100e-12
 EDGE = 1e-9
@@ -56,19 +58,6 @@ def stop_time():
 
 
 # STIMULUS TEXT
-
-def _time(seconds):
-    return f"{round(seconds * 1e9, 6):g}n"
-
-
-def _pwl(name, node, points):
-    pairs = [f"{_time(time)} {level}" for time, level in points]
-    lines = [f"{name} {node} 0 PWL({pairs[0]}"]
-    for first in range(1, len(pairs), 4):
-        lines.append("+ " + " ".join(pairs[first:first + 4]))
-    lines[-1] += ")"
-    return lines
-
 
 def _staircase(levels, plan):
     points = [(0.0, levels[0])]
