@@ -450,6 +450,19 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   resistor with the span margin measured at every corner, and a hand review of the change
   before it is wired into the core. The two rows stay in the pending list after three attempts.
 
+## Over-range windows with too few quiet clock edges
+
+- What failed: the first `overrange` run at ff and 85 C stopped with "step 5 has 9 whole clock
+  cycles in its window, at least 10 needed", and a post test stopped with no cycles at all.
+- Cause: each window end must sit on a clock edge with no restored transition within 0.3 ns.
+  With both rings near 40 to 55 MHz the transitions are dense, and where a ring's transitions
+  are nearly commensurate with the clock (the synthetic rings at 38.5 MHz) no edge is clear for
+  many cycles. The 350 ns steps, less 100 ns of settling and a 50 ns guard at the end, left too
+  few edges.
+- Fix: 400 ns steps and at least ten counted cycles. The post's mean code interpolates the
+  rings' phases at the window's ends, so a short window costs no resolution. The tests use ring
+  frequencies that are not commensurate with the clock.
+
 ## Active current averaged over blanking
 
 - What failed: `supply` averaged the active current from 400 to 700 ns after `en`, while `valid`
