@@ -69,7 +69,10 @@ level with OpenRCX's wire capacitance. `doc/datasheet.md` is generated from the 
 gives every figure by corner. `signoff/pending` lists only the two over-range rows, which are
 built and not met. Every other row has exactly the value of the earlier clean-clone run of
 21199ac (compared row by row), which ended in SIGNOFF PASS on both configurations before the
-over-range rows existed.
+over-range rows existed. The last clean-clone run, of commit f3e9b1c (the over-range stimulus
+sharing the staircase's PWL code, and documents), laid out the same way, ended exit 0 with the
+same verdicts and exactly the same value for every row in 44.1 minutes wall and 228.0 CPU
+minutes.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
