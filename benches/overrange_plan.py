@@ -13,7 +13,7 @@ COMMON = 0.6
 # inn (positive side) and then inp (negative side).
 LEVELS = [0.45, 0.3, 0.15, 0.0]
 FIRST_LENGTH = 0.95e-6  # covers wake-up, valid near 0.7 us, then about 25 cycles
-LENGTH = 0.4e-6
+LENGTH = 0.5e-6  # a ring held at the floor near 44 MHz leaves few quiet clock edges
 SETTLE = 100e-9         # from a step's start to its count window
 TAIL = 20e-9            # after the last step, so that its last words are read inside the run
 MIN_CYCLES = 10

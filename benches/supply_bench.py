@@ -38,6 +38,7 @@ SUPPLY_OF = {
     "isetta_wells": "vdd_ring",
     "isetta_restore": "vdd_restore",
     "isetta_sampler": "vdd_sample",
+    "isetta_clamp": "vdd_clamp",
 }
 ASSEMBLIES = {"isetta_top": "ip/isetta_top.spice", "isetta_front": "ip/isetta_front.spice"}
 LEAVES = "ip/{cell}.spice"
@@ -49,6 +50,7 @@ TABLE = [
     ("restorers", ["vrestore"], []),
     ("samplers", ["vsample"], []),
     ("control: first clock gate, clock gate and its buffer, enable buffers", ["vctrl"], []),
+    ("input floors and their reference", ["vclamp"], []),
     ("logic, routed cells and wires", ["vlogic"], []),
 ]
 
@@ -158,7 +160,7 @@ def circuit():
     if sorted(rails) != ["vddr_a", "vddr_b"]:
         raise BenchError(f"header rails are {rails}, expected vddr_a and vddr_b")
     meters = {"vctrl": ("vdd", "vdd_ctrl"), "vhead": ("vdd", "vdd_header"), "vring": ("vdd", "vdd_ring"),
-              "vrestore": ("vdd", "vdd_restore"), "vsample": ("vdd", "vdd_sample"),
+              "vrestore": ("vdd", "vdd_restore"), "vsample": ("vdd", "vdd_sample"), "vclamp": ("vdd", "vdd_clamp"),
               "vlogic": ("vdd", "vdd_logic"), "vrail_a": ("vddr_a_out", "vddr_a"),
               "vrail_b": ("vddr_b_out", "vddr_b")}
     fed = {node for pair in meters.values() for node in pair}

@@ -12,6 +12,7 @@ LEAD_VID = -0.24  # start-up is timed at -0.8 of full scale
 SETTLE = 60e-9
 WINDOW = 300e-9
 RAIL_WINDOW = 200e-9
+RAIL_SETTLE = 150e-9  # a pin stepped past the input floor is held within about 100 ns
 EDGE = 1e-9
 COMMON = 0.6
 SUPPLY = "vdd"  # a level at the supply, written as {vdd} for the deck to resolve
@@ -74,8 +75,9 @@ def steps():
 
     found, start = [], LEAD
     for index, (kind, vid, inp, inn, supply) in enumerate(plan):
-        stop = round(start + SETTLE + (RAIL_WINDOW if kind == "rail" else WINDOW), 15)
-        found.append(Step(index, kind, vid, inp, inn, start, round(start + SETTLE, 15), stop,
+        settle = RAIL_SETTLE if kind == "rail" else SETTLE
+        stop = round(start + settle + (RAIL_WINDOW if kind == "rail" else WINDOW), 15)
+        found.append(Step(index, kind, vid, inp, inn, start, round(start + settle, 15), stop,
                           supply))
         start = stop
     return found

@@ -7,9 +7,10 @@ circuit was reviewed from its netlists, benches and a clean-clone sign-off run (
 the changed ring load was reviewed by hand before it was built (C1 to C4). The corner work added
 E1 to E5, two proposed rail clamps were reviewed by hand (P1 to P8, Q1 to Q7), and the model, the
 logic's flow and the package added F1 to F3. The rail tie was reviewed by hand before it was built
-(H1 to H6), and the review of the built macro added G1 to G8. Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. The status column
-says whether that test or run exists now.
+(H1 to H6), the review of the built macro added G1 to G8, and the input floor was reviewed by
+hand before it was built (K1 to K13). Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. The status column says whether that
+test or run exists now.
 
 .. list-table::
    :header-rows: 1
@@ -733,16 +734,14 @@ below give each finding with the work that answers it.
      - A pin beyond the input range folds the code back: a pin at vss takes its ring to
        55.3 MHz at ff and -40 C.
      - serious
-     - Not repaired yet. The rows are built and stand in the pending list after three
-       attempts (failure notes): a current limit in the ring rail, then a replica-sensed current
-       limit and a frequency limit balanced against the clock, then a clamp of each network's
-       input behind a 1 kohm series resistor, which held 43.7 MHz on the extracted front end at
-       ff but is not in the macro. The window is 42.9 MHz in range against 45 MHz, under 5%, on
-       the extracted core at ff and -40 C.
+     - Each pin has a floor at 0.22 vdd (``isetta_clamp``, K1 to K13), which holds the pin node
+       against its 500 ohm source, after three limits in the ring rail and a clamp behind a
+       series resistor failed (failure notes). With a pin driven to vss the faster ring runs at
+       44.03 MHz at ff and -40 C, and the mean code rises as the pin moves further out.
      - ``vf`` rail steps (one pin at vss or vdd, the other at 0.6 V), row ``ring_fmax_pin``
        at every corner; ``overrange`` bench, row ``overrange_fall`` at ff and both
        temperatures
-     - open
+     - run
    * - G4
      - ``iin_pd`` failed at ff and 85 C (16.79 nA), and the power-down state came from a
        transient fallback.
@@ -787,4 +786,124 @@ below give each finding with the work that answers it.
      - ``supply`` runs its active window at typical only, and the crossed-phases and copied-pin
        faults are aimed at rows at typical, so each reruns one short run.
      - clean-clone ``.ci/run``, README
+     - run
+
+Review of the input floor
+-------------------------
+
+The input floor (``isetta_clamp``) was reviewed by hand before it was built, from the
+specification and the changed plan alone (K1 to K13). Figures in the fix column come from the
+study of the floor on the front end with the extracted core, from the floor alone with the
+kit's mismatch, or from the project's benches, as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - K1
+     - The floor's offset (about 12 mV sigma) is wide against its window at ff and -40 C, from
+       0.4015 V (45 MHz) to the pin node's 0.4687 V at the edge of the range: a -3 sigma part
+       holds ring A near 45.4 MHz, and a +3 sigma part starts to drive inside the range.
+     - serious
+     - Not repaired. Thirty seeds of the floor alone at ff, -40 C give a held level of
+       0.4313 V mean, 12.2 mV sigma, 0.4072 V lowest, and an onset of 0.4385 V mean, 12.3 mV
+       sigma, 0.4635 V highest, so every seed stays inside the window, at about 2.4 sigma.
+       Devices of twice the area gave 9 mV but closed in 155 to 280 ns instead of 100 ns.
+     - floor alone with mismatch (design study), ``vf`` ``nl_mismatch`` at typical
+     - open
+   * - K2
+     - The floor's loop has no stability check, and its step overshoots.
+     - serious
+     - A first cut without compensation rang. With 30 fF of Miller capacitance from the drive's
+       gate to the pin, the floor alone (500 ohm source, 100 fF at the pin) settles within 5 mV
+       in 89 to 104 ns after a step from 0.45 to 0.30 V at the driver at ff, with one
+       overshoot of at most 37 mV, and in 42 to 244 ns on further steps at the five corners. No
+       loop-gain run was made, so the step responses are the evidence, and ``overrange`` sees
+       the closing in its mean codes.
+     - floor step responses at five corners (design study), ``overrange``
+     - open
+   * - K3
+     - The floor follows vdd while the 45 MHz point does not, and ff is simulated only at 1.98 V.
+     - moderate
+     - The corners tie the supply to the process, as the specification's corners do. At ff with
+       a lower vdd the floor falls with vdd; that case is not simulated and the datasheet says so.
+     - none
+     - open
+   * - K4
+     - A step from the range straight to vss runs the ring above 45 MHz until the floor closes.
+     - moderate
+     - The floor closes in about 100 ns at ff. The datasheet states that words can be wrong for
+       that long after a step into over-range. ``vf`` measures the rail steps from 150 ns after
+       the step, since its row is the settled fastest ring. An over-range flag to the logic was
+       not built.
+     - ``vf`` rail steps, ``overrange``
+     - open
+   * - K5
+     - Leaving over-range kicks the pin node above its driver while the drive turns off.
+     - moderate
+     - With the floor alone the pin node reached 0.71 V at ff (0.62 V at ss) after the driver
+       returned from vss to 0.45 V, and came back within 5 mV in 31 to 110 ns. The datasheet
+       states it with K4.
+     - design study
+     - open
+   * - K6
+     - Waking with a pin already beyond the range leaves the ring fast until ref has settled.
+     - moderate
+     - The divider starts from vss in power-down, so the floor rises from below and never acts
+       in range during wake-up. With the floor alone, ref is within 1% of its level 334 to
+       678 ns after ``en`` over the five corners, and the datasheet states it.
+     - none
+     - open
+   * - K7
+     - The floor needs the source's impedance, and the source must sink up to 0.9 mA.
+     - moderate
+     - The datasheet states the 500 ohm source as an integration requirement and the current
+       that a pin driven to vss draws from vdd through the floor.
+     - datasheet
+     - run
+   * - K8
+     - The sense point and the route of the drive current are not stated.
+     - moderate
+     - The floor senses and drives the pin node itself, where the network's strings join. The
+       route must be drawn short and wide when the floor is laid out, which it is not yet.
+     - none until drawn
+     - open
+   * - K9
+     - The floor's current in the plan did not follow from its topology.
+     - minor
+     - ``supply`` meters the floors and their reference at typical: 1.28 uA.
+     - ``supply`` at typical
+     - run
+   * - K10
+     - The smaller gated-clock buffer is a change of its own.
+     - minor
+     - It is listed as a change in the failure notes and checked by ``supply``, ``wake``,
+       ``top`` and ``model`` on the whole circuit.
+     - ``supply``, ``wake``, ``top``, ``model``
+     - run
+   * - K11
+     - The polarity of ``iso`` at the pull-up of the drive's gate is not stated.
+     - minor
+     - ``iso`` is high while converting and low in power-down, so the PMOS holds the gate at vdd
+       in power-down. ``iin_pd`` at five corners covers it.
+     - ``supply`` at five corners
+     - run
+   * - K12
+     - Each comparator couples its tail's swing into the shared ref node.
+     - minor
+     - The coupling lowers the held level while the floor closes and recovers within its
+       closing time. It is inside the study's step responses.
+     - design study
+     - run
+   * - K13
+     - The model does not know the floor.
+     - minor
+     - The model is stated to hold inside the input range only.
+     - ``doc/model.md``
      - run

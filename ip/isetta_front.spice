@@ -4,6 +4,7 @@
 .include isetta_ctrl.spice
 .include isetta_wires.spice
 .include isetta_wells.spice
+.include isetta_clamp.spice
 
 * Everything up to the restored phases. The V-F bench runs it alone, with the samplers' D pins
 * as its load, because the samplers' switching costs most of a transient and bears on no
@@ -13,6 +14,9 @@
 xctrl clk en gclk en_fdc sleep iso kick vdd vss isetta_ctrl
 xheada vdd vddr_a inn sleep vss isetta_header
 xheadb vdd vddr_b inp sleep vss isetta_header
+
+* INPUT FLOORS
+xclamp inp inn sleep iso vdd vss isetta_clamp
 
 * RINGS
 xcore inp inn iso kick vddr_a vddr_b pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4 pb5 pb6 pb7 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd vss isetta_core

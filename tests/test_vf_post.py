@@ -582,10 +582,11 @@ def test_plan_order_and_timing():
     for before, step in zip(PLAN, PLAN[1:]):
         assert step.start == before.stop
     for step in PLAN:
-        assert step.window_start - step.start == pytest.approx(60e-9)
+        settle = 150e-9 if step.kind == "rail" else 60e-9
+        assert step.window_start - step.start == pytest.approx(settle)
         window = 200e-9 if step.kind == "rail" else 300e-9
         assert step.stop - step.window_start == pytest.approx(window)
-    stop = vf_plan.LEAD + 21 * 360e-9 + 4 * 260e-9
+    stop = vf_plan.LEAD + 21 * 360e-9 + 4 * 350e-9
     assert vf_plan.stop_time() == pytest.approx(stop)
     match = re.search(r"^\.param vf_stop=(\S+)$", vf_plan.stimulus_text(), re.MULTILINE)
     assert float(match.group(1)) == pytest.approx(stop, rel=1e-12)

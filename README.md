@@ -17,6 +17,9 @@ outputs their difference. Even-order terms of the tuning curve cancel in the dif
 ring runs from its own rail behind a stacked high-Vt header. In power-down the header's middle
 node goes to vss and the rail is tied to the ring's own input pin, so the rail, the stage nodes
 and the source nodes rest at the pin's voltage and the pins draw only leakage.
+Each pin has a floor at 0.22 vdd. Below it a comparator turns on a drive from vdd that holds
+the pin node against its 500 Ω source, so that a ring stays under 45 MHz with its pin driven to
+vss and an input beyond full scale saturates the code instead of folding it back.
 
 The core (both rings and both networks) is drawn by a klayout.db script and every bench runs its
 extracted netlist. It measures 175 × 118 µm.
@@ -39,13 +42,14 @@ inn ─500Ω─ R-net A (7 × R_i, R_s = 7 R_i) ─ ring A (7 inverters) ─┤
 vdd ─ header A ─ vddr_a (tie to inn, decap)                              ▲               ▲
 vdd ─ header B ─ vddr_b (tie to inp, decap)     clk ─► first gate ─► dlclkp_1 ──────────┘
 en  ─► enable buffers ─► headers, rail ties, isolation gates, kick pulse, clock gate, FDC reset
+inp, inn ◄─ input floors (0.22 vdd divider, comparator and drive from vdd on each pin)
 ```
 
 ## Ports
 
 | port | direction | range | function |
 |---|---|---|---|
-| `inp`, `inn` | input | 0.45 to 0.75 V | differential input vid = inp − inn, ±0.3 V full scale around 0.6 V, driven through 500 Ω per side |
+| `inp`, `inn` | input | 0.45 to 0.75 V | differential input vid = inp − inn, ±0.3 V full scale around 0.6 V, driven through 500 Ω per side; below 0.22 vdd the floor sources up to about 0.9 mA into the source |
 | `clk` | input | 0 / vdd | 100 MHz sample clock |
 | `en` | input | 0 / vdd | high to convert, low for power-down and logic reset, asynchronous to `clk`; must be low while vdd ramps |
 | `code[3:0]` | output | 0 / vdd | two's complement, transitions of ring A minus ring B in the last clock |

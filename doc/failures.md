@@ -450,6 +450,23 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   resistor with the span margin measured at every corner, and a hand review of the change
   before it is wired into the core. The two rows stay in the pending list after three attempts.
 
+## Input floor, fourth attempt: a comparator loop that rang, and a replica that drifted
+
+- What failed: the first floors on the pin node, studied on the front end with the extracted
+  core at ff, -40 C. A comparator with 4 um long mirrors and a 0.1 uA tail oscillated with a
+  130 ns period once the pin fell below the floor, and a 5-transistor comparator could not lift
+  the drive's gate above its own tail node (1.54 V at 1.8 V), so the drive leaked in range. A
+  common-gate sense device biased from a diode in the divider closed in nanoseconds but its floor
+  rose 30 to 110 mV from -40 to 85 C, because the diode's drop entered the divider's ratio.
+- Cause: the mirror poles of a subthreshold comparator sit at its bias current over its mirror
+  gate capacitance, about 1.4 MHz with 4 um channels at 50 nA, far under the loop's crossover.
+  Any level shift in series with the divider brings its temperature coefficient into the floor,
+  and the window at ff is only 67 mV wide.
+- Fix: a symmetric comparator with 1 um mirrors, four output copies, a 0.2 uA tail (0.5 uA at
+  ff) and 30 fF of Miller capacitance from the drive's gate to the pin, against a plain
+  resistor divider. It closes in about 100 ns at ff. Its offset is about 12 mV sigma (30 seeds at
+  ff, -40 C), and devices twice as large cut it to 9 mV but took 155 to 280 ns to close.
+
 ## Over-range windows with too few quiet clock edges
 
 - What failed: the first `overrange` run at ff and 85 C stopped with "step 5 has 9 whole clock

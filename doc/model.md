@@ -14,6 +14,8 @@ Each ring is a phase accumulator stepped every nanosecond, half a nanosecond off
 - The pin sits behind the bench's source resistance and the network's input resistance:
   v_pin = V_open + (v_source − V_open) · R_in / (R_in + 500 Ω). Ring A takes `inn`, ring B `inp`.
 - The frequency is a polynomial in the pin voltage, f = Σ c_k (v_pin − 0.6 V)^k.
+  The polynomial is fitted inside the input range only, and the model has no input floor, so it
+  says nothing of a pin driven beyond the range.
 - The phase in periods advances by (f + δf) · Δt, where δf is the frequency noise below.
 - The seven restored phases are decoded from the fraction of a period. Phase k is high between
   its rising and falling fractions, which are the ones the transistors put there, interpolated

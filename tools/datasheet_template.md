@@ -118,10 +118,24 @@ ${wake_table}
 
 The input pins work from 0.45 to 0.75 V, which gives vid = ±0.3 V around a 0.6 V common mode.
 A pin driven towards vdd slows its ring until it stalls, and a pin driven towards vss speeds its
-ring up. An input beyond full scale therefore saturates the code rather than folding it back, as
-long as the faster ring stays below ${ring_limit}, where a phase could otherwise toggle twice in
-one clock. The `vf` bench drives each pin to vss and to vdd, with the other at 0.6 V, at every
-corner.
+ring up. Each pin therefore has a floor at 0.22 vdd (0.44 V at 1.98 V). Below it, a comparator
+turns on a drive from vdd that holds the pin node at the floor against the source, so that the
+faster ring stays below ${ring_limit}, where a phase could otherwise toggle twice in one clock.
+An input beyond full scale then saturates the code rather than folding it back. The floor sits
+below the pin node's level at the edge of the range at every corner and draws nothing from the
+pin in range. The `vf` bench drives each pin to vss and to vdd, with the other at 0.6 V, at every
+corner, and measures 150 ns after the step, once the floor has closed.
+
+The floor works against the source impedance, so the integration must drive each pin through
+the specified 500 Ω or more. With the driver at vss the floor sources about 0.9 mA from vdd
+into the source at ff. A much stiffer source overrides the drive, and the ring then runs as
+fast as without the floor. For about 100 ns after a step into over-range, until the floor has
+closed, the ring runs faster and a few words can be wrong, and when the driver returns into the
+range the pin node overshoots it by up to about 0.26 V for 30 to 110 ns while the drive turns
+off. The floor is off in power-down and rises to its level from below within 0.7 µs of `en`
+rising, so it never acts in range during wake-up. It is designed for the corners of this
+datasheet, where ff runs at 1.98 V. Its offset is about 12 mV sigma, against a window of 67 mV
+at ff and −40 °C. The model holds inside the input range only.
 
 ${range_table}
 
