@@ -807,14 +807,16 @@ kit's mismatch, or from the project's benches, as named.
      - test or run
      - status
    * - K1
-     - The floor's offset (about 12 mV sigma) is wide against its window at ff and -40 C, from
-       0.4015 V (45 MHz) to the pin node's 0.4687 V at the edge of the range: a -3 sigma part
-       holds ring A near 45.4 MHz, and a +3 sigma part starts to drive inside the range.
+     - The floor's offset (about 12 mV sigma in the plan) is wide against its window at ff and
+       -40 C, from 0.4015 V (45 MHz) to the pin node's 0.4687 V at the edge of the range: a
+       -3 sigma part holds ring A near 45.4 MHz, and a +3 sigma part starts to drive inside the
+       range.
      - serious
-     - Not repaired. Thirty seeds of the floor alone at ff, -40 C give a held level of
-       0.4313 V mean, 12.2 mV sigma, 0.4072 V lowest, and an onset of 0.4385 V mean, 12.3 mV
-       sigma, 0.4635 V highest, so every seed stays inside the window, at about 2.4 sigma.
-       Devices of twice the area gave 9 mV but closed in 155 to 280 ns instead of 100 ns.
+     - Reduced, not closed. With three tail devices in place of two, thirty seeds of the floor
+       alone at ff, -40 C give a held level of 0.4346 V mean, 8.8 mV sigma, 0.4129 V lowest
+       (3.8 sigma above 0.4015 V), and an onset of 0.4420 V mean, 8.9 mV sigma, 0.4565 V highest
+       (3.0 sigma below 0.4687 V). Devices of twice the area cut the offset further but closed
+       in 155 to 280 ns.
      - floor alone with mismatch (design study), ``vf`` ``nl_mismatch`` at typical
      - open
    * - K2
@@ -822,10 +824,10 @@ kit's mismatch, or from the project's benches, as named.
      - serious
      - A first cut without compensation rang. With 30 fF of Miller capacitance from the drive's
        gate to the pin, the floor alone (500 ohm source, 100 fF at the pin) settles within 5 mV
-       in 89 to 104 ns after a step from 0.45 to 0.30 V at the driver at ff, with one
-       overshoot of at most 37 mV, and in 42 to 244 ns on further steps at the five corners. No
-       loop-gain run was made, so the step responses are the evidence, and ``overrange`` sees
-       the closing in its mean codes.
+       in 108 to 116 ns after a step from 0.45 to 0.30 V at the driver at ff, with one
+       overshoot of at most 40 mV, in 58 to 94 ns on further steps at ff and tt, and in up to
+       291 ns at ss. No loop-gain run was made, so the step responses are the evidence, and
+       ``overrange`` sees the closing in its mean codes.
      - floor step responses at five corners (design study), ``overrange``
      - open
    * - K3
@@ -838,8 +840,8 @@ kit's mismatch, or from the project's benches, as named.
    * - K4
      - A step from the range straight to vss runs the ring above 45 MHz until the floor closes.
      - moderate
-     - The floor closes in about 100 ns at ff. The datasheet states that words can be wrong for
-       that long after a step into over-range. ``vf`` measures the rail steps from 150 ns after
+     - The floor closes in 135 to 146 ns after a step from 0.45 V to vss at ff. The datasheet
+       states that words can be wrong for that long after a step into over-range. ``vf`` measures the rail steps from 150 ns after
        the step, since its row is the settled fastest ring. An over-range flag to the logic was
        not built.
      - ``vf`` rail steps, ``overrange``
@@ -848,7 +850,7 @@ kit's mismatch, or from the project's benches, as named.
      - Leaving over-range kicks the pin node above its driver while the drive turns off.
      - moderate
      - With the floor alone the pin node reached 0.71 V at ff (0.62 V at ss) after the driver
-       returned from vss to 0.45 V, and came back within 5 mV in 31 to 110 ns. The datasheet
+       returned from vss to 0.45 V, and came back within 5 mV in 45 to 158 ns. The datasheet
        states it with K4.
      - design study
      - open
@@ -856,8 +858,8 @@ kit's mismatch, or from the project's benches, as named.
      - Waking with a pin already beyond the range leaves the ring fast until ref has settled.
      - moderate
      - The divider starts from vss in power-down, so the floor rises from below and never acts
-       in range during wake-up. With the floor alone, ref is within 1% of its level 334 to
-       678 ns after ``en`` over the five corners, and the datasheet states it.
+       in range during wake-up. With the floor alone, ref is within 1% of its level 224 to
+       553 ns after ``en`` over the five corners, and the datasheet states it.
      - none
      - open
    * - K7

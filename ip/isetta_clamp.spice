@@ -65,9 +65,11 @@ xfloorb inp ref sleep iso vdd vss isetta_floor
 
 .subckt isetta_floor pin ref sleep iso vdd vss
 * COMPARATOR
-* Two 20 um PMOS with their gates on sleep set the tail, 0.2 uA at typical and 0.5 uA at ff.
+* Three 20 um PMOS with their gates on sleep set the tail. The current follows process and vdd,
+* which costs nothing here, because the floor is only needed at ff, where it is largest.
 xtail1 tail sleep t1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.14 as=0.14 pd=1.56 ps=1.56
-xtail2 t1 sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.14 as=0.14 pd=1.56 ps=1.56
+xtail2 t1 sleep t2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.14 as=0.14 pd=1.56 ps=1.56
+xtail3 t2 sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.14 as=0.14 pd=1.56 ps=1.56
 * 4 um2 a device for an offset of about 12 mV sigma, with the mirror poles above the loop's
 * crossover at this current
 xinpin dpin pin tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -462,10 +462,23 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   gate capacitance, about 1.4 MHz with 4 um channels at 50 nA, far under the loop's crossover.
   Any level shift in series with the divider brings its temperature coefficient into the floor,
   and the window at ff is only 67 mV wide.
-- Fix: a symmetric comparator with 1 um mirrors, four output copies, a 0.2 uA tail (0.5 uA at
-  ff) and 30 fF of Miller capacitance from the drive's gate to the pin, against a plain
-  resistor divider. It closes in about 100 ns at ff. Its offset is about 12 mV sigma (30 seeds at
-  ff, -40 C), and devices twice as large cut it to 9 mV but took 155 to 280 ns to close.
+- Fix: a symmetric comparator with 1 um mirrors, four output copies, a tail of three 20 um
+  PMOS and 30 fF of Miller capacitance from the drive's gate to the pin, against a plain
+  resistor divider. It closes in about 110 ns at ff. Its offset is about 9 mV sigma (30 seeds
+  at ff, -40 C). Two tail devices closed 10 ns sooner but drew 0.3 uA more at typical.
+
+## Active current over its target with the input floors
+
+- What failed: with the floors in, `supply` gives 252.38 uA at typical against the project's
+  target of 252 uA (row 280 uA). The floors and their reference draw 0.99 uA of it.
+- Cause: the target had 0.8 uA of margin before the floors. A study of the gated-clock buffer
+  found no kit cell smaller than clkbuf_16 that keeps the rising edge at the far flops under
+  300 ps at ss, -40 C (clkinv_2 into clkinv_8 saves 3.0 uA but gives 312 ps with an estimated
+  223 ohm of wire), so the buffer stays. The logic's share also moves by about 0.25 uA between
+  runs whose circuits differ only in the floor, through the codes it counts.
+- Fix: none yet. The levers left are the divider's current (0.36 uA, against its area and its
+  settling after wake), the comparators' tails (against their closing time) and the
+  restorers' crowbar current.
 
 ## Over-range windows with too few quiet clock edges
 
