@@ -873,7 +873,8 @@ kit's mismatch, or from the project's benches, as named.
      - The sense point and the route of the drive current are not stated.
      - moderate
      - The floor senses and drives the pin node itself, where the network's strings join. The
-       route must be drawn short and wide when the floor is laid out, which it is not yet.
+       route must be drawn short and wide when the floor is laid out, which it is not yet, and
+       the floor's own nets carry no estimated wire load yet.
      - none until drawn
      - open
    * - K9
@@ -885,9 +886,10 @@ kit's mismatch, or from the project's benches, as named.
    * - K10
      - The smaller gated-clock buffer is a change of its own.
      - minor
-     - It is listed as a change in the failure notes and checked by ``supply``, ``wake``,
-       ``top`` and ``model`` on the whole circuit.
-     - ``supply``, ``wake``, ``top``, ``model``
+     - The buffer stays clkbuf_16. A study of the gated clock at ss, -40 C found no smaller kit
+       cell that keeps the far flops' rising edge under 300 ps (failure notes), so nothing there
+       changed, and the active current stays 0.4 uA over its 252 uA target.
+     - ``supply`` at typical
      - run
    * - K11
      - The polarity of ``iso`` at the pull-up of the drive's gate is not stated.

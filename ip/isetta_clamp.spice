@@ -70,7 +70,7 @@ xfloorb inp ref sleep iso vdd vss isetta_floor
 xtail1 tail sleep t1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.14 as=0.14 pd=1.56 ps=1.56
 xtail2 t1 sleep t2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.14 as=0.14 pd=1.56 ps=1.56
 xtail3 t2 sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.14 as=0.14 pd=1.56 ps=1.56
-* 4 um2 a device for an offset of about 12 mV sigma, with the mirror poles above the loop's
+* 4 um2 a device for an offset of about 9 mV sigma, with the mirror poles above the loop's
 * crossover at this current
 xinpin dpin pin tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinref dref ref tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -92,7 +92,7 @@ xsource3 gate pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xsource4 gate pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds the drive off in power-down
 xoff gate iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Miller capacitance for a loop that closes within 100 ns without ringing
+* Miller capacitance for a loop that closes in about 110 ns at ff without ringing
 xcomp gate pin sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 
 * DRIVE

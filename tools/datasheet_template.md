@@ -130,9 +130,9 @@ The floor works against the source impedance, so the integration must drive each
 the specified 500 Ω or more. With the driver at vss the floor sources about 0.9 mA from vdd
 into the source at ff. A much stiffer source overrides the drive, and the ring then runs as
 fast as without the floor. For up to 150 ns after a step into over-range at ff (300 ns at ss),
-until the floor has closed, the ring runs faster and a few words can be wrong, and when the driver returns into the
-range the pin node overshoots it by up to about 0.26 V for 45 to 160 ns while the drive turns
-off. The floor is off in power-down and rises to its level from below within 0.6 µs of `en`
+until the floor has closed, the ring runs faster and a few words can be wrong. When the driver
+returns into the range, the pin node overshoots it by up to about 0.26 V for 45 to 160 ns while
+the drive turns off. The floor is off in power-down and rises to its level from below within 0.6 µs of `en`
 rising, so it never acts in range during wake-up. It is designed for the corners of this
 datasheet, where ff runs at 1.98 V. Its offset is about 9 mV sigma, against a window of 67 mV
 at ff and −40 °C. The model holds inside the input range only.
