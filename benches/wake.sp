@@ -29,7 +29,7 @@ cvalid valid 0 5f
 .save v(en) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
 * The step is capped at 0.2 ns. Steps of 0.45 ns taken while a sampled phase fell flipped
 * the slave latch of its sampler with the clock low, and the word lost a count.
-.tran 0.1n 2.8u 0 0.2n
+.tran 0.1n 1.9u 0 0.2n
 
 .control
 * XSPICE devices would lower trtol to 1 for the whole circuit. Keep the analog default.

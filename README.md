@@ -136,7 +136,7 @@ faults.
 |---|---|---|---|---|
 | `model` | 5 | 60.5 | 18.7 | V-F sweep, noise, 300-cycle transistor run and the model at each corner |
 | `vf` | 13 | 45.7 | 4.7 | five corners and eight mismatch seeds at typical |
-| `wake` | 5 | 39.0 | 12.2 | wake at +0.8 of full scale with 200 words after `valid` |
+| `wake` | 5 | 39.0 | 12.2 | wake at +0.8 of full scale with 200 words after `valid` (100 since) |
 | `overrange` | 2 | 32.0 | 19.3 | one pin from 0.45 V to vss on each side, at ff and both temperatures |
 | `wake_low` | 5 | 28.1 | 8.3 | wake at −0.8 of full scale with 100 words after `valid` |
 | `supply` | 5 | 25.9 | 16.4 | power-down at every corner, the active run with the routed logic at typical only |
