@@ -716,9 +716,11 @@ below give each finding with the work that answers it.
      - ``supply`` averages 30 clock periods from the first rising edge 100 ns after ``valid``
        rises in the same run, and each routed net carries its extracted capacitance. The logic
        has no port buffers and no clock tree, so it needs no delay cells for hold. 251.2 uA at
-       typical, with a table by block from the same run.
+       typical before the input floor, with a table by block from the same run. With the floor
+       (0.99 uA) it is 252.4 uA, 0.4 uA over the 252 uA target, and no smaller clock buffer
+       keeps the clock's edges under 300 ps (K10).
      - ``supply`` at typical, ``make blocks``
-     - run
+     - open
    * - G2
      - ``valid`` rose 643 ns after ``en`` at ss and -40 C while fd was read as settled only at
        759 ns, at +0.8 and at -0.8 of full scale.
@@ -748,9 +750,13 @@ below give each finding with the work that answers it.
      - serious
      - Stacked header with its middle node on vss and the rail tied to its own pin in
        power-down (H1 to H6). 0.15 nA at ff and 85 C and at most 2.56 nA (ff, -40 C) over the
-       five corners, from operating points that converge, with two windows that agree.
+       five corners, from operating points that converge, with two windows that agree. With the
+       input floor in, the pin current is at most 0.15 nA (ss, -40 C), but the two windows no
+       longer agree: the supply current at typical reads 9.31 and 8.26 nA, and the pin current
+       0.016 and 0.011 nA at typical and ff, -40 C. The power-down state is not shown settled,
+       and the floor's node that still moves has not been found.
      - ``supply`` at five corners, recorded ``pulse``, ``stall``, ``dip`` and ``rundown``
-     - run
+     - open
    * - G5
      - The code's gain follows vdd (about 54% per volt at typical), and the datasheet said
        nothing of it.

@@ -549,3 +549,42 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - Fix: none yet. The row holds under its 10 nA limit and the 5 nA aim, with the two windows
   agreeing within 1%. The bench should say in its log when a power-down operating point came
   from the fallback (design review H6).
+
+## Over-range windows with a ring held at the floor
+
+- What failed: with the input floor in, `overrange` at ff and -40 C stopped with "step 5 has 3
+  whole clock cycles in its window, at least 10 needed".
+- Cause: the floor holds the ring on the driven pin near 44.0 MHz, whose fourteen transitions
+  slip against the clock by only about a sixth of their spacing a clock, so a clock edge clear
+  of every transition by 0.3 ns comes rarely, and in a 250 ns window the first and last such
+  edges lay only 3 cycles apart.
+- Fix: steps of 500 ns in place of 400 ns, which found 13 to 34 cycles. The bench costs about a
+  fifth more.
+
+## Power-down windows that disagree with the input floor in
+
+- What failed: `supply`'s two power-down windows, which agreed within 1% before the floor, read
+  9.31 and 8.26 nA of supply current at typical, and 0.016 and 0.011 nA of pin current at
+  typical and 0.016 and 0.015 nA at ff, -40 C.
+- Cause: not found. The floor's tail and mirror nodes hang on 20 um channels and subthreshold
+  leakage in power-down, and one of them is still moving 300 ns after the operating point.
+- Fix: none yet. The rows hold with margin (100 nA and 10 nA), but the figures are not shown
+  settled. The next step is a longer power-down window, or an operating point of the floor
+  alone, to find the node.
+
+## CI over its time budget
+
+- What failed: the clean-clone `.ci/run` of ee25744 took 50.9 minutes wall and 267.3 CPU
+  minutes, against 45 and 240.
+- Cause: the longer over-range steps and the rail steps' settling, and benches whose stimulus
+  did not change ran 13 to 40% longer than in the run before the floor, although a short run of
+  the front end takes the same 8171 timepoints with the floor and without it.
+- Fix: `wake` reads 100 words after `valid`, as `wake_low` does, in place of 200, which
+  shortens its runs from 2.8 to 1.9 us.
+
+## Long PMOS that the kit's model refuses at ss
+
+- What failed: a pfet_01v8 of 0.42 by 20 um stopped ngspice at both ss corners with "Pclm is not
+  positive" in BSIM4's parameter check, while tt and ff ran.
+- Cause: that width and length fall in a bin whose ss parameters make Pclm negative.
+- Fix: the floor's tail uses 0.5 by 20 um devices, which every corner accepts.
