@@ -566,11 +566,23 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - What failed: `supply`'s two power-down windows, which agreed within 1% before the floor, read
   9.31 and 8.26 nA of supply current at typical, and 0.016 and 0.011 nA of pin current at
   typical and 0.016 and 0.015 nA at ff, -40 C.
-- Cause: not found. The floor's tail and mirror nodes hang on 20 um channels and subthreshold
-  leakage in power-down, and one of them is still moving 300 ns after the operating point.
+- Cause: the operating point leaves floating inner nodes of the routed logic's cells (stack
+  nodes between two off devices, and latch nodes behind off transmission gates) outside the
+  rails, near 1.91 V and -0.21 V at typical, and the samplers' latches and the synchroniser
+  in states that the first clock edges flush. Those nodes then relax on leakage over
+  microseconds. A scratch run of the `supply` power-down deck at typical, with the first pin
+  order and 1.2 us of running clock, read 9.31, 8.26, 7.52, 7.08 and 8.09 nA of supply current
+  over windows from 102, 202, 302, 502 and 802 ns; the largest node moved 108 mV over that
+  time. The same deck with the clock held low read 17.3 uA, because a sampler latch that the
+  operating point left half-way (qa1 at 1.15 V) holds the logic's inputs between the rails, a
+  state that a real latch leaves at once.
 - Fix: none yet. The rows hold with margin (100 nA and 10 nA), but the figures are not shown
-  settled. The next step is a longer power-down window, or an operating point of the floor
-  alone, to find the node.
+  settled at typical or at ff, -40 C. Each nanosecond of power-down with the clock running
+  costs about 0.24 s of CPU, because every clock edge is a breakpoint in a netlist that holds
+  the routed logic, so a window microseconds out costs more than the bench's other runs
+  together. The next step is a start from a state without the operating point's floating
+  values: a reset of the logic that also drives its inner nodes, or the routed logic replaced
+  in the power-down runs by a view whose leakage has been characterised.
 
 ## CI over its time budget
 
