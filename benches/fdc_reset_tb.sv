@@ -65,7 +65,8 @@ module fdc_reset_tb;
 
   // REGISTER MONITOR
   // A register with an asynchronous clear must sit at zero whenever en is low. Every register,
-  // the word with its synchronous reset too, must be known whenever valid is high.
+  // the word with its synchronous reset and the held-register clock's latch too, must be known
+  // whenever valid is high.
   task automatic inspect(string name, logic [15:0] value, bit at_reset);
     registers_checked++;
     if ($isunknown(value) || (at_reset && value != 0)) begin
@@ -90,6 +91,7 @@ module fdc_reset_tb;
     inspect("blank_count", 16'(dut.blank_count), 1'b0);
     inspect("valid", 16'(dut.valid), 1'b0);
     inspect("word", 16'(dut.word), 1'b0);
+    inspect("held_enable", 16'(dut.held_enable), 1'b0);
   endtask
 
   initial begin

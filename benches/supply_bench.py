@@ -196,6 +196,19 @@ def common_lines(env):
 # POWER-DOWN DECK
 # Both pin orders, each from its own operating point, because the floating ring nodes would take
 # milliseconds to relax from a transient start. The step may be 2 ns: only the clock edges move.
+# The operating point starts from the state that en falling leaves: the synchroniser and the hold
+# latch cleared, so that the clock gate stays shut, and every sampler holding the restorers' high
+# level. Left to itself it chose the synchroniser set, which let two clock pulses through to the
+# logic and pumped floating inner nodes of its cells to 3.2 V and -0.35 V, and it left a sampler
+# half-way at 1.15 V; those nodes then relaxed for microseconds (failure notes).
+CLEARED = ["xtop.xfront.xctrl.sync1", "xtop.xfront.xctrl.sync2", "xtop.xfront.xctrl.hold"]
+SAMPLED = [f"q{ring}{k}" for ring in "ab" for k in range(1, 8)]
+
+
+def powerdown_nodeset(vdd):
+    levels = [f"v({node})=0" for node in CLEARED] + [f"v({node})={vdd:g}" for node in SAMPLED]
+    return ".nodeset " + " ".join(levels) + "\n"
+
 
 def powerdown_deck(env):
     stop = PD_WINDOWS[-1][1]
@@ -213,6 +226,7 @@ def powerdown_deck(env):
         "isetta supply: power-down supply and pin currents, logic as its routed cells\n"
         f".param vp_pin={PIN_HIGH} vn_pin={PIN_LOW} en_on=0\n"
         + common_lines(env)
+        + powerdown_nodeset(float(env["vdd"]))
         + ".save i(vpin) i(vinp) i(vinn)\n"
         + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     )

@@ -30,9 +30,6 @@ cvalid valid 0 5f
 * The step is capped at 0.2 ns. Steps of 0.45 ns taken while a sampled phase fell flipped
 * the slave latch of its sampler with the clock low, and the word lost a count.
 .tran 0.1n 1.9u 0 0.2n
-* reltol 2e-3 in place of the default 1e-3: at typical the wake run gives the same codes and
-* its times within 0.03 ns, in 14% fewer timepoints and 18% fewer iterations.
-.option reltol=2e-3
 
 .control
 * XSPICE devices would lower trtol to 1 for the whole circuit. Keep the analog default.

@@ -31,9 +31,6 @@ cvalid valid 0 5f
 .save v(en) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
 * 0.2 ns steps at most, as in the wake bench, so that no sampler latch flips between clock edges
 .tran 0.1n 1.9u 0 0.2n
-* reltol 2e-3 in place of the default 1e-3: at typical the wake run gives the same codes and
-* its times within 0.03 ns, in 14% fewer timepoints and 18% fewer iterations.
-.option reltol=2e-3
 
 .control
 set xtrtol=7

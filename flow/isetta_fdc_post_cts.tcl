@@ -2,6 +2,8 @@
 # The tree that CTS built is taken out again, so that every flop of the logic sits on the gated
 # clock with the samplers. Its insertion delay exceeded the samplers' shortest clock to Q, which
 # cost a delay buffer on every sample input, and its three clkbuf_16 switched every cycle.
+# The delay buffers with which CTS balances the clk flops against those behind the held-register
+# clock gate go with it.
 # remove_buffers stops on the parasitics that CTS estimated, so the netlist is edited directly.
 set block [ord::get_db_block]
 set tree_buffers {}
@@ -10,7 +12,7 @@ foreach inst [$block getInsts] {
   set name [$inst getName]
   if {[string match "clkload*" $name]} {
     lappend dummy_loads $name
-  } elseif {[string match "clkbuf_*" $name]} {
+  } elseif {[string match "clkbuf_*" $name] || [string match "delaybuf_*" $name]} {
     lappend tree_buffers $name
   }
 }

@@ -50,7 +50,6 @@ FIT_TOLERANCE_PCT = 0.03
 AGREE_VID = 0.8 * FULL_SCALE
 AGREE_CYCLES = 300
 AGREE_STOP = 3.75e-6     # valid rises 643 ns after en at every corner, then 300 words
-AGREE_RELTOL = 2e-3      # the wake bench's: the same codes as 1e-3 in fewer timepoints
 
 # MODEL RUNS
 SINE_SAMPLES = 16384
@@ -393,8 +392,7 @@ def agreement_deck(env):
         "xfdc gclk en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 code0 code1 code2 code3 valid vdd 0 isetta_fdc_xspice\n"
         + "".join(f"ccode{bit} code{bit} 0 5f\n" for bit in range(4)) + "cvalid valid 0 5f\n"
         + ".save " + " ".join(saved) + "\n"
-        # the samplers' latches need steps of 0.2 ns, and reltol is 2e-3, as in the wake bench
-        + f".option reltol={AGREE_RELTOL:g}\n"
+        # the samplers' latches need steps of 0.2 ns, as in the wake bench
         + f".tran 0.1n {AGREE_STOP * 1e9:.6g}n 0 0.2n\n"
         + ".control\nset xtrtol=7\nrun\nwrite agreement.raw " + " ".join(saved) + "\n.endc\n.end\n"
     )

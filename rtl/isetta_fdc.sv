@@ -28,6 +28,8 @@ module isetta_fdc #(
   logic [2:0]            count_b;
   logic [3:0]            difference;
   logic [3:0]            word;         // last whole count
+  logic                  held_enable;  // latched while clk is low
+  logic                  held_clk;     // stops once valid is high
 
   function automatic logic [2:0] popcount(input logic [6:0] bits);
     logic [2:0] sum;
@@ -37,9 +39,21 @@ module isetta_fdc #(
     return sum;
   endfunction
 
+  // HELD-REGISTER CLOCK
+  // The synchroniser, the blanking counter and valid hold their values from the edge after valid
+  // rises until en falls, so their clock stops then. Each of those flops takes about 2.3 uA at
+  // 100 MHz on its clock pin alone. The enable is latched while clk is low, so held_clk never
+  // glitches. The latch needs no reset, because clk rests low whenever en is low and the latch
+  // then passes the cleared valid.
+  always_latch
+    if (!clk)
+      held_enable = !valid;
+
+  assign held_clk = clk & held_enable;
+
   // ENABLE SYNCHRONISER
   // Asserted at once when en falls and released two edges after it rises.
-  always_ff @(posedge clk or negedge en)
+  always_ff @(posedge held_clk or negedge en)
     if (!en)
       enable_sync <= '0;
     else
@@ -65,14 +79,14 @@ module isetta_fdc #(
   // BLANKING
   assign blank_done = (blank_count == COUNT_BITS'(BLANK_CYCLES));
 
-  always_ff @(posedge clk or negedge run)
+  always_ff @(posedge held_clk or negedge run)
     if (!run)
       blank_count <= '0;
     else if (!blank_done)
       blank_count <= blank_count + 1'b1;
 
   // Cleared through run so that valid drops as soon as en falls, even with the clock stopped.
-  always_ff @(posedge clk or negedge run)
+  always_ff @(posedge held_clk or negedge run)
     if (!run)
       valid <= 1'b0;
     else

@@ -2,8 +2,8 @@
 """Write the converter logic's gate netlist as XSPICE digital primitives.
 
 The input is the JSON that flow/synth_gates.ys writes: the RTL synthesised to Yosys's own simple
-gates and flip-flops. The output is one subcircuit, with analog-to-digital bridges at the inputs
-and digital-to-analog bridges at the outputs. Unlike a co-simulated Verilog view, every XSPICE
+gates, flip-flops and latches. The output is one subcircuit, with analog-to-digital bridges at the
+inputs and digital-to-analog bridges at the outputs. Unlike a co-simulated Verilog view, every XSPICE
 primitive steps back with the analog solver when it rejects a time step, so the codes of a long
 mixed run stay exact.
 
@@ -96,6 +96,7 @@ def convert(design):
     # CELLS
     counts = {}
     reset_inverters = {}
+    enable_inverters = {}
     for index, (cell, body) in enumerate(sorted(module["cells"].items())):
         kind, connections = body["type"], body["connections"]
         counts[kind] = counts.get(kind, 0) + 1
@@ -120,6 +121,13 @@ def convert(design):
                     lines.append(f"ar{len(reset_inverters) - 1} {low} {reset_inverters[low]} d_inv")
                 reset = reset_inverters[low]
             lines.append(f"af{tag} {d} {c} null {reset} {q} null d_flop")
+        elif kind == "$_DLATCH_N_":
+            # The primitive is transparent while its enable is high, so the enable is inverted.
+            d, low, q = (single(cell, connections, pin) for pin in "DEQ")
+            if low not in enable_inverters:
+                enable_inverters[low] = f"d_open{len(enable_inverters)}"
+                lines.append(f"ae{len(enable_inverters) - 1} {low} {enable_inverters[low]} d_inv")
+            lines.append(f"al{tag} {d} {enable_inverters[low]} null null {q} null d_latch")
         else:
             raise NetlistError(f"cell {cell} of type {kind} has no XSPICE primitive here")
 
@@ -158,6 +166,8 @@ def render(lines, counts, source):
         "* A flip-flop powers up unknown, as a kit flop holds no defined state before its reset.",
         f".model d_flop d_dff clk_delay={CLOCK_TO_Q} reset_delay={RESET_DELAY}",
         f"+ rise_delay={EDGE_DELAY} fall_delay={EDGE_DELAY} ic=2",
+        f".model d_latch d_dlatch data_delay={CLOCK_TO_Q} enable_delay={CLOCK_TO_Q}",
+        f"+ set_delay={RESET_DELAY} reset_delay={RESET_DELAY} rise_delay={EDGE_DELAY} fall_delay={EDGE_DELAY} ic=2",
         ".model d_one d_pullup",
         ".model d_zero d_pulldown",
         "",

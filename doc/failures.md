@@ -568,21 +568,22 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   typical and 0.016 and 0.015 nA at ff, -40 C.
 - Cause: the operating point leaves floating inner nodes of the routed logic's cells (stack
   nodes between two off devices, and latch nodes behind off transmission gates) outside the
-  rails, near 1.91 V and -0.21 V at typical, and the samplers' latches and the synchroniser
-  in states that the first clock edges flush. Those nodes then relax on leakage over
-  microseconds. A scratch run of the `supply` power-down deck at typical, with the first pin
-  order and 1.2 us of running clock, read 9.31, 8.26, 7.52, 7.08 and 8.09 nA of supply current
-  over windows from 102, 202, 302, 502 and 802 ns; the largest node moved 108 mV over that
-  time. The same deck with the clock held low read 17.3 uA, because a sampler latch that the
-  operating point left half-way (qa1 at 1.15 V) holds the logic's inputs between the rails, a
-  state that a real latch leaves at once.
-- Fix: none yet. The rows hold with margin (100 nA and 10 nA), but the figures are not shown
-  settled at typical or at ff, -40 C. Each nanosecond of power-down with the clock running
-  costs about 0.24 s of CPU, because every clock edge is a breakpoint in a netlist that holds
-  the routed logic, so a window microseconds out costs more than the bench's other runs
-  together. The next step is a start from a state without the operating point's floating
-  values: a reset of the logic that also drives its inner nodes, or the routed logic replaced
-  in the power-down runs by a view whose leakage has been characterised.
+  rails, near 1.91 V and -0.21 V at typical, and the samplers' latches and the synchroniser in
+  states that the first clock edges flush. Those nodes then relax on leakage over microseconds.
+  A scratch run of the `supply` power-down deck at typical with the schematic core, with the
+  first pin order and 1.2 us of running clock, read 9.31, 8.26, 7.52, 7.08 and 8.09 nA of supply
+  current over windows from 102, 202, 302, 502 and 802 ns; the largest node moved 108 mV over
+  that time. The blocks' meters in that run move apart: the logic from 2.2 to 4.2 nA, the
+  samplers from 0.98 to 0.41 nA and the control from 10.7 to 12.0 nA, and the larger pin current
+  from 0.017 to 0.010 nA, so the ring networks' floating nodes relax as well. The same deck with
+  the clock held low read 17.3 uA, because a sampler latch that the operating point left
+  half-way (qa1 at 1.15 V) holds the logic's inputs between the rails, a state that a real latch
+  leaves at once.
+- Fix: the power-down deck's operating point starts from the state that en falling leaves
+  (`.nodeset` on the synchroniser, the hold latch and the fourteen sampler outputs), so the
+  clock gate stays shut from the start and no clock pulse reaches the logic. At typical, with
+  the schematic core, the two windows then read 6.812 and 6.812 nA of supply current and
+  0.011 and 0.011 nA of pin current.
 
 ## CI over its time budget
 
@@ -600,3 +601,18 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   positive" in BSIM4's parameter check, while tt and ff ran.
 - Cause: that width and length fall in a bin whose ss parameters make Pclm negative.
 - Fix: the floor's tail uses 0.5 by 20 um devices, which every corner accepts.
+
+## Looser tolerance that let the logic read unknown samples
+
+- What failed: with reltol at 2e-3 in the whole-circuit runs, which at typical gave the same
+  codes as 1e-3 in 14% fewer timepoints, `wake`, `wake_low` and the model's transistor run at
+  ff and both temperatures stopped with "code0 is between logic levels" a few hundred
+  nanoseconds after valid.
+- Cause: the XSPICE logic's code outputs went to their unknown level together 0.4 ns after a
+  gated-clock edge, so one of its flops took an unknown sample. The runs saved no sampler
+  output, so which flop and why was not shown. The likely cause is that at ff a sampler's
+  output moves soon after the clock edge, and the coarser steps put the clock's crossing and
+  the sample's transition into one analog time point, where the bridge reads the sample
+  between its levels.
+- Fix: the whole-circuit runs keep ngspice's default reltol. KLU in place of Sparse 1.3 is
+  kept, which solves the same equations.
