@@ -226,6 +226,9 @@ def powerdown_deck(env):
         "isetta supply: power-down supply and pin currents, logic as its routed cells\n"
         f".param vp_pin={PIN_HIGH} vn_pin={PIN_LOW} en_on=0\n"
         + common_lines(env)
+        # Under KLU the operating point's transient fallback stalled at ss, -40 C for over half
+        # an hour; Sparse 1.3 reaches it in about two minutes.
+        + ".option sparse\n"
         + powerdown_nodeset(float(env["vdd"]))
         + ".save i(vpin) i(vinp) i(vinn)\n"
         + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"

@@ -917,3 +917,53 @@ kit's mismatch, or from the project's benches, as named.
      - The model is stated to hold inside the input range only.
      - ``doc/model.md``
      - run
+
+Review of the held-register clock gate
+--------------------------------------
+
+The clock gate inside the logic was reviewed by hand before it was built, from the
+specification and the changed plan alone (L1 to L3). In it the synchroniser, the blanking
+counter and ``valid`` (nine flops) take ``held_clk``, the logic's clock ANDed with ``!valid``
+latched while the clock is low, so their clock stops on the edge after ``valid`` rises. The
+previous samples and the output word stay on the logic's clock. The review worked the wake from
+power-down, steady conversion, ``en`` falling in either clock phase and just before an edge, a
+pulse of ``en`` shorter than a clock, the paths between the two clocks, power-down with the
+bench clock running, and the reset test, testbench and XSPICE view. Each of those holds, and
+the outputs match the logic without the gate clock by clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - L1
+     - The AND's delay into nine clock pins and their wire is 0.2 to 0.6 ns (tt to ss,
+       -40 C), not the plan's 0.1 to 0.2 ns, and every crossing from ``held_clk`` to the
+       logic's clock loses that much setup or recovery.
+     - minor
+     - Every crossing launches from ``held_clk``, so hold and removal only gain. The flow's
+       timing after the tree is taken out runs with propagated clocks, so the delay is in
+       its slack. CTS also balanced the two clocks with two clkbuf_16 delay buffers, which
+       the hook after CTS now takes out with the tree.
+     - ``fdc_flow``
+     - run
+   * - L2
+     - The plan's saving of about 19 uA left out the clock buffer's lighter load and
+       understated the latch's clock-pin energy.
+     - minor
+     - The saving is measured, not estimated: ``supply`` at typical.
+     - ``supply`` at typical
+     - run
+   * - L3
+     - The latch has no reset, against the rule that every register has one.
+     - minor
+     - The logic's clock rests low whenever ``en`` is low, and the latch then passes the
+       cleared ``valid``, so it is reset by being transparent. The reset test reads the latch
+       with the other registers whenever ``valid`` is high.
+     - ``fdc_reset``
+     - run

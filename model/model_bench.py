@@ -283,6 +283,8 @@ def noise_deck(env):
     return (
         "isetta model: noise of one ring stage held at its trip point, with its resistor network\n"
         f".include {env['header']}\n.include {env['netlist']}\n"
+        # ngspice has no noise analysis under KLU, which the configuration sets for every run
+        ".option sparse\n"
         + circuit_text("isetta_stage", "isetta_rnet", "isetta_leg")
         + ".param vm=0.9\n"
         "vsup vdd 0 {vdd}\n"

@@ -13,7 +13,9 @@ is loaded by thin-oxide NMOS gate capacitance, which does not follow the resisto
 corners as a MIM capacitor would. The fourteen phases are restored to full swing by restorers
 that switch near three quarters of vdd, which evens out the slow resistor-set fall and the fast
 rise, and are sampled at 100 MHz. The logic counts the transitions of each ring per clock and
-outputs their difference. Even-order terms of the tuning curve cancel in the difference. Each
+outputs their difference. Even-order terms of the tuning curve cancel in the difference. The
+logic's enable synchroniser, blanking counter and `valid` flag hold still once `valid` is high,
+so a latch and an AND stop their clock then. Each
 ring runs from its own rail behind a stacked high-Vt header. In power-down the header's middle
 node goes to vss and the rail is tied to the ring's own input pin, so the rail, the stage nodes
 and the source nodes rest at the pin's voltage and the pins draw only leakage.
