@@ -113,6 +113,7 @@ PARAMETERS = {
     ("isetta", "function_low"): "Count error after wake-up, -0.8 of full scale",
     ("isetta", "code_range_low"): "Full-scale code range after wake-up at -0.8 of full scale",
     ("isetta", "function_low_tt"): "Count error after wake-up, -0.8 of full scale, typical",
+    ("isetta", "agreement_tt"): "Model against transistors at +0.8 of full scale, typical",
 }
 UNITS = {"uA": "µA", "": ""}
 
