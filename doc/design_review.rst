@@ -715,12 +715,13 @@ below give each finding with the work that answers it.
      - serious
      - ``supply`` averages 30 clock periods from the first rising edge 100 ns after ``valid``
        rises in the same run, and each routed net carries its extracted capacitance. The logic
-       has no port buffers and no clock tree, so it needs no delay cells for hold. 251.2 uA at
-       typical before the input floor, with a table by block from the same run. With the floor
-       (0.99 uA) it is 252.4 uA, 0.4 uA over the 252 uA target, and no smaller clock buffer
-       keeps the clock's edges under 300 ps (K10).
+       has no port buffers and no clock tree, so it needs no delay cells for hold, and its
+       synchroniser, blanking counter and ``valid`` sit behind a clock gate of their own that
+       stops once ``valid`` is high (L1 to L3). 243.2 uA at typical with the input floor, with a
+       table by block from the same run: the gate took the logic from 93.4 to 86.9 uA and the
+       control, whose clock buffer drives nine clock pins fewer, from 38.3 to 35.4 uA.
      - ``supply`` at typical, ``make blocks``
-     - open
+     - run
    * - G2
      - ``valid`` rose 643 ns after ``en`` at ss and -40 C while fd was read as settled only at
        759 ns, at +0.8 and at -0.8 of full scale.
@@ -749,12 +750,16 @@ below give each finding with the work that answers it.
        transient fallback.
      - serious
      - Stacked header with its middle node on vss and the rail tied to its own pin in
-       power-down (H1 to H6). 0.15 nA at ff and 85 C and at most 2.56 nA (ff, -40 C) over the
-       five corners, from operating points that converge, with two windows that agree. With the
-       input floor in, the pin current is at most 0.15 nA (ss, -40 C), but the two windows no
-       longer agree: the supply current at typical reads 9.31 and 8.26 nA, and the pin current
-       0.016 and 0.011 nA at typical and ff, -40 C. The power-down state is not shown settled,
-       and the floor's node that still moves has not been found.
+       power-down (H1 to H6). With the input floor in, the pin current is at most 0.15 nA
+       (ss, -40 C). The two windows of the power-down deck disagreed because its operating
+       point chose the synchroniser set, which let two clock pulses reach the logic, and the
+       floating nodes that they pumped relaxed for microseconds. The deck now starts from the
+       state that ``en`` falling leaves. The operating point then converges for both pin
+       orders at four corners, and at typical the two windows agree within 0.01% (6.812 nA).
+       At ss and -40 C every stepping method fails for the first pin order, and after
+       ngspice's transient fallback the windows still differ (21.6 and 20.7 nA of supply
+       current, 0.147 and 0.151 nA at the pins), so the larger pin current there, 0.151 nA,
+       is not shown settled.
      - ``supply`` at five corners, recorded ``pulse``, ``stall``, ``dip`` and ``rundown``
      - open
    * - G5
@@ -790,9 +795,13 @@ below give each finding with the work that answers it.
        corners for rows at typical only.
      - moderate
      - ``supply`` runs its active window at typical only, and the crossed-phases and copied-pin
-       faults are aimed at rows at typical, so each reruns one short run.
+       faults are aimed at rows at typical, so each reruns one bench at one corner. Every run
+       but the stage noise and the power-down operating points uses KLU, which cut each
+       ``vf`` run by about half on the same machine. The clean-clone run of 3133110 still took
+       58.6 minutes and 306.1 CPU minutes against 45 and 240; the README gives each bench's
+       cost.
      - clean-clone ``.ci/run``, README
-     - run
+     - open
 
 Review of the input floor
 -------------------------
@@ -894,7 +903,8 @@ kit's mismatch, or from the project's benches, as named.
      - minor
      - The buffer stays clkbuf_16. A study of the gated clock at ss, -40 C found no smaller kit
        cell that keeps the far flops' rising edge under 300 ps (failure notes), so nothing there
-       changed, and the active current stays 0.4 uA over its 252 uA target.
+       changed, and the active current stayed 0.4 uA over its 252 uA target until the logic's
+       clock gate (G1).
      - ``supply`` at typical
      - run
    * - K11

@@ -593,7 +593,12 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   did not change ran 13 to 40% longer than in the run before the floor, although a short run of
   the front end takes the same 8171 timepoints with the floor and without it.
 - Fix: `wake` reads 100 words after `valid`, as `wake_low` does, in place of 200, which
-  shortens its runs from 2.8 to 1.9 us.
+  shortens its runs from 2.8 to 1.9 us. A run of 34705bc on a slower machine then took 65.4
+  minutes and 379.7 CPU minutes, with each `vf` run at 6.1 to 9.7 minutes against at most 4.7
+  in the run of ee25744 on the same deck. KLU for every run but the stage noise and the
+  power-down operating points brought the clean-clone run of 3133110 to 58.6 minutes and
+  306.1 CPU minutes, still over the budget. What is left to cut is the order of the runs, in
+  which the longest start late, and the length of the over-range and model runs.
 
 ## Long PMOS that the kit's model refuses at ss
 
@@ -616,3 +621,16 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   between its levels.
 - Fix: the whole-circuit runs keep ngspice's default reltol. KLU in place of Sparse 1.3 is
   kept, which solves the same equations.
+
+## Runs that KLU does not serve
+
+- What failed: with KLU set for every simulation, the model's bench stopped at every corner
+  with "Noise simulation is not (yet) supported with 'option KLU'", and the power-down run of
+  `supply` at ss and -40 C was still in the operating point's transient fallback after 34
+  minutes, where Sparse 1.3 had finished the whole run in about 7.
+- Cause: ngspice 45 has no noise analysis under KLU. At ss and -40 C every stepping method
+  fails for the first pin order and ngspice falls back to a transient from zero, which stalled
+  under KLU.
+- Fix: the model's stage-noise deck and the power-down deck set Sparse 1.3 again. Every other
+  run keeps KLU, which in the run of 86b28d6 took the `vf` runs from 6.1 to 9.7 minutes (run of
+  34705bc) down to 2.9 to 4.6 minutes on the same machine.
