@@ -634,3 +634,13 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - Fix: the model's stage-noise deck and the power-down deck set Sparse 1.3 again. Every other
   run keeps KLU, which in the run of 86b28d6 took the `vf` runs from 6.1 to 9.7 minutes (run of
   34705bc) down to 2.9 to 4.6 minutes on the same machine.
+
+## Clock-tree delay buffers behind the held-register clock gate
+
+- What failed: the first flow run with the logic's clock gate put 14 dlygate4sd3_1 hold cells
+  back on the sample inputs, and left two clkbuf_16 in series on the clock of the other flops.
+- Cause: CTS balanced the latency of the ungated flops against those behind the gate with two
+  delay buffers named delaybuf_*, which the hook after CTS did not take out with the tree. The
+  ungated flops' clock then arrived late, and the hold repair padded every sample input.
+- Fix: the hook takes out the delaybuf_* instances with the tree buffers. The routed logic has
+  no clock buffer and no delay cell again, with 0.149 ns of hold slack.
