@@ -74,7 +74,9 @@ an estimated package and grid. The input floor is a schematic without estimated 
 its own nets yet. In the mixed benches the logic runs as XSPICE gates made from the RTL
 (`flow/synth_gates.ys`), and in `supply` as its routed kit cells at transistor level with
 OpenRCX's wire capacitance. `doc/datasheet.md` is generated from the same run and gives every
-figure by corner. After 3133110 only documents changed.
+figure by corner. After 3133110 only documents changed. A second clean-clone run, of a7147dd
+(3133110 with these documents), ended the same way, exit 0 and SIGNOFF PASS for both
+configurations, in 55.7 minutes wall and 287.7 CPU minutes, also over the budget.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
