@@ -44,21 +44,21 @@ xrb7 pb7 rb7 sleep vdd 0 isetta_restore
 xwires pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb1 pb2 pb3 pb4 pb5 pb6 pb7 ra1 ra2 ra3 ra4 ra5 ra6 ra7 rb1 rb2 rb3 rb4 rb5 rb6 rb7 0 0 isetta_wires
 
 * FLOP INPUTS
-* D pin of sky130_fd_sc_hd__dfxtp_1, 1.68 fF in the kit's typical Liberty
-cfa1 ra1 0 1.68f
-cfa2 ra2 0 1.68f
-cfa3 ra3 0 1.68f
-cfa4 ra4 0 1.68f
-cfa5 ra5 0 1.68f
-cfa6 ra6 0 1.68f
-cfa7 ra7 0 1.68f
-cfb1 rb1 0 1.68f
-cfb2 rb2 0 1.68f
-cfb3 rb3 0 1.68f
-cfb4 rb4 0 1.68f
-cfb5 rb5 0 1.68f
-cfb6 rb6 0 1.68f
-cfb7 rb7 0 1.68f
+* D pins of both sampler banks' sky130_fd_sc_hd__dfxtp_1, 1.68 fF each in the kit's typical Liberty
+cfa1 ra1 0 3.36f
+cfa2 ra2 0 3.36f
+cfa3 ra3 0 3.36f
+cfa4 ra4 0 3.36f
+cfa5 ra5 0 3.36f
+cfa6 ra6 0 3.36f
+cfa7 ra7 0 3.36f
+cfb1 rb1 0 3.36f
+cfb2 rb2 0 3.36f
+cfb3 rb3 0 3.36f
+cfb4 rb4 0 3.36f
+cfb5 rb5 0 3.36f
+cfb6 rb6 0 3.36f
+cfb7 rb7 0 3.36f
 
 * TMAX is set explicitly and keeps the run at 16,000 to 18,000 points. Twice this step put
 * about 0.1% of span of timestep noise into the fit at the fast corners.

@@ -15,8 +15,11 @@ module fdc_reset_tb;
   logic       gate_open;
   logic       clk;
   logic       en;                             // unknown until power-up
-  logic [6:0] ring_a;                         // samplers have no reset either
-  logic [6:0] ring_b;
+  logic [6:0] even_a;                         // samplers have no reset either
+  logic [6:0] even_b;
+  logic [6:0] odd_a;
+  logic [6:0] odd_b;
+  logic       select;                         // nor has their bank select
   logic [3:0] code;
   logic       valid;
 
@@ -47,10 +50,17 @@ module fdc_reset_tb;
   assign clk = clk_source & gate_open;
 
   // PHASE SAMPLES
+  // The two banks take alternate edges, from a bank select that starts unknown.
   always @(posedge clk) begin
     #0.4;
-    ring_a = 7'($urandom);
-    ring_b = 7'($urandom);
+    select = (select === 1'b1) ? 1'b0 : 1'b1;
+    if (select) begin
+      even_a = 7'($urandom);
+      even_b = 7'($urandom);
+    end else begin
+      odd_a = 7'($urandom);
+      odd_b = 7'($urandom);
+    end
   end
 
   // OUTPUT MONITOR
@@ -78,16 +88,12 @@ module fdc_reset_tb;
 
   task automatic inspect_cleared();
     inspect("enable_sync", 16'(dut.enable_sync), 1'b1);
-    inspect("last_a", 16'(dut.last_a), 1'b1);
-    inspect("last_b", 16'(dut.last_b), 1'b1);
     inspect("blank_count", 16'(dut.blank_count), 1'b1);
     inspect("valid", 16'(dut.valid), 1'b1);
   endtask
 
   task automatic inspect_known();
     inspect("enable_sync", 16'(dut.enable_sync), 1'b0);
-    inspect("last_a", 16'(dut.last_a), 1'b0);
-    inspect("last_b", 16'(dut.last_b), 1'b0);
     inspect("blank_count", 16'(dut.blank_count), 1'b0);
     inspect("valid", 16'(dut.valid), 1'b0);
     inspect("word", 16'(dut.word), 1'b0);

@@ -12,8 +12,8 @@ vclk clk_drv 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclk clk_drv clk 50
 
 * CIRCUIT
-xtop inp inn clk en qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 gclk en_fdc vdd 0 isetta_top
-xfdc gclk en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 code0 code1 code2 code3 valid vdd 0 isetta_fdc_xspice
+xtop inp inn clk en qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 oa1 oa2 oa3 oa4 oa5 oa6 oa7 ob1 ob2 ob3 ob4 ob5 ob6 ob7 gclk en_fdc vdd 0 isetta_top
+xfdc gclk en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 oa1 oa2 oa3 oa4 oa5 oa6 oa7 ob1 ob2 ob3 ob4 ob5 ob6 ob7 code0 code1 code2 code3 valid vdd 0 isetta_fdc_xspice
 
 * OUTPUT LOAD
 ccode0 code0 0 5f
@@ -25,7 +25,8 @@ cvalid valid 0 5f
 .include ../ip/isetta_top.spice
 .include ../build/fdc/isetta_fdc_xspice.spice
 
-.save v(en) v(inp_drv) v(inn_drv) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
+.save v(en) v(inp_drv) v(inn_drv) v(gclk) v(xtop.xsample.clk_even) v(xtop.xsample.clk_odd) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
++ v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(oa1) v(oa2) v(oa3) v(oa4) v(oa5) v(oa6) v(oa7) v(ob1) v(ob2) v(ob3) v(ob4) v(ob5) v(ob6) v(ob7)
 * The step is capped at 0.2 ns. Steps of 0.45 ns taken while a sampled phase fell flipped
 * the slave latch of its sampler with the clock low, and the word lost a count.
 .tran 0.1n {overrange_stop} 0 0.2n
@@ -34,6 +35,6 @@ cvalid valid 0 5f
 * XSPICE devices would lower trtol to 1 for the whole circuit. Keep the analog default.
 set xtrtol=7
 run
-write overrange.raw v(en) v(inp_drv) v(inn_drv) v(gclk) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
+write overrange.raw v(en) v(inp_drv) v(inn_drv) v(gclk) v(xtop.xsample.clk_even) v(xtop.xsample.clk_odd) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(oa1) v(oa2) v(oa3) v(oa4) v(oa5) v(oa6) v(oa7) v(ob1) v(ob2) v(ob3) v(ob4) v(ob5) v(ob6) v(ob7)
 .endc
 .end

@@ -17,7 +17,9 @@ RAW_FILE = "overrange.raw"
 DRIVES = ["v(inp_drv)", "v(inn_drv)"]
 EN_TOLERANCE = 1e-9     # between the planned and the simulated en edge
 DRIVE_TOLERANCE = 1e-6  # volts between the planned and the simulated drive
-END_GUARD = 0.3e-9      # no restored-phase transition this close to a window end
+# A restored-phase transition this close to a window end is placed on the side where its
+# sampler put it.
+END_GUARD = 0.3e-9
 # A window ends a ring period or more before its step does, so that the period holding its last
 # edge, over which the phases are interpolated, ends before the input moves.
 STEP_GUARD = 50e-9
@@ -43,14 +45,13 @@ def check_drive(run, plan):
 
 def window(run, step, enable):
     """Clock edges of a step's count window, from valid on the first step and from its settling
-    time on the others, each end moved inwards to an edge with no transition near it."""
+    time on the others. A ring whose transitions keep pace with the clock can sit within a
+    sampler's aperture of the edges for hundreds of nanoseconds, so the ends are not moved to
+    quiet edges; the samplers' own outputs place the transitions there."""
     first, last = counts.window_edges(run.clock, step.window_start or 0.0,
                                       step.stop - STEP_GUARD)
     if step.from_valid:
         first = run.valid_edge(enable) - 1 - counts.LATENCY
-    else:
-        first = run.quiet_edge(first, END_GUARD, +1)
-    last = run.quiet_edge(last, END_GUARD, -1)
     if last - first < overrange_plan.MIN_CYCLES:
         raise PostError(f"step {step.index + 1} has {max(last - first, 0)} whole clock cycles "
                         f"in its window, at least {overrange_plan.MIN_CYCLES} needed")
@@ -65,21 +66,22 @@ class Point:
     of the rings' frequencies in counts per clock, and a word that misses a transition lowers
     it by one count over the window."""
 
-    def __init__(self, step, tally, cycles, freq):
+    def __init__(self, step, tally, cycles, freq, counted):
         self.step = step
         self.tally = tally
         self.cycles = cycles   # ring to interpolated periods over the window
         self.freq = freq       # ring to Hz over the window
+        self.counted = counted  # transitions between the ends as the samplers placed them
 
     @property
     def mean_code(self):
         exact = TRANSITIONS * (self.cycles["A"] - self.cycles["B"])
-        return (self.tally.code_sum - self.tally.counted + exact) / self.tally.cycles
+        return (self.tally.code_sum - self.counted + exact) / self.tally.cycles
 
 
 def measure(run_dir, vdd):
     plan = overrange_plan.steps()
-    run = counts.read_run(Path(run_dir) / RAW_FILE, vdd, DRIVES)
+    run = counts.read_run(Path(run_dir) / RAW_FILE, vdd, DRIVES, sampled=True)
     check_drive(run, plan)
     if run.time[0] > 0 or run.end < overrange_plan.stop_time() * (1 - 1e-9):
         raise PostError(f"time axis covers {counts.ns(run.time[0])} to {counts.ns(run.end)}, "
@@ -98,7 +100,12 @@ def measure(run_dir, vdd):
         except periods.MeasureError as err:
             raise PostError(f"step {step.index + 1}: {err}") from None
         freq = {ring: value / (stop - start) for ring, value in cycles.items()}
-        points.append(Point(step, run.tally(first, last), cycles, freq))
+        tally = run.tally(first, last)
+        try:
+            counted = tally.counted + run.decided(last, END_GUARD) - run.decided(first, END_GUARD)
+        except periods.MeasureError as err:
+            raise PostError(f"step {step.index + 1}: {err}") from None
+        points.append(Point(step, tally, cycles, freq, counted))
     return points
 
 

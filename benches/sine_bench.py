@@ -37,7 +37,7 @@ EN_RISE = 20e-9
 
 SAVED = (["v(en)", "v(gclk)", "v(valid)", "v(inp)", "v(inn)", "v(inp_drv)", "v(inn_drv)", "v(vdd)",
           "v(xtop.xfront.vddr_a)", "v(xtop.xfront.vddr_b)", "v(xtop.xfront.sa1)", "v(xtop.xfront.sb1)"]
-         + [f"v(code{bit})" for bit in range(4)]
+         + counts.BANK_CLOCKS + [f"v(code{bit})" for bit in range(4)]
          + [f"v(xtop.r{ring}{k})" for ring in "ab" for k in range(1, PHASES + 1)])
 
 
@@ -75,8 +75,8 @@ def sine_deck(env, samples=SAMPLES, sine_bin=SINE_BIN, level_dbfs=LEVEL_DBFS):
         + "rinp inp_drv inp 500\nrinn inn_drv inn 500\n"
         + f"ven en_drv 0 PWL(0 0 {EN_RISE * 1e9:g}n 0 {EN_RISE * 1e9 + 0.1:g}n {{vdd}})\nren en_drv en 50\n"
         + "vclk clk_drv 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)\nrclk clk_drv clk 50\n"
-        + "xtop inp inn clk en qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 gclk en_fdc vdd 0 isetta_top\n"
-        + "xfdc gclk en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 code0 code1 code2 code3 valid vdd 0 isetta_fdc_xspice\n"
+        + "xtop inp inn clk en qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 oa1 oa2 oa3 oa4 oa5 oa6 oa7 ob1 ob2 ob3 ob4 ob5 ob6 ob7 gclk en_fdc vdd 0 isetta_top\n"
+        + "xfdc gclk en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 oa1 oa2 oa3 oa4 oa5 oa6 oa7 ob1 ob2 ob3 ob4 ob5 ob6 ob7 code0 code1 code2 code3 valid vdd 0 isetta_fdc_xspice\n"
         + "".join(f"ccode{bit} code{bit} 0 5f\n" for bit in range(4)) + "cvalid valid 0 5f\n"
         + ".save " + " ".join(SAVED) + "\n"
         # steps of 0.45 ns while a sampled phase fell flipped a sampler's slave latch

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -43,6 +44,7 @@ SUPPLY_OF = {
 ASSEMBLIES = {"isetta_top": "ip/isetta_top.spice", "isetta_front": "ip/isetta_front.spice"}
 LEAVES = "ip/{cell}.spice"
 RAIL_PORT = "vddr"        # the header's ring rail
+OUTPUTS = ["code0", "code1", "code2", "code3", "valid"]
 
 TABLE = [
     ("rings and their networks, through the headers", ["vrail_a", "vrail_b", "vring"], []),
@@ -61,19 +63,24 @@ class BenchError(RuntimeError):
 
 # NETLISTS
 
-def read_subckts(path):
-    """Port lists and body lines of the subcircuits of one file, continuation lines joined."""
-    subckts, name = {}, None
+def card_words(text):
+    """Words of every card of a netlist, continuation lines joined, comments left out."""
     lines = []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
     for line in lines:
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+        if words and not words[0].startswith("*"):
+            yield line, words
+
+
+def read_subckts(path):
+    """Port lists and body lines of the subcircuits of one file, continuation lines joined."""
+    subckts, name = {}, None
+    for line, words in card_words(Path(path).read_text()):
         keyword = words[0].lower()
         if keyword == ".subckt":
             name = words[1]
@@ -171,6 +178,53 @@ def circuit():
     return front + top + instance, meter_lines, list(meters)
 
 
+# JUNCTIONS
+# A transistor without drain and source areas has no junction capacitance in ngspice, as in the
+# kit's plain cell netlists, so every one that is simulated must carry them.
+TRANSISTOR = re.compile(r"sky130_fd_pr__(special_)?[np]fet\w*", re.I)
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+def bare_transistors(text):
+    """Subcircuits whose simulated definition, the first of its name, has a transistor without
+    its junction areas, each with one such device."""
+    found, seen, name, first = {}, set(), None, False
+    for line, words in card_words(text):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            first = name not in seen
+            seen.add(name)
+        elif keyword == ".ends":
+            name = None
+        elif name is not None and first and keyword.startswith(("x", "m")):
+            models = [word for word in words[1:] if "=" not in word and TRANSISTOR.fullmatch(word)]
+            if not models:
+                continue
+            values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            # An extractor puts a diffusion shared by two devices on one of them alone.
+            try:
+                bare = (any(key not in values for key in JUNCTIONS)
+                        or float(values["ad"]) + float(values["as"]) <= 0)
+            except ValueError:
+                raise BenchError(f"unreadable junction area in {name}: {line.strip()[:80]}") from None
+            if bare:
+                found.setdefault(name, words[0])
+    return found
+
+
+def check_junctions(path):
+    text = Path(path).read_text(errors="replace")
+    if ".subckt" not in text.lower():
+        raise BenchError(f"{path} holds no subcircuit")
+    bare = bare_transistors(text)
+    if bare:
+        cells = ", ".join(f"{name} ({device})" for name, device in sorted(bare.items())[:5])
+        raise BenchError(f"{len(bare)} simulated subcircuits have transistors without junction areas, "
+                         f"such as {cells}; a kit cell must be listed in signoff/isetta.toml with "
+                         f"parasitics and in this bench's cells")
+
+
 def common_lines(env):
     if not PACKAGE.exists():
         raise BenchError(f"{PACKAGE} is missing")
@@ -187,9 +241,11 @@ def common_lines(env):
         + f"ven en_drv 0 PWL(0 0 {EN_RISE * 1e9:g}n 0 {EN_RISE * 1e9 + 0.1:g}n {{vdd*en_on}})\n"
         + "ren en_drv en 50\n"
         + "vclk clk_drv 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)\nrclk clk_drv clk 50\n"
-        + "xfdc gclk code0 code1 code2 code3 en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 "
-          "qb7 valid 0 vdd_logic isetta_fdc\n"
-        + "".join(f"ccode{bit} code{bit} 0 5f\n" for bit in range(4)) + "cvalid valid 0 5f\n"
+        + f"xfdc gclk code0 code1 code2 code3 en_fdc {' '.join(SAMPLED)} valid 0 vdd_logic isetta_fdc\n"
+        # Each output drives an inverter of the chip's own supply and 5 fF of wire.
+        + "vload load 0 {vdd}\n"
+        + "".join(f"xload{name} {name} 0 0 load load {name}_n sky130_fd_sc_hd__inv_1\nc{name} {name} 0 5f\n"
+                  for name in OUTPUTS)
     )
 
 
@@ -197,16 +253,20 @@ def common_lines(env):
 # Both pin orders, each from its own operating point, because the floating ring nodes would take
 # milliseconds to relax from a transient start. The step may be 2 ns: only the clock edges move.
 # The operating point starts from the state that en falling leaves: the synchroniser and the hold
-# latch cleared, so that the clock gate stays shut, and every sampler holding the restorers' high
-# level. Left to itself it chose the synchroniser set, which let two clock pulses through to the
+# latch cleared, so that the clock gate stays shut, every sampler holding the restorers' high
+# level, and the bank select at one of its two states. Left free, the select's latch settled
+# half-way and flipped in the first nanoseconds, which clocked a bank and left its flops' inner
+# nodes relaxing for microseconds. Left to itself it chose the synchroniser set, which let two clock pulses through to the
 # logic and pumped floating inner nodes of its cells to 3.2 V and -0.35 V, and it left a sampler
 # half-way at 1.15 V; those nodes then relaxed for microseconds (failure notes).
-CLEARED = ["xtop.xfront.xctrl.sync1", "xtop.xfront.xctrl.sync2", "xtop.xfront.xctrl.hold"]
-SAMPLED = [f"q{ring}{k}" for ring in "ab" for k in range(1, 8)]
+CLEARED = ["xtop.xfront.xctrl.sync1", "xtop.xfront.xctrl.sync2", "xtop.xfront.xctrl.hold",
+           "xtop.xsample.sel"]
+SAMPLED = [f"{bank}{ring}{k}" for bank in "qo" for ring in "ab" for k in range(1, 8)]
+RAISED = ["xtop.xsample.sel_n"] + SAMPLED
 
 
 def powerdown_nodeset(vdd):
-    levels = [f"v({node})=0" for node in CLEARED] + [f"v({node})={vdd:g}" for node in SAMPLED]
+    levels = [f"v({node})=0" for node in CLEARED] + [f"v({node})={vdd:g}" for node in RAISED]
     return ".nodeset " + " ".join(levels) + "\n"
 
 
@@ -316,6 +376,7 @@ def environment():
 
 def main():
     env = environment()
+    check_junctions(env["netlist"])
     folder = Path(env["dir"])
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     typical = env["corner"] in ACTIVE_CORNERS

@@ -18,35 +18,36 @@ rclk clk_drv clk 50
 xtop inp inn clk en ra1 ra2 ra3 ra4 ra5 ra6 ra7 rb1 rb2 rb3 rb4 rb5 rb6 rb7 gclk en_fdc vdd 0 isetta_front
 
 * SAMPLER AND LOGIC LOAD
-* Each restored phase sees the 6 fF wire inside the front end and a sampler's D pin, 1.68 fF in
-* the kit's typical Liberty. The gated clock sees the samplers' clock pins, en_fdc the reset pins
-* of the logic's flops.
-cdra1 ra1 0 1.68f
-cdra2 ra2 0 1.68f
-cdra3 ra3 0 1.68f
-cdra4 ra4 0 1.68f
-cdra5 ra5 0 1.68f
-cdra6 ra6 0 1.68f
-cdra7 ra7 0 1.68f
-cdrb1 rb1 0 1.68f
-cdrb2 rb2 0 1.68f
-cdrb3 rb3 0 1.68f
-cdrb4 rb4 0 1.68f
-cdrb5 rb5 0 1.68f
-cdrb6 rb6 0 1.68f
-cdrb7 rb7 0 1.68f
-cgclkpins gclk 0 25f
+* Each restored phase sees the 8 fF wire inside the front end and the D pins of both sampler
+* banks, 1.68 fF each in the kit's typical Liberty. The gated clock sees the bank select and bank
+* clock gates and the logic's clock pins, en_fdc the reset pins of the logic's flops.
+cdra1 ra1 0 3.36f
+cdra2 ra2 0 3.36f
+cdra3 ra3 0 3.36f
+cdra4 ra4 0 3.36f
+cdra5 ra5 0 3.36f
+cdra6 ra6 0 3.36f
+cdra7 ra7 0 3.36f
+cdrb1 rb1 0 3.36f
+cdrb2 rb2 0 3.36f
+cdrb3 rb3 0 3.36f
+cdrb4 rb4 0 3.36f
+cdrb5 rb5 0 3.36f
+cdrb6 rb6 0 3.36f
+cdrb7 rb7 0 3.36f
+cgclkpins gclk 0 17f
 cenfdc en_fdc 0 40f
 
 * RESTORER SWITCHING POINT
 * A spare restorer on a ramp over the whole run, through about a ring stage's output resistance,
-* with the wire and one idle flop on its output as on the others. Its header is held on. It has a
+* with the wire and two idle flops on its output as on the others. Its header is held on. It has a
 * supply of its own at vdd, because the ramp can cross its switching point in a supply step.
 rramp ramp_drv ramp 10k
 cramp ramp 0 8f
 xswitch ramp switched 0 spare 0 isetta_restore
-cswitched switched 0 6f
+cswitched switched 0 8f
 xswload 0 switched 0 0 spare spare swload sky130_fd_sc_hd__dfxtp_1
+xswload2 0 switched 0 0 spare spare swload2 sky130_fd_sc_hd__dfxtp_1
 
 .include ../ip/isetta_front.spice
 

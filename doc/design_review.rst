@@ -8,7 +8,8 @@ the changed ring load was reviewed by hand before it was built (C1 to C4). The c
 E1 to E5, two proposed rail clamps were reviewed by hand (P1 to P8, Q1 to Q7), and the model, the
 logic's flow and the package added F1 to F3. The rail tie was reviewed by hand before it was built
 (H1 to H6), the review of the built macro added G1 to G8, and the input floor was reviewed by
-hand before it was built (K1 to K13). Each row gives the failing case, its severity, the fix or
+hand before it was built (K1 to K13). The sampler banks were reviewed by hand before they were
+built (M1 to M5). Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. The status column says whether that
 test or run exists now.
 
@@ -717,9 +718,9 @@ below give each finding with the work that answers it.
        rises in the same run, and each routed net carries its extracted capacitance. The logic
        has no port buffers and no clock tree, so it needs no delay cells for hold, and its
        synchroniser, blanking counter and ``valid`` sit behind a clock gate of their own that
-       stops once ``valid`` is high (L1 to L3). 243.2 uA at typical with the input floor, with a
-       table by block from the same run: the gate took the logic from 93.4 to 86.9 uA and the
-       control, whose clock buffer drives nine clock pins fewer, from 38.3 to 35.4 uA.
+       stops once ``valid`` is high (L1 to L3). With every kit cell extracted from its layout
+       the macro drew 342.5 uA, over the row. The sampler banks, carry-save popcount and smaller
+       clock buffer (M1 to M5) bring it to 257.1 uA at typical, with a table by block.
      - ``supply`` at typical, ``make blocks``
      - run
    * - G2
@@ -976,4 +977,72 @@ the outputs match the logic without the gate clock by clock.
        cleared ``valid``, so it is reset by being transparent. The reset test reads the latch
        with the other registers whenever ``valid`` is high.
      - ``fdc_reset``
+     - run
+
+Review of the sampler banks
+---------------------------
+
+The two sampler banks, the logic without previous-sample registers, its carry-save popcount on
+the kit's full adders and the smaller gated-clock buffer were reviewed by hand before they were
+built, from the specification and the changed plan alone (M1 to M5). The review worked the bank
+clocks at every corner, from either state of the bank select and as the clock gate opens and
+closes, the pairing of consecutive samples and the word register's setup and hold, the skew
+between and within the banks, the popcount over all 128 inputs of a ring, and the current
+budget. The bank clocks, the pairing, the skew (at most 0.026 LSB differential, alternating in
+sign, so it lands near fs/2) and the popcount hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - M1
+     - Added block by block, the plan's own figures give 276 to 283 uA at typical, not the
+       265 to 270 uA it claimed, before the second D pin on each restorer and the wire of the
+       fourteen new sample nets, which bring it to about 281 to 288 uA.
+     - serious
+     - Measured, not estimated, with the cells and loads that are built: both D pins on each
+       restored phase, an estimated wire on each bank clock and new sample net, clkbuf_4 and
+       or2_4. ``supply`` gives 257.1 uA at typical.
+     - ``supply`` at typical
+     - run
+   * - M2
+     - At ss and -40 C the banks change 1.35 to 2.0 ns after gclk, beyond the 1.3 ns input
+       delay of the plan, and the word register's setup slack falls to 0.34 ns with 20 fF on a
+       sample net.
+     - moderate
+     - The flow's input delay is 1.6 ns, which covers the or2_4 and dfxtp_1 into the routed
+       sample nets. The flow gives 1.50 ns of setup slack at the slow corner.
+     - ``fdc_flow``, ``wake`` and ``wake_low`` at ss, -40 C
+     - run
+   * - M3
+     - The plan's clock-net figures left the wire routed inside the logic off gclk, which
+       understates the buffer's current by about 4 uA and its edge at ss, -40 C.
+     - moderate
+     - The whole-circuit benches carry the estimated gclk wire and the logic's routed wire, so
+       the figures in ``supply`` and the wake benches include it.
+     - ``supply``, ``wake`` at ss, -40 C
+     - run
+   * - M4
+     - A bank select with no start value stays unknown in a four-state simulation, so both
+       banks would load on every edge and every word would read 0, while the reset test still
+       passes.
+     - minor
+     - The model's bank select starts at 0, and the reset test alternates its banks from an
+       unknown select by resolving it on the first edge. The circuit needs no reset, because the
+       XOR does not depend on which bank is newer.
+     - ``fdc_bench``, ``fdc_reset``
+     - run
+   * - M5
+     - Each restored phase now drives two D pins and a branch of wire, which a bench loaded as
+       before would leave out.
+     - minor
+     - The front end's benches load each restored phase with both D pins (3.36 fF) and its
+       estimated wire is 8 fF.
+     - ``vf``, the core's ``vf``, the model's sweep
      - run

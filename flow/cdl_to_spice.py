@@ -12,7 +12,8 @@ MODULE = "isetta_fdc"
 
 # The supply bench connects the subcircuit by position, so any other order is an error.
 PINS = (["clk"] + [f"code_{k}" for k in range(4)] + ["en"]
-        + [f"ring_a_{k}" for k in range(7)] + [f"ring_b_{k}" for k in range(7)]
+        + [f"even_{ring}_{k}" for ring in "ab" for k in range(7)]
+        + [f"odd_{ring}_{k}" for ring in "ab" for k in range(7)]
         + ["valid", "vss", "vdd"])
 
 

@@ -12,10 +12,6 @@ export SDC_FILE = $(FDC_ROOT)/flow/isetta_fdc.sdc
 # The flow unsets SDC_FILE before clock tree synthesis, so the hook reads the SDC from here.
 export FDC_SDC_FILE = $(FDC_ROOT)/flow/isetta_fdc.sdc
 
-# The kit's full adders make the count difference a chain of 1.2 ns stages at the slow corner,
-# which left under 0.2 ns of setup slack. Plain gates leave several nanoseconds.
-export ADDER_MAP_FILE :=
-
 # CORNERS
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(FDC_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -15,21 +15,20 @@ set_timing_derate -late 1.05 -cell_delay
 set_timing_derate -late 1.05 -net_delay
 
 # DRIVERS AND LOADS
-set samples [get_ports {ring_a[*] ring_b[*]}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_16 -pin X [get_ports clk]
+set samples [get_ports {even_a[*] even_b[*] odd_a[*] odd_b[*]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -pin Q $samples
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports en]
 set_load 0.005 [all_outputs]
 
 # SAMPLE INPUTS
-# The samplers' CLK pins sit on the clk net itself, so their delays count from the port's edge.
-# The logic's own flops sit on that net too once the tree is taken out, so the hold check sees
-# only the wire delay between them.
-# dfxtp_1 CLK to Q into about 4 fF (a short wire and one input pin): 0.1815 ns falling in
-# ff_n40C_1v95 at 10 ps clock slew and 3.78 fF, 0.7743 ns rising in ss_n40C_1v60 at 224 ps
-# clock slew and 4.04 fF.
-set_input_delay -clock clk -min 0.18 $samples
-set_input_delay -clock clk -max 0.78 $samples
+# Each bank of samplers is clocked through an or2_4 from the clk net itself, so its outputs count
+# from the port's edge. The or2_4 into a bank's 14 clock pins and wire takes 0.19 ns at ff, -40 C
+# (transistor level, extracted cells) and up to 0.61 ns at ss_n40C_1v60 (Liberty, with the gated
+# clock's slower edge). dfxtp_1 clock to Q is 0.1815 ns falling in ff_n40C_1v95 at 10 ps clock
+# slew and 3.78 fF, and at ss_n40C_1v60 0.83 ns unloaded and about 1.0 ns into the sample net.
+set_input_delay -clock clk -min 0.35 $samples
+set_input_delay -clock clk -max 1.60 $samples
 
 # ENABLE
 # en is asynchronous and passes a two-flop synchroniser, so it keeps only a bound of one period

@@ -224,7 +224,8 @@ module isetta_model #(
   logic       run = 1'b0;
   realtime    risen = 0.0;
   logic [6:0] phase_a, phase_b;
-  logic [6:0] sampled_a, sampled_b;
+  logic [6:0] even_a, even_b, odd_a, odd_b;
+  logic       select = 1'b0;
   logic [1:0] enable_sync = '0;
   logic       gate_open;
   logic       gclk;
@@ -256,11 +257,19 @@ module isetta_model #(
   assign gclk = clk & gate_open;
 
   // SAMPLERS
+  // Two banks take alternate edges of the gated clock, as the bank select in the samplers does.
   always_ff @(posedge gclk) begin
-    sampled_a <= phase_a;
-    sampled_b <= phase_b;
+    select <= !select;
+    if (!select) begin
+      even_a <= phase_a;
+      even_b <= phase_b;
+    end else begin
+      odd_a <= phase_a;
+      odd_b <= phase_b;
+    end
   end
 
-  isetta_fdc fdc (.clk(gclk), .en(en), .ring_a(sampled_a), .ring_b(sampled_b), .code(code), .valid(valid));
+  isetta_fdc fdc (.clk(gclk), .en(en), .even_a(even_a), .even_b(even_b), .odd_a(odd_a), .odd_b(odd_b),
+                  .code(code), .valid(valid));
 
 endmodule

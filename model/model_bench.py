@@ -161,7 +161,8 @@ def sweep_deck(env):
     saved = ["v(inp)", "v(inn)", "v(inp_drv)", "v(inn_drv)"]
     saved += [f"v(xtop.p{ring}{k})" for ring in "ab" for k in range(1, PHASES + 1)]
     saved += [f"v(r{ring}{k})" for ring in "ab" for k in range(1, PHASES + 1)]
-    loads = "".join(f"cd{ring}{k} r{ring}{k} 0 1.68f\n" for ring in "ab" for k in range(1, PHASES + 1))
+    # the D pins of both sampler banks, 1.68 fF each in the kit's typical Liberty
+    loads = "".join(f"cd{ring}{k} r{ring}{k} 0 3.36f\n" for ring in "ab" for k in range(1, PHASES + 1))
     return (
         "isetta model: V-F sweep of the front end for the model's rings\n"
         f".include {env['header']}\n.include {env['netlist']}\n"
@@ -171,7 +172,7 @@ def sweep_deck(env):
         + pwl("ven", "en_drv", [(0, 0), (EN_RISE, 0), (EN_RISE + 0.1e-9, "{vdd}"), (stop, "{vdd}")])
         + pwl("vclk", "clk_drv", clock)
         + "xtop inp inn clk en ra1 ra2 ra3 ra4 ra5 ra6 ra7 rb1 rb2 rb3 rb4 rb5 rb6 rb7 gclk en_fdc vdd 0 isetta_front\n"
-        + loads + "cgclkpins gclk 0 25f\ncenfdc en_fdc 0 40f\n"
+        + loads + "cgclkpins gclk 0 17f\ncenfdc en_fdc 0 40f\n"
         + ".save " + " ".join(saved) + "\n"
         + f".tran 0.1n {stop * 1e9:.6g}n 0 0.25n\n"
         + ".control\nrun\nwrite sweep.raw " + " ".join(saved) + "\n.endc\n.end\n"
@@ -379,7 +380,7 @@ def jitter(noise, ring, freq):
 
 def agreement_deck(env):
     vinp, vinn = COMMON + AGREE_VID / 2, COMMON - AGREE_VID / 2
-    saved = ["v(en)", "v(gclk)", "v(valid)"] + [f"v(code{bit})" for bit in range(4)]
+    saved = ["v(en)", "v(gclk)", "v(valid)"] + counts.BANK_CLOCKS + [f"v(code{bit})" for bit in range(4)]
     saved += [f"v(xtop.r{ring}{k})" for ring in "ab" for k in range(1, PHASES + 1)]
     return (
         "isetta model: whole circuit at +0.8 of full scale for the model's agreement\n"
@@ -390,8 +391,8 @@ def agreement_deck(env):
         "rinp inp_drv inp 500\nrinn inn_drv inn 500\n"
         "ven en_drv 0 PWL(0 0 20n 0 20.1n {vdd})\nren en_drv en 50\n"
         "vclk clk_drv 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)\nrclk clk_drv clk 50\n"
-        "xtop inp inn clk en qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 gclk en_fdc vdd 0 isetta_top\n"
-        "xfdc gclk en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 code0 code1 code2 code3 valid vdd 0 isetta_fdc_xspice\n"
+        "xtop inp inn clk en qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 oa1 oa2 oa3 oa4 oa5 oa6 oa7 ob1 ob2 ob3 ob4 ob5 ob6 ob7 gclk en_fdc vdd 0 isetta_top\n"
+        "xfdc gclk en_fdc qa1 qa2 qa3 qa4 qa5 qa6 qa7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 oa1 oa2 oa3 oa4 oa5 oa6 oa7 ob1 ob2 ob3 ob4 ob5 ob6 ob7 code0 code1 code2 code3 valid vdd 0 isetta_fdc_xspice\n"
         + "".join(f"ccode{bit} code{bit} 0 5f\n" for bit in range(4)) + "cvalid valid 0 5f\n"
         + ".save " + " ".join(saved) + "\n"
         # the samplers' latches need steps of 0.2 ns, as in the wake bench

@@ -5,23 +5,23 @@ module isetta_fdc #(
 ) (
   input  logic       clk,
   input  logic       en,
-  input  logic [6:0] ring_a,
-  input  logic [6:0] ring_b,
+  input  logic [6:0] even_a,     // samples of ring A's phases on even clock edges
+  input  logic [6:0] even_b,
+  input  logic [6:0] odd_a,      // the same phases on odd clock edges
+  input  logic [6:0] odd_b,
   output logic [3:0] code,
   output logic       valid
 );
 
   localparam int COUNT_BITS = $clog2(BLANK_CYCLES + 1);
 
-  // The first word after blanking needs one loaded previous sample.
-  if (BLANK_CYCLES < 1) begin : g_blank_check
-    $error("BLANK_CYCLES must be at least 1");
+  // The first word after blanking needs both sample banks loaded.
+  if (BLANK_CYCLES < 2) begin : g_blank_check
+    $error("BLANK_CYCLES must be at least 2");
   end
 
   logic [1:0]            enable_sync;
   logic                  run;          // internal reset, active low
-  logic [6:0]            last_a;
-  logic [6:0]            last_b;
   logic [COUNT_BITS-1:0] blank_count;
   logic                  blank_done;
   logic [2:0]            count_a;
@@ -31,12 +31,19 @@ module isetta_fdc #(
   logic                  held_enable;  // latched while clk is low
   logic                  held_clk;     // stops once valid is high
 
+  function automatic logic [1:0] full_add(input logic a, input logic b, input logic c);
+    return {1'b0, a} + {1'b0, b} + {1'b0, c};
+  endfunction
+
+  // A carry-save tree, which the flow maps to the kit's full adders. A loop of additions became
+  // a chain of adders whose outputs switched several times in each clock.
   function automatic logic [2:0] popcount(input logic [6:0] bits);
-    logic [2:0] sum;
-    sum = '0;
-    for (int i = 0; i < 7; i++)
-      sum = sum + 3'(bits[i]);
-    return sum;
+    logic [1:0] low, high, ones, twos;
+    low  = full_add(bits[0], bits[1], bits[2]);
+    high = full_add(bits[3], bits[4], bits[5]);
+    ones = full_add(low[0], high[0], bits[6]);
+    twos = full_add(low[1], high[1], ones[1]);
+    return {twos, ones[0]};
   endfunction
 
   // HELD-REGISTER CLOCK
@@ -61,19 +68,11 @@ module isetta_fdc #(
 
   assign run = enable_sync[1];
 
-  // PREVIOUS SAMPLES
-  always_ff @(posedge clk or negedge run)
-    if (!run) begin
-      last_a <= '0;
-      last_b <= '0;
-    end else begin
-      last_a <= ring_a;
-      last_b <= ring_b;
-    end
-
   // TRANSITION COUNT
-  assign count_a    = popcount(ring_a ^ last_a);
-  assign count_b    = popcount(ring_b ^ last_b);
+  // The samplers load the even and the odd bank on alternate edges, so the two banks always
+  // hold the last two samples of every phase, whichever of them is newer.
+  assign count_a    = popcount(even_a ^ odd_a);
+  assign count_b    = popcount(even_b ^ odd_b);
   assign difference = {1'b0, count_a} - {1'b0, count_b};
 
   // BLANKING

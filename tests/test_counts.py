@@ -15,6 +15,7 @@ VDD = 1.8
 RAMP = 0.2e-9
 CLOCK_PERIOD = 10e-9
 OUTPUT_DELAY = 0.3e-9  # clock edge to the middle of a code or valid edge
+BANK_DELAY = 0.4e-9    # gclk edge to its bank clock's edge, at which the phases are sampled
 VALID_EDGE = 62        # index of the clock edge that raises valid
 
 
@@ -103,7 +104,7 @@ def true_counts(events, clock):
 class Bench:
     stop: float
     enable: object                # middle of the en edge, None for en held low
-    clock_start: float            # first rising edge of gclk
+    clock_start: float            # first sampling edge, BANK_DELAY after the first gclk edge
     rings: dict                   # ring to its knots
     valid_edge: int = VALID_EDGE
     shift: int = 0                # words come this many edges late
@@ -114,6 +115,7 @@ class Bench:
     dropped_pulse: object = None                   # (ring, phase, rise index) left out
     extra_pulse: object = None                     # (ring, phase, rise, fall) added
     drives: dict = field(default_factory=dict)     # more vectors as corners in volts
+    decisions: dict = field(default_factory=dict)  # ((ring, phase), sampling edge) to a level
 
     def __post_init__(self):
         self.phases = {ring: ring_phases(knots) for ring, knots in self.rings.items()}
@@ -121,7 +123,12 @@ class Bench:
     @property
     def clock(self):
         count = int((self.stop - self.clock_start - CLOCK_PERIOD / 2 - RAMP) // CLOCK_PERIOD)
-        return self.clock_start + np.arange(count + 1) * CLOCK_PERIOD
+        return self.clock_start - BANK_DELAY + np.arange(count + 1) * CLOCK_PERIOD
+
+    @property
+    def samples(self):
+        """Sampling edges, the bank clocks' edges, one a gclk edge."""
+        return self.clock + BANK_DELAY
 
     def events(self, ring):
         return np.sort(np.concatenate([np.concatenate([phase.rises, phase.falls])
@@ -129,8 +136,8 @@ class Bench:
 
     def differences(self):
         """(count A - count B) in the interval ending at each clock edge."""
-        return (true_counts(self.events("A"), self.clock)
-                - true_counts(self.events("B"), self.clock))
+        return (true_counts(self.events("A"), self.samples)
+                - true_counts(self.events("B"), self.samples))
 
     def words(self):
         difference = self.differences()
@@ -154,6 +161,15 @@ class Bench:
         shapes["v(gclk)"] = corners([(time, 1.0) for time in clock]
                                     + [(time + CLOCK_PERIOD / 2, 0.0) for time in clock],
                                     0.0, self.stop)
+        # Each bank clock is low only in the half period before its own edge.
+        for bank, name in enumerate(counts.BANK_CLOCKS):
+            own = self.samples[bank::2]
+            falls = [time - CLOCK_PERIOD / 2 for time in own]
+            start = 1.0
+            if falls[0] < RAMP:
+                falls, start = falls[1:], 0.0
+            shapes[name] = corners([(time, 1.0) for time in own] + [(time, 0.0) for time in falls],
+                                   start, self.stop)
 
         valid = [(self.valid_edge_time(), 1.0)]
         if self.valid_drop is not None:
@@ -172,6 +188,25 @@ class Bench:
                     changes.append((time + OUTPUT_DELAY, level))
                     last = level
             shapes[f"v(code{bit})"] = corners(changes, 0.0, self.stop)
+
+        # Each bank output takes its phase's level at the bank's own sampling edges, where
+        # decisions holds the level a sampler took in place of the wave's at that edge.
+        for bank, outputs in enumerate(counts.BANK_OUTPUTS):
+            own = self.samples[bank::2]
+            for ring, names in outputs.items():
+                for index, name in enumerate(names):
+                    phase = self.phases[ring][index]
+                    wave = phase_corners(phase, self.stop)
+                    taken = (np.interp(own, *wave) > 0.5).astype(float)
+                    for (which, sample), level in self.decisions.items():
+                        if which == (ring, index) and sample % 2 == bank:
+                            taken[sample // 2] = level
+                    changes, last = [], None
+                    for time, level in zip(own, taken):
+                        if level != last:
+                            changes.append((time + OUTPUT_DELAY, level))
+                            last = level
+                    shapes[name] = corners(changes[1:], changes[0][1], self.stop)
 
         for ring, names in counts.RINGS.items():
             for index, name in enumerate(names):
@@ -326,7 +361,7 @@ def reference_miscount(codes, low, high):
 
 
 def expected_miscount(bench, first, last, guard=counts.SAMPLE_GUARD):
-    clock = bench.clock[first:last + 1]
+    clock = bench.samples[first:last + 1]
     events = {ring: bench.events(ring) for ring in "AB"}
 
     def upto(ring, times):
@@ -344,8 +379,8 @@ def test_count_error_of_the_right_pipeline_is_zero(tmp_path):
     difference = bench.differences()
     assert result.cycles == 39
     assert result.counted == difference[15:54].sum()
-    assert result.count_a == np.count_nonzero((bench.events("A") > bench.clock[FIRST])
-                                              & (bench.events("A") <= bench.clock[LAST]))
+    assert result.count_a == np.count_nonzero((bench.events("A") > bench.samples[FIRST])
+                                              & (bench.events("A") <= bench.samples[LAST]))
     assert result.code_sum == result.counted
     assert result.miscount == 0
     assert result.error_pct == 0
@@ -406,7 +441,7 @@ def test_least_miscount_matches_the_reference_on_random_streams():
 
 def test_transition_inside_the_guard_may_go_either_side(tmp_path):
     bench = steady_bench()
-    clock = bench.clock
+    clock = bench.samples
     events = {ring: bench.events(ring) for ring in "AB"}
     near = []
     for edge in range(FIRST + 2, LAST - 1):
@@ -441,7 +476,7 @@ def test_missing_pulse_counts_only_inside_the_window(tmp_path, where, error):
     bench = steady_bench()
     index = 8 if where == "inside" else 2
     rise = bench.phases["A"][2].rises[index]
-    assert (bench.clock[FIRST] < rise < bench.clock[LAST]) == (where == "inside")
+    assert (bench.samples[FIRST] < rise < bench.samples[LAST]) == (where == "inside")
     bench.dropped_pulse = ("A", 2, index)
     result = tally_of(bench, tmp_path, FIRST, LAST)
     assert result.code_sum - result.counted == error
@@ -610,7 +645,8 @@ def test_run_edges_from_synthetic_waves(tmp_path):
     bench = steady_bench()
     run = counts.read_run(bench.write(tmp_path / "run.raw"), VDD)
     assert run.enable_rise() == pytest.approx(10e-9, abs=1e-15)
-    np.testing.assert_allclose(run.clock, bench.clock, rtol=0, atol=1e-15)
+    np.testing.assert_allclose(run.clock, bench.samples, rtol=0, atol=1e-15)
+    np.testing.assert_allclose(run.gated, bench.clock, rtol=0, atol=1e-15)
     assert run.valid_rise(10e-9) == pytest.approx(bench.valid_edge_time(), abs=1e-15)
     assert list(run.words.code) == list(bench.words()[bench.read_edges()])
     for ring in "AB":
@@ -667,3 +703,86 @@ def test_vector_names_of_a_real_ngspice_file(raw_cases):
     words = counts.read_words(time, [plot.vector("v(code0)")] * 4, plot.vector("v(valid)"),
                               clock, VDD)
     assert list(words.code) == [0, -1, 0, -1, 0, -1, 0, -1, 0]
+
+
+# SAMPLING EDGES
+
+GATED = np.array([10, 20, 30, 40, 50]) * 1e-9
+
+
+def test_sampling_edges_take_each_gclk_edge_bank_edge():
+    even, odd = GATED[0::2] + 0.4e-9, GATED[1::2] + 0.3e-9
+    found, banks = counts.sampling_edges(GATED, [even, odd], 60e-9)
+    np.testing.assert_allclose(found, GATED + [0.4e-9, 0.3e-9, 0.4e-9, 0.3e-9, 0.4e-9],
+                               rtol=0, atol=1e-18)
+    assert list(banks) == [0, 1, 0, 1, 0]
+    swapped, banks = counts.sampling_edges(GATED, [odd, even], 60e-9)
+    np.testing.assert_allclose(swapped, found, rtol=0, atol=1e-18)
+    assert list(banks) == [1, 0, 1, 0, 1]
+
+
+def test_sampling_edges_drop_the_gclk_edge_at_the_end():
+    # the run ends before the last gclk edge's bank edge could follow
+    found, _ = counts.sampling_edges(GATED, [GATED[0::2][:2] + 0.4e-9, GATED[1::2] + 0.4e-9],
+                                     51e-9)
+    np.testing.assert_allclose(found, GATED[:4] + 0.4e-9, rtol=0, atol=1e-18)
+
+
+@pytest.mark.parametrize("banks, reason", [
+    ([GATED[0::2] + 0.4e-9, GATED[1::2][:1] + 0.4e-9], "followed by 0 bank clock edges"),
+    ([GATED + 0.4e-9, GATED[1::2] + 0.5e-9], "followed by 2 bank clock edges"),
+    ([GATED[0::2] + 0.4e-9, GATED[1::2] + 2.5e-9], "at most 2.000 ns allowed"),
+    ([np.concatenate([[5e-9], GATED[0::2] + 0.4e-9]), GATED[1::2] + 0.4e-9], "before any gclk edge"),
+])
+def test_sampling_edges_refuse_a_bank_clock_that_does_not_follow_gclk(banks, reason):
+    with pytest.raises(periods.MeasureError, match=reason):
+        counts.sampling_edges(GATED, banks, 60e-9)
+
+
+# SAMPLERS' DECISIONS AT AN EDGE
+
+def near_transition(bench, guard=counts.SAMPLE_GUARD):
+    """The first edge from FIRST with exactly one phase transition within guard, its ring,
+    phase, time and the level after it."""
+    for edge in range(FIRST, LAST):
+        near = []
+        for ring in "AB":
+            for index, phase in enumerate(bench.phases[ring]):
+                near += [(ring, index, time, 1) for time in phase.rises
+                         if abs(time - bench.samples[edge]) < guard]
+                near += [(ring, index, time, 0) for time in phase.falls
+                         if abs(time - bench.samples[edge]) < guard]
+        if len(near) == 1:
+            return (edge, *near[0])
+    raise AssertionError("no edge with one transition near it")
+
+
+def test_samplers_place_a_transition_on_the_side_they_took(tmp_path):
+    bench = steady_bench()
+    edge, ring, index, time, after = near_transition(bench)
+    run = counts.read_run(bench.write(tmp_path / "exact.raw"), VDD, sampled=True)
+    assert run.decided(edge, counts.SAMPLE_GUARD) == 0
+    assert run.decided(edge + 3, counts.SAMPLE_GUARD) == 0
+
+    # the sampler takes the level of the other side of the transition
+    before = time <= bench.samples[edge]
+    bench.decisions = {((ring, index), edge): float(1 - after if before else after)}
+    run = counts.read_run(bench.write(tmp_path / "other.raw"), VDD, sampled=True)
+    sign = 1 if ring == "A" else -1
+    assert run.decided(edge, counts.SAMPLE_GUARD) == sign * (-1 if before else 1)
+
+
+def test_decisions_need_the_samplers_outputs(tmp_path):
+    bench = steady_bench()
+    edge = near_transition(bench)[0]
+    run = counts.read_run(bench.write(tmp_path / "run.raw"), VDD)
+    with pytest.raises(periods.MeasureError, match="no sampler outputs"):
+        run.decided(edge, counts.SAMPLE_GUARD)
+    run = counts.read_run(bench.write(tmp_path / "run.raw"), VDD, sampled=True)
+    with pytest.raises(periods.MeasureError, match=r"moves \d+ times"):
+        run.decided(edge, 20e-9)
+    cut = bench.clock[edge + 5] + 2.5e-9
+    run = counts.read_run(bench.write(tmp_path / "cut.raw", cut=cut), VDD, sampled=True)
+    assert run.clock[-1] == pytest.approx(bench.samples[edge + 5], abs=1e-15)
+    with pytest.raises(periods.MeasureError, match="not in the run"):
+        run.decided(len(run.clock) - 1, counts.SAMPLE_GUARD)

@@ -43,7 +43,7 @@ def _level_steps(changes, start):
 
 def _deck(folder):
     rng = random.Random(SEED)
-    pins = [f"qa{k}" for k in range(1, 8)] + [f"qb{k}" for k in range(1, 8)]
+    pins = [f"{bank}{ring}{k}" for bank in "qo" for ring in "ab" for k in range(1, 8)]
     sources = []
     for pin in pins:
         # A new sample settles mid-cycle, well away from the clock's rising edge.

@@ -125,8 +125,8 @@ def test_limited_ring_gives_no_fall_from_rounding(tmp_path):
 def test_missed_transitions_are_a_fall(tmp_path):
     bench = bench_of(limit=44e6)
     window = PLAN[3]
-    edges = np.flatnonzero((bench.clock > window.window_start + 20e-9)
-                           & (bench.clock < window.stop - 20e-9))[:5]
+    edges = np.flatnonzero((bench.samples > window.window_start + 20e-9)
+                           & (bench.samples < window.stop - 20e-9))[:5]
     bench.bumps = {edge: -1 for edge in edges}
     result = run_bench(tmp_path, bench)
     assert result.returncode == 0, result.stderr

@@ -58,7 +58,7 @@ def top_bench(enable=ENABLE, gain=12e6, **options):
 
 
 def windows(bench):
-    clock = bench.clock
+    clock = bench.samples
     events = np.concatenate([bench.events("A"), bench.events("B")])
     found = []
     for step in PLAN:
@@ -189,7 +189,7 @@ def test_faulty_word_streams(tmp_path, options):
 def test_missing_pulse(tmp_path):
     bench = top_bench()
     first, last = windows(bench)[2]
-    index = int(np.searchsorted(bench.phases["A"][6].rises, bench.clock[first + 20]))
+    index = int(np.searchsorted(bench.phases["A"][6].rises, bench.samples[first + 20]))
     bench.dropped_pulse = ("A", 6, index)
     result = run_bench(tmp_path, bench)
     assert result.returncode == 0, result.stderr

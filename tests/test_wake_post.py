@@ -158,7 +158,7 @@ def test_table_of_synthetic_wake(known_run):
     assert float(rows["ring A settled"][0]) == pytest.approx(33.4, abs=1e-5)
     assert float(rows["ring B settled"][0]) == pytest.approx(28.6, abs=1e-5)
     assert float(rows["fd settled"][0]) == pytest.approx(4.8, abs=1e-5)
-    assert float(rows["valid rises"][0]) == pytest.approx(724.2, abs=1e-3)
+    assert float(rows["valid rises"][0]) == pytest.approx(723.8, abs=1e-3)
     assert int(rows["cycles counted"][0]) == last - first == 228
     mean = bench.differences()[first + 1:last + 1].mean()
     assert float(rows["mean code"][0]) == pytest.approx(mean, abs=1e-5)
@@ -272,7 +272,7 @@ def test_word_one_count_high(tmp_path):
 def test_missing_pulse(tmp_path):
     bench = wake_bench()
     first, _ = count_window(bench)
-    index = int(np.searchsorted(bench.phases["B"][4].rises, bench.clock[first + 100]))
+    index = int(np.searchsorted(bench.phases["B"][4].rises, bench.samples[first + 100]))
     bench.dropped_pulse = ("B", 4, index)
     result = run_bench(tmp_path, bench)
     assert result.returncode == 0, result.stderr

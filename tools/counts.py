@@ -12,13 +12,20 @@ LATENCY = 1          # edges from the end of a counted interval to the edge that
 CODE_BITS = 4
 CODE_LIMIT = 7
 CODE_RANGE = 1.68    # the specification's full-scale code range, in counts per clock
-# The flops decide a transition within about 0.2 ns of the gclk crossing either way at typical,
-# so a transition this close to a clock edge may fall on either side of it.
+# The flops decide a transition within about 0.2 ns of their bank clock's crossing either way at
+# typical, so a transition this close to a sampling edge may fall on either side of it.
 SAMPLE_GUARD = 0.5e-9
 PHASES = 7
 
 ENABLE = "v(en)"
 CLOCK = "v(gclk)"
+# Each gclk edge is sampled by one of two banks, whose clocks come from gclk through a gate.
+BANK_CLOCKS = ["v(xtop.xsample.clk_even)", "v(xtop.xsample.clk_odd)"]
+BANK_DELAY = 2e-9    # latest bank clock edge after its gclk edge that is taken as its own
+# Outputs of the even and the odd bank, read this long after the bank's own edge.
+BANK_OUTPUTS = [{ring: [f"v({bank}{prefix}{phase})" for phase in range(1, PHASES + 1)]
+                 for ring, prefix in (("A", "a"), ("B", "b"))} for bank in ("q", "o")]
+BANK_READ = 3e-9
 VALID = "v(valid)"
 CODE = [f"v(code{bit})" for bit in range(CODE_BITS)]
 TOP = "xtop"
@@ -313,18 +320,58 @@ def start_time(rises, freq, tolerance=0.1):
     return float(ends[0] if len(bad) == 0 else ends[bad[-1] + 1])
 
 
+# SAMPLING EDGES
+
+def sampling_edges(gated, banks, end, delay=BANK_DELAY):
+    """The sampling edge of each gclk edge, the one rising bank clock edge within delay after it,
+    and the index of the bank that takes it.
+
+    gated holds the rising edges of gclk and banks those of each bank clock. gclk edges closer
+    than delay to the end of the run are dropped, as their bank edge may lie beyond it.
+    """
+    gated = np.asarray(gated, dtype=float)
+    gated = gated[gated + delay <= end]
+    edges = [np.asarray(edges, dtype=float) for edges in banks]
+    owner = np.concatenate([np.full(len(found), bank) for bank, found in enumerate(edges)])
+    merged = np.concatenate(edges)
+    order = np.argsort(merged, kind="stable")
+    merged, owner = merged[order], owner[order]
+    merged = merged[merged <= gated[-1] + delay] if len(gated) else merged[:0]
+    index = np.searchsorted(merged, gated, side="left")
+    found = np.concatenate([index[1:], [len(merged)]]) - index
+    if np.any(found != 1):
+        edge = int(np.flatnonzero(found != 1)[0])
+        raise periods.MeasureError(
+            f"the gclk edge at {ns(gated[edge])} is followed by {found[edge]} bank clock edges "
+            f"before the next, one needed")
+    late = merged[index] - gated
+    if np.any(late > delay):
+        edge = int(np.argmax(late))
+        raise periods.MeasureError(
+            f"the bank clock edge of the gclk edge at {ns(gated[edge])} comes "
+            f"{ns(late[edge])} after it, at most {ns(delay)} allowed")
+    if len(merged) and len(gated) and merged[0] < gated[0]:
+        raise periods.MeasureError(f"a bank clock rises at {ns(merged[0])}, before any gclk edge")
+    return merged[index], owner[index]
+
+
 # RUNS
 
 @dataclass
 class Run:
     time: np.ndarray
     enable: tuple        # rising and falling edges of en
-    clock: np.ndarray    # rising edges of gclk
+    clock: np.ndarray    # sampling edges, one for each rising edge of gclk
+    gated: np.ndarray    # rising edges of gclk, at which words and valid change
+    banks: np.ndarray    # index of the bank that takes each sampling edge
     valid: np.ndarray    # rising edges of valid
     words: Words
     rises: dict          # ring to one array of rising edges a phase
     transitions: dict    # ring to every transition of its phases, in time order
     vectors: dict = field(default_factory=dict)
+    falls: dict = field(default_factory=dict)    # ring to one array of falling edges a phase
+    sampled: list = field(default_factory=list)  # bank to ring to one output wave a phase
+    vdd: float = 0.0
 
     @property
     def end(self):
@@ -351,27 +398,64 @@ class Run:
 
     def valid_edge(self, after):
         """Index of the clock edge that raised valid, the last one before valid rises."""
-        return int(np.searchsorted(self.clock, self.valid_rise(after), "left")) - 1
+        return int(np.searchsorted(self.gated, self.valid_rise(after), "left")) - 1
 
     def quiet_edge(self, index, guard, step):
         events = np.concatenate([self.transitions["A"], self.transitions["B"]])
         return quiet_edge(self.clock, events, index, guard, step)
 
+    def decided(self, index, guard):
+        """Transitions of ring A less those of ring B that the samplers put before the sampling
+        edge at index, less those that lie before it, counting only transitions within guard of
+        the edge. Each is placed by the output of the bank that took the edge."""
+        if not self.sampled:
+            raise periods.MeasureError("the run has no sampler outputs")
+        edge = self.clock[index]
+        read = edge + BANK_READ
+        if read > self.end:
+            raise periods.MeasureError(f"the samplers' outputs after {ns(edge)} are not in the run")
+        total = 0
+        for ring, sign in (("A", 1), ("B", -1)):
+            for phase, (rises, falls) in enumerate(zip(self.rises[ring], self.falls[ring])):
+                near = [(time, 1) for time in rises if abs(time - edge) <= guard]
+                near += [(time, 0) for time in falls if abs(time - edge) <= guard]
+                if not near:
+                    continue
+                if len(near) > 1:
+                    raise periods.MeasureError(
+                        f"ring {ring} phase {phase + 1} moves {len(near)} times within "
+                        f"{ns(guard)} of {ns(edge)}")
+                time, after = near[0]
+                level = levels(self.time, self.sampled[self.banks[index]][ring][phase], [read],
+                               self.vdd)[0]
+                if level < 0:
+                    raise periods.MeasureError(
+                        f"the sampler of ring {ring} phase {phase + 1} is between levels at {ns(read)}")
+                total += sign * (int(level == after) - int(time <= edge))
+        return total
 
-def read_run(path, vdd, extra=()):
+
+def read_run(path, vdd, extra=(), sampled=False):
     """Edges and words of the converter from a transient raw file of a whole-circuit bench,
-    with the extra vectors as they are."""
+    with the extra vectors as they are, and the samplers' outputs where asked for."""
     plot = periods.read_raw(path)
     time = plot.time
-    clock = rising_edges(time, plot.vector(CLOCK), vdd)
+    gated = rising_edges(time, plot.vector(CLOCK), vdd)
+    clock, banks = sampling_edges(gated, [rising_edges(time, plot.vector(name), vdd)
+                                          for name in BANK_CLOCKS], time[-1])
+    gated = gated[:len(clock)]
     words = read_words(time, [plot.vector(name) for name in CODE], plot.vector(VALID),
-                       clock, vdd)
-    rises, changes = {}, {}
+                       gated, vdd)
+    rises, falls, changes = {}, {}, {}
     for ring, names in RINGS.items():
-        waves = [plot.vector(name) for name in names]
-        rises[ring] = [rising_edges(time, wave, vdd) for wave in waves]
-        changes[ring] = np.sort(np.concatenate([transitions(time, wave, vdd)
-                                                for wave in waves]))
+        edges = [periods.edges(time, plot.vector(name), vdd / 2, HYSTERESIS * vdd)
+                 for name in names]
+        rises[ring] = [up for up, _ in edges]
+        falls[ring] = [down for _, down in edges]
+        changes[ring] = np.sort(np.concatenate([np.concatenate(pair) for pair in edges]))
     enable = periods.edges(time, plot.vector(ENABLE), vdd / 2, HYSTERESIS * vdd)
-    return Run(time, enable, clock, rising_edges(time, plot.vector(VALID), vdd), words,
-               rises, changes, {name: plot.vector(name) for name in extra})
+    outputs = [{ring: [plot.vector(name) for name in names] for ring, names in bank.items()}
+               for bank in BANK_OUTPUTS] if sampled else []
+    return Run(time, enable, clock, gated, banks, rising_edges(time, plot.vector(VALID), vdd),
+               words, rises, changes, {name: plot.vector(name) for name in extra}, falls, outputs,
+               vdd)

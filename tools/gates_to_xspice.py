@@ -16,13 +16,13 @@ import sys
 
 MODULE = "isetta_fdc"
 SUBCKT = "isetta_fdc_xspice"
+BANKS = {"even": "q", "odd": "o"}    # the samplers' output names of each bank
 PINS = (["clk", "en"]
-        + [f"qa{k}" for k in range(1, 8)]
-        + [f"qb{k}" for k in range(1, 8)]
+        + [f"{prefix}{ring}{k}" for prefix in BANKS.values() for ring in "ab" for k in range(1, 8)]
         + [f"code{k}" for k in range(4)]
         + ["valid", "vdd", "vss"])
-INPUTS = PINS[:16]
-OUTPUTS = PINS[16:21]
+INPUTS = PINS[:30]
+OUTPUTS = PINS[30:35]
 
 # Nominal timing of the view, in the range of the kit's typical cells: it sets the order of events
 # within a clock period, not the logic's timing, which the flow checks.
@@ -41,17 +41,16 @@ class NetlistError(Exception):
 
 
 def port_pin(bit):
-    """Subcircuit pin of a port bit such as ring_a[0]."""
+    """Subcircuit pin of a port bit such as even_a[0]."""
     match = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", bit)
     name, index = match.group(1), match.group(2)
     if index is None and name in ("clk", "en", "valid"):
         return name
     if index is not None:
         index = int(index)
-        if name == "ring_a" and index < 7:
-            return f"qa{index + 1}"
-        if name == "ring_b" and index < 7:
-            return f"qb{index + 1}"
+        bank, _, ring = name.partition("_")
+        if bank in BANKS and ring in ("a", "b") and index < 7:
+            return f"{BANKS[bank]}{ring}{index + 1}"
         if name == "code" and index < 4:
             return f"code{index}"
     raise NetlistError(f"port bit {bit} has no pin on the subcircuit")

@@ -12,7 +12,9 @@ the input sets both the source voltage and part of the current of every stage. E
 is loaded by thin-oxide NMOS gate capacitance, which does not follow the resistors over the
 corners as a MIM capacitor would. The fourteen phases are restored to full swing by restorers
 that switch near three quarters of vdd, which evens out the slow resistor-set fall and the fast
-rise, and are sampled at 100 MHz. The logic counts the transitions of each ring per clock and
+rise, and are sampled at 100 MHz by two banks of flops that take alternate clock edges, so the
+two banks always hold the last two samples of every phase. The logic XORs the two banks, counts
+the transitions of each ring per clock with a carry-save tree of the kit's full adders, and
 outputs their difference. Even-order terms of the tuning curve cancel in the difference. The
 logic's enable synchroniser, blanking counter and `valid` flag hold still once `valid` is high,
 so a latch and an AND stop their clock then. Each
@@ -40,9 +42,11 @@ inp ─500Ω─ R-net B (7 × R_i, R_s = 7 R_i) ─ ring B (7 inverters) ─┐
 inn ─500Ω─ R-net A (7 × R_i, R_s = 7 R_i) ─ ring A (7 inverters) ─┤
             isolation gate in each return to vss                    │ 14 phases
                                                                     ▼
-                              level restorers (14) ─► samplers (14 × dfxtp_1) ─► FDC ─► code[3:0], valid
-vdd ─ header A ─ vddr_a (tie to inn, decap)                              ▲               ▲
-vdd ─ header B ─ vddr_b (tie to inp, decap)     clk ─► first gate ─► dlclkp_1 ──────────┘
+           level restorers (14) ─► samplers (2 banks × 14 dfxtp_1) ─► FDC ─► code[3:0], valid
+                                                  ▲ bank select, or2_4 gates     ▲
+clk ─► first gate ─► dlclkp_1 ─► clkbuf_4 ─ gclk ─┴──────────────────────────────┘
+vdd ─ header A ─ vddr_a (tie to inn, decap)
+vdd ─ header B ─ vddr_b (tie to inp, decap)
 en  ─► enable buffers ─► headers, rail ties, isolation gates, kick pulse, clock gate, FDC reset
 inp, inn ◄─ input floors (0.22 vdd divider, comparator and drive from vdd on each pin)
 ```

@@ -644,3 +644,47 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   ungated flops' clock then arrived late, and the hold repair padded every sample input.
 - Fix: the hook takes out the delaybuf_* instances with the tree buffers. The routed logic has
   no clock buffer and no delay cell again, with 0.149 ns of hold slack.
+
+## Active current with the kit cells' junctions and wiring
+
+- What failed: with every kit cell of `supply` simulated as Magic extracts it from the kit's own
+  layout, the active current at typical was 342.5 µA against the row's 280 µA (signoff sim of
+  `supply` on 3b73883 with the kit cells extracted: rings 72.8, restorers 13.1, samplers 62.1,
+  control 48.0, input floors 1.0 and logic 145.7 µA). The kit's plain netlists had given 243.2 µA.
+- Cause: the kit's plain cell netlists carry no drain and source areas and no wiring inside the
+  cell, so ngspice gave every kit cell's diffusion no junction capacitance. An extracted dfxtp_1
+  draws 2.32 µA at 100 MHz with its data still, against 0.93 µA from the plain netlist. The
+  gated clock drove 32 flops (14 samplers, the logic's 14 previous-sample registers and its 4
+  word flops), and the popcount loop became a chain of adders whose outputs switched several
+  times a clock. In a scratch run of the logic alone with synthetic rings and extracted cells,
+  its combinational cells drew 94 µA and its previous-sample registers 51 µA.
+- Fix: `supply` simulates every kit cell extracted and stops on a simulated transistor without
+  junction areas. The samplers are two banks on alternate clock edges, which hold the last two
+  samples of every phase, so the logic has no previous-sample registers. The popcount is a
+  carry-save tree that the flow maps to the kit's full adders. The gated clock's buffer is a
+  clkbuf_4. In the scratch runs the tree took 36 µA off the logic and the banks 34 µA more, and
+  ABC's area script, tried first, raised the logic from 162 to 195 µA. `supply` at typical then
+  gave 257.1 µA (signoff sim of the change before its clean-clone run).
+
+## Bank select half-way in the power-down operating point
+
+- What failed: with the two sampler banks in, `supply`'s two power-down windows read 17.26 and
+  15.29 nA at typical, where they had agreed within 0.01% before.
+- Cause: the operating point left the bank select's latch at an unstable balance. In the first
+  nanoseconds of the transient it flipped, which raised one bank's clock, clocked its flops with
+  `en` low, and left their inner stack nodes relaxing over microseconds.
+- Fix: the power-down deck's `.nodeset` puts the bank select at one of its states, as `en`
+  falling leaves it. At typical the two windows then read 12.095 and 12.098 nA in a scratch run.
+
+## Power-down current that follows the time step
+
+- What failed: nothing against a row, which is 100 nA. In scratch runs of `supply`'s power-down
+  deck at typical with the bank select set, the two windows from 102 and 202 ns read 12.10 nA with
+  the deck's 2 ns step and 7.65 nA with a 0.25 ns step, and windows at 500 and 900 ns read 6.6
+  and 23.0 nA with 2 ns and 6.5 and 9.9 nA with 0.25 ns. The control's and the logic's meters
+  move most, the logic's below zero.
+- Cause: the running clock couples into the first gate's and the extracted cells' nodes at every
+  edge, and a window's mean is the small difference of large charge pulses, which the step size
+  integrates differently. The two windows agree because their steps repeat.
+- Fix: none yet. The figure stays a factor of four or more under the row. A shorter step over
+  every power-down window costs about twice the run time.

@@ -22,7 +22,8 @@ Each ring is a phase accumulator stepped every nanosecond, half a nanosecond off
   in v_pin between the sweep's points. The uneven spacing of the fourteen transitions (design
   review D11) is therefore in the model.
 - The clock gate, the samplers and the logic are as in the macro: a two-flop synchroniser of
-  `en` on the ungated clock, a latch gate, one register a phase on the gated clock, and the RTL.
+  `en` on the ungated clock, a latch gate, two banks of one register a phase that take
+  alternate edges of the gated clock, and the RTL.
 - The rings start a fixed 200 ns after `en` rises. The model runs record only words after
   `valid` and 20 more clocks, so this delay does not enter its figures.
 - The sine's phase is zero at the clock edge where the record starts, and the input follows that

@@ -24,6 +24,8 @@ Every figure is tagged with the view that produced it.
   with capacitance only. The headers, restorers, samplers and control are hand-written
   schematics with junction areas and estimated wire loads. The logic runs as XSPICE gates made
   from the RTL in `wake` and `top`, and as its routed kit cells at transistor level in `supply`.
+  In `supply` every kit cell is simulated as Magic extracts it from the kit's own layout, with
+  its junction areas and the wiring inside the cell.
 - *model*: the real-number model under Verilator with the same RTL. Its rings are fitted from a
   block sweep of the front end at each corner. Its jitter is estimated from .noise of one stage
   and the resistor network, so every figure of the model that carries the jitter is marked as an
@@ -47,8 +49,9 @@ rises. A positive vid speeds ring A and slows ring B, and fd = f_A − f_B grows
 
 ## Timing
 
-- The samplers and the logic run on `clk` gated by `en`. `code` and `valid` change only on its
-  rising edges, so they are stable between edges.
+- The samplers and the logic run on `clk` gated by `en`. Two banks of samplers take alternate
+  rising edges, so the logic always holds the last two samples of every phase. `code` and
+  `valid` change only on the gated clock's rising edges, so they are stable between edges.
 - Each word counts the transitions of one clock interval and appears on the edge after that
   interval closes. The latency is one clock.
 - After `en` rises, the logic takes `en` through a two-stage synchroniser and then blanks for 60
@@ -182,7 +185,8 @@ ${supply_table}
 ### Power
 
 All three currents come from `supply`, with the logic as its routed kit cells and their wire
-loads at transistor level, and the clock running in power-down. The active current is averaged
+loads at transistor level, every kit cell extracted from its layout, and the clock running in
+power-down. The active current is averaged
 over 30 clock periods in steady conversion, from the first rising clock edge 100 ns after valid
 rises, at mid-scale input. It is simulated at typical only, where its row stands. Each block
 draws vdd through a meter of its own in the bench's copy of the two top levels. The pin current
