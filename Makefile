@@ -54,10 +54,13 @@ build/model/isetta_model: $(MODEL_SOURCES)
 	verilator $(VERILATOR_FLAGS) --top-module isetta_model_tb -Mdir build/model/obj -o ../isetta_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 
 # The bench stimuli are written from their step plans and never committed.
-stimulus: build/stimulus/vf_stimulus.spice build/stimulus/top_stimulus.spice build/stimulus/core_vf_stimulus.spice build/stimulus/overrange_stimulus.spice
+stimulus: build/stimulus/vf_stimulus.spice build/stimulus/top_stimulus.spice build/stimulus/core_vf_stimulus.spice build/stimulus/overrange_stimulus.spice build/stimulus/overrange_low_stimulus.spice
 
 build/stimulus/%_stimulus.spice: benches/%_plan.py
 	python3 $< $@
+
+build/stimulus/overrange_low_stimulus.spice: benches/overrange_plan.py
+	python3 $< $@ --side negative
 
 # LAYOUT
 # The core's GDS is drawn by its script and never committed.

@@ -1,4 +1,4 @@
-isetta overrange: whole circuit with one pin moving from the edge of the range to vss
+isetta overrange: whole circuit with inn moving from the edge of the range to vss
 .include ../build/stimulus/overrange_stimulus.spice
 
 * SUPPLY AND DRIVE
@@ -34,7 +34,15 @@ cvalid valid 0 5f
 .control
 * XSPICE devices would lower trtol to 1 for the whole circuit. Keep the analog default.
 set xtrtol=7
+* Device bypass reuses a MOSFET's last evaluation while its terminal voltages stay within
+* the tolerances, which takes about 15% off the run and moves a ring's frequency by about
+* 0.1%. It is set once the operating point is found, because at ff, -40 C it left the
+* clock gate half-way there.
+stop when time > 1n
 run
+option bypass=1
+delete all
+resume
 write overrange.raw v(en) v(inp_drv) v(inn_drv) v(gclk) v(xtop.xsample.clk_even) v(xtop.xsample.clk_odd) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(oa1) v(oa2) v(oa3) v(oa4) v(oa5) v(oa6) v(oa7) v(ob1) v(ob2) v(ob3) v(ob4) v(ob5) v(ob6) v(ob7)
 .endc
 .end

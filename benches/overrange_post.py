@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from pathlib import Path
 
@@ -79,13 +80,14 @@ class Point:
         return (self.tally.code_sum - self.counted + exact) / self.tally.cycles
 
 
-def measure(run_dir, vdd):
-    plan = overrange_plan.steps()
+def measure(run_dir, vdd, side="positive"):
+    plan = overrange_plan.steps(side)
     run = counts.read_run(Path(run_dir) / RAW_FILE, vdd, DRIVES, sampled=True)
     check_drive(run, plan)
-    if run.time[0] > 0 or run.end < overrange_plan.stop_time() * (1 - 1e-9):
+    stop = overrange_plan.stop_time(side)
+    if run.time[0] > 0 or run.end < stop * (1 - 1e-9):
         raise PostError(f"time axis covers {counts.ns(run.time[0])} to {counts.ns(run.end)}, "
-                        f"the bench needs 0 to {counts.ns(overrange_plan.stop_time())}")
+                        f"the bench needs 0 to {counts.ns(stop)}")
     enable = run.enable_rise()
     if abs(enable - (overrange_plan.EN_RISE + overrange_plan.EN_EDGE / 2)) > EN_TOLERANCE:
         raise PostError(f"en rises at {counts.ns(enable)}, the plan has "
@@ -111,7 +113,7 @@ def measure(run_dir, vdd):
 
 def largest_fall(points):
     """Largest step of the mean code back towards zero as the pin moves further out, in counts
-    per clock, on either side."""
+    per clock."""
     falls = []
     for side, outward in (("positive", +1), ("negative", -1)):
         codes = [point.mean_code for point in points if point.step.side == side]
@@ -132,9 +134,13 @@ def table(points):
 
 
 def main(argv=None):
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--side", choices=overrange_plan.SIDES, default="positive",
+                        help="the side whose pin moves, as in the run's stimulus")
+    options, rest = parser.parse_known_args(argv)
     try:
-        folder, vdd = runfolder.folder_and_supply("Figures of the over-range bench from overrange.raw.", RAW_FILE, argv)
-        points = measure(folder, vdd)
+        folder, vdd = runfolder.folder_and_supply("Figures of the over-range bench from overrange.raw.", RAW_FILE, rest)
+        points = measure(folder, vdd, options.side)
     except (ValueError, OSError) as err:
         print(f"overrange_post: {err}", file=sys.stderr)
         return 1

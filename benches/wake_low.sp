@@ -34,7 +34,15 @@ cvalid valid 0 5f
 
 .control
 set xtrtol=7
+* Device bypass reuses a MOSFET's last evaluation while its terminal voltages stay within
+* the tolerances, which takes about 15% off the run and moves a ring's frequency by about
+* 0.1%. It is set once the operating point is found, because at ff, -40 C it left the
+* clock gate half-way there.
+stop when time > 1n
 run
+option bypass=1
+delete all
+resume
 write wake.raw v(en) v(gclk) v(xtop.xsample.clk_even) v(xtop.xsample.clk_odd) v(valid) v(code0) v(code1) v(code2) v(code3) v(xtop.ra1) v(xtop.ra2) v(xtop.ra3) v(xtop.ra4) v(xtop.ra5) v(xtop.ra6) v(xtop.ra7) v(xtop.rb1) v(xtop.rb2) v(xtop.rb3) v(xtop.rb4) v(xtop.rb5) v(xtop.rb6) v(xtop.rb7)
 .endc
 .end

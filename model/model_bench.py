@@ -397,7 +397,9 @@ def agreement_deck(env):
         + ".save " + " ".join(saved) + "\n"
         # the samplers' latches need steps of 0.2 ns, as in the wake bench
         + f".tran 0.1n {AGREE_STOP * 1e9:.6g}n 0 0.2n\n"
-        + ".control\nset xtrtol=7\nrun\nwrite agreement.raw " + " ".join(saved) + "\n.endc\n.end\n"
+        # device bypass from 1 ns, once the operating point is found, as in the wake bench
+        + ".control\nset xtrtol=7\nstop when time > 1n\nrun\noption bypass=1\ndelete all\nresume\n"
+        + "write agreement.raw " + " ".join(saved) + "\n.endc\n.end\n"
     )
 
 

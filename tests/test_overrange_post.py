@@ -18,7 +18,8 @@ import overrange_plan  # noqa: E402
 import test_counts as model  # noqa: E402
 
 VDD = model.VDD
-PLAN = overrange_plan.steps()
+PLAN = overrange_plan.steps("positive")
+LOW_PLAN = overrange_plan.steps("negative")
 STOP = overrange_plan.stop_time()
 ENABLE = overrange_plan.EN_RISE + overrange_plan.EN_EDGE / 2
 CLOCK_START = 54.3e-9
@@ -38,41 +39,42 @@ def step_freqs(step, limit=None):
     return {"A": pin_freq(step.inn, limit), "B": pin_freq(step.inp, limit)}
 
 
-def drive_corners():
+def drive_corners(plan=PLAN):
     corners = {}
     for name, pin in (("v(inp_drv)", "inp"), ("v(inn_drv)", "inn")):
-        times, levels = [0.0], [getattr(PLAN[0], pin)]
-        for step in PLAN[1:]:
+        times, levels = [0.0], [getattr(plan[0], pin)]
+        for step in plan[1:]:
             times += [step.start, step.start + overrange_plan.EDGE]
             levels += [levels[-1], getattr(step, pin)]
         corners[name] = (np.array(times + [STOP]), np.array(levels + [levels[-1]]))
     return corners
 
 
-def bench_of(limit=None, **options):
+def bench_of(limit=None, plan=PLAN, **options):
     knots = {}
     for ring, delay in (("A", 40e-9), ("B", 45e-9)):
-        freqs = [step_freqs(step, limit)[ring] for step in PLAN]
+        freqs = [step_freqs(step, limit)[ring] for step in plan]
         profile = [(2 * freqs[0], "cycle", 3)]
-        profile += [(freq, "time", after.start + SWITCH) for freq, after in zip(freqs, PLAN[1:])]
+        profile += [(freq, "time", after.start + SWITCH) for freq, after in zip(freqs, plan[1:])]
         profile.append((freqs[-1], None, None))
         knots[ring] = model.ring_knots(ENABLE + delay, profile, STOP)
-    return model.Bench(STOP, ENABLE, CLOCK_START, knots, valid_edge=66, drives=drive_corners(),
-                       **options)
+    return model.Bench(STOP, ENABLE, CLOCK_START, knots, valid_edge=66,
+                       drives=drive_corners(plan), **options)
 
 
-def run_post(folder, args=None):
+def run_post(folder, args=None, side=None):
     command = [sys.executable, str(POST)]
     command += ["--dir", str(folder), "--vdd", str(VDD)] if args is None else args
+    command += [] if side is None else ["--side", side]
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True,
                           timeout=300)
 
 
-def run_bench(folder, bench):
+def run_bench(folder, bench, side=None):
     bench.write(folder / "overrange.raw")
-    return run_post(folder)
+    return run_post(folder, side=side)
 
 
 def figures_of(stdout):
@@ -86,9 +88,9 @@ def codes_of(stdout):
             if line.split()[:1] and line.split()[0].isdigit()]
 
 
-def expected_codes(limit=None):
+def expected_codes(limit=None, plan=PLAN):
     return [14 * (freqs["A"] - freqs["B"]) / 100e6
-            for freqs in (step_freqs(step, limit) for step in PLAN)]
+            for freqs in (step_freqs(step, limit) for step in plan)]
 
 
 # KNOWN ANSWERS
@@ -96,11 +98,24 @@ def expected_codes(limit=None):
 def test_plan():
     assert [(step.side, step.inp, step.inn) for step in PLAN] == [
         ("positive", 0.6, 0.45), ("positive", 0.6, 0.3), ("positive", 0.6, 0.15),
-        ("positive", 0.6, 0.0), ("negative", 0.45, 0.6), ("negative", 0.3, 0.6),
-        ("negative", 0.15, 0.6), ("negative", 0.0, 0.6)]
-    assert PLAN[0].from_valid
-    for step in PLAN[1:]:
-        assert (step.stop - step.window_start) / 10e-9 >= overrange_plan.MIN_CYCLES
+        ("positive", 0.6, 0.0)]
+    assert [(step.side, step.inp, step.inn) for step in LOW_PLAN] == [
+        ("negative", 0.45, 0.6), ("negative", 0.3, 0.6), ("negative", 0.15, 0.6),
+        ("negative", 0.0, 0.6)]
+    assert overrange_plan.stop_time("negative") == STOP
+    for plan in (PLAN, LOW_PLAN):
+        assert plan[0].from_valid
+        for step in plan[1:]:
+            assert (step.stop - step.window_start) / 10e-9 >= overrange_plan.MIN_CYCLES
+    with pytest.raises(ValueError):
+        overrange_plan.steps("nokit")
+
+
+def test_stimulus_moves_one_pin_a_side():
+    positive = overrange_plan.stimulus_text("positive")
+    negative = overrange_plan.stimulus_text("negative")
+    assert "Vinp inp_drv 0 PWL(0n 0.6\n" in positive and "Vinn inn_drv 0 PWL(0n 0.45\n" in positive
+    assert "Vinp inp_drv 0 PWL(0n 0.45\n" in negative and "Vinn inn_drv 0 PWL(0n 0.6\n" in negative
 
 
 def test_rising_codes_fall_by_their_least_step(tmp_path):
@@ -111,6 +126,20 @@ def test_rising_codes_fall_by_their_least_step(tmp_path):
     step = 14 * 29.07e6 * 0.15 / 100e6
     assert figures_of(result.stdout)["fall_counts"] == pytest.approx(-step, abs=1e-6)
     assert figures_of(result.stdout)["fmax_mhz"] == pytest.approx(pin_freq(0.0) / 1e6, rel=1e-6)
+
+
+def test_negative_side_falls_towards_zero(tmp_path):
+    result = run_bench(tmp_path, bench_of(plan=LOW_PLAN), side="negative")
+    assert result.returncode == 0, result.stderr
+    np.testing.assert_allclose(codes_of(result.stdout), expected_codes(plan=LOW_PLAN), atol=1e-6)
+    step = 14 * 29.07e6 * 0.15 / 100e6
+    assert figures_of(result.stdout)["fall_counts"] == pytest.approx(-step, abs=1e-6)
+
+
+def test_other_side_of_the_stimulus_is_refused(tmp_path):
+    result = run_bench(tmp_path, bench_of(plan=LOW_PLAN), side="positive")
+    assert result.returncode != 0
+    assert "is not at" in result.stderr
 
 
 def test_limited_ring_gives_no_fall_from_rounding(tmp_path):

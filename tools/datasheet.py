@@ -63,6 +63,7 @@ BENCHES = {
     "wake_low": ("`wake_low`", "ngspice", TRANSISTORS),
     "top": ("`top`", "ngspice", TRANSISTORS),
     "overrange": ("`overrange`", "ngspice", TRANSISTORS),
+    "overrange_low": ("`overrange_low`", "ngspice", TRANSISTORS),
     "model": ("`model`", "Verilator, ngspice", "model"),
     "fdc_reset": ("`fdc_reset`", "Icarus", "RTL"),
     "fdc_bench": ("`fdc_bench`", "Verilator", "RTL with the model"),
@@ -88,7 +89,8 @@ PARAMETERS = {
     ("isetta", "sndr"): "SNDR, -1 dBFS sine, 500 kHz band",
     ("isetta", "ring_fmax"): "Fastest ring over full scale",
     ("isetta", "ring_fmax_pin"): "Fastest ring with one pin at vss or vdd, the other at 0.6 V",
-    ("isetta", "overrange_fall"): "Largest fall of the mean code as one pin moves out to vss",
+    ("isetta", "overrange_fall"): "Largest fall of the mean code as inn moves out to vss",
+    ("isetta", "overrange_fall_low"): "Largest fall of the mean code as inp moves out to vss",
     ("isetta", "zero_offset"): "Offset at zero input, % of span",
     ("isetta", "iin_pd"): "Input pin current in power-down",
     ("isetta", "fdc_reset"): "Unknown outputs after reset",
@@ -991,15 +993,18 @@ def rail_note(macro, limit):
 
 
 def overrange_note(macro):
-    row = macro.row("overrange_fall")
-    if not row.values:
-        raise DatasheetError("row overrange_fall has no values")
-    falls = " and ".join(f"{with_unit(value.value, 'counts')} at {macro.corner_label(value.corner)}"
-                         for value in sorted(row.values, key=lambda value: value.corner))
-    return ("The `overrange` bench moves one pin at a time from the edge of the range to vss, "
-            "with the other at 0.6 V, through the whole circuit and its logic. The largest fall "
-            f"of the mean code as the pin moves further out is {falls} (row overrange_fall, at "
-            "most 0).")
+    sides = []
+    for name, pin in (("overrange_fall", "inn"), ("overrange_fall_low", "inp")):
+        row = macro.row(name)
+        if not row.values:
+            raise DatasheetError(f"row {name} has no values")
+        falls = " and ".join(f"{with_unit(value.value, 'counts')} at {macro.corner_label(value.corner)}"
+                             for value in sorted(row.values, key=lambda value: value.corner))
+        sides.append(f"{falls} as {pin} moves (row {name}, at most 0)")
+    return ("The `overrange` and `overrange_low` benches move one pin from the edge of the range "
+            "to vss, inn and inp in turn, with the other at 0.6 V, through the whole circuit and "
+            "its logic. The largest fall of the mean code as the pin moves further out is "
+            f"{sides[0]}, and {sides[1]}.")
 
 
 def supply_effects(macro, corner):

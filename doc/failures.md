@@ -688,3 +688,20 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   integrates differently. The two windows agree because their steps repeat.
 - Fix: none yet. The figure stays a factor of four or more under the row. A shorter step over
   every power-down window costs about twice the run time.
+
+## CI over its time limit with the second sampler bank
+
+- What failed: the CI run of ea838a9 did not finish within its two hours, where the clean-clone
+  run of 3133110 had taken 58.6 minutes.
+- Cause: a whole-circuit run costs about 1.7 times as much per time point with the second bank.
+  In scratch runs of the first 1.5 us of `top` at typical, three or four at a time, the run took
+  433 s, and 255 s with the odd bank's fourteen flops left out, for 12684 and 12416 time points.
+  Device evaluation takes 69% of a run, and the samplers' flops are two thirds of its
+  transistors. The over-range runs at ff were the longest, and in the clean-clone run of 3133110
+  they started 23 minutes in.
+- Fix: the whole-circuit runs use ngspice's device bypass once the operating point is found,
+  which took 16% off the scratch run and moved the rings' frequencies by about 0.1%. Set for the
+  operating point too, it made dynamic gmin stepping fail at ff, -40 C, and true gmin stepping
+  then left gclk and both bank clocks near 0.7 V. The over-range bench is two runs, one for each
+  side, and the benches are listed longest first. Gear integration took 29% more time points
+  and 23% more time, and a looser abstol or vntol changed neither.
