@@ -743,8 +743,8 @@ below give each finding with the work that answers it.
        series resistor failed (failure notes). With a pin driven to vss the faster ring runs at
        44.03 MHz at ff and -40 C, and the mean code rises as the pin moves further out.
      - ``vf`` rail steps (one pin at vss or vdd, the other at 0.6 V), row ``ring_fmax_pin``
-       at every corner; ``overrange`` bench, row ``overrange_fall`` at ff and both
-       temperatures
+       at every corner; ``overrange`` and ``overrange_low`` benches, rows ``overrange_fall``
+       and ``overrange_fall_low`` at ff and both temperatures
      - run
    * - G4
      - ``iin_pd`` failed at ff and 85 C (16.79 nA), and the power-down state came from a
@@ -754,13 +754,12 @@ below give each finding with the work that answers it.
        power-down (H1 to H6). With the input floor in, the pin current is at most 0.15 nA
        (ss, -40 C). The two windows of the power-down deck disagreed because its operating
        point chose the synchroniser set, which let two clock pulses reach the logic, and the
-       floating nodes that they pumped relaxed for microseconds. The deck now starts from the
-       state that ``en`` falling leaves. The operating point then converges for both pin
-       orders at four corners, and at typical the two windows agree within 0.01% (6.812 nA).
-       At ss and -40 C every stepping method fails for the first pin order, and after
-       ngspice's transient fallback the windows still differ (21.6 and 20.7 nA of supply
-       current, 0.147 and 0.151 nA at the pins), so the larger pin current there, 0.151 nA,
-       is not shown settled.
+       floating nodes that they pumped relaxed for microseconds. The deck starts from the
+       state that ``en`` falling leaves, the bank select included. The operating point
+       converges for both pin orders at four corners, but with the sampler banks the two
+       windows at typical read 16.60 and 14.73 nA of supply current, so that figure is not
+       shown settled. At ss and -40 C every stepping method fails for the first pin order,
+       and after ngspice's transient fallback the pin current reads 0.152 nA in both windows.
      - ``supply`` at five corners, recorded ``pulse``, ``stall``, ``dip`` and ``rundown``
      - open
    * - G5
@@ -798,9 +797,11 @@ below give each finding with the work that answers it.
      - ``supply`` runs its active window at typical only, and the crossed-phases and copied-pin
        faults are aimed at rows at typical, so each reruns one bench at one corner. Every run
        but the stage noise and the power-down operating points uses KLU, which cut each
-       ``vf`` run by about half on the same machine. The clean-clone run of 3133110 still took
-       58.6 minutes and 306.1 CPU minutes against 45 and 240; the README gives each bench's
-       cost.
+       ``vf`` run by about half on the same machine. The second sampler bank made each
+       whole-circuit run about 1.7 times as costly, so those runs use device bypass once the
+       operating point is found, and the over-range bench runs each side apart. The clean-clone
+       run of 7d199f4 took 101.8 minutes and 563.7 CPU minutes against 45 and 240. The README
+       gives each bench's cost.
      - clean-clone ``.ci/run``, README
      - open
 

@@ -69,110 +69,111 @@ rises. A positive vid speeds ring A and slows ring B, and fd = f_A − f_B.
 
 ## Results
 
-The figures below come from one clean-clone `bash .ci/run` of commit 3133110 on 8 cores, with
+The figures below come from one clean-clone `bash .ci/run` of commit 7d199f4 on 8 cores, with
 shared/ beside the clone and an empty HOME. It ended with exit 0, SIGNOFF PASS for
 `signoff/isetta.toml` (every row met, every planted fault caught) and SIGNOFF PASS for
-`signoff/isetta_core.toml`, with `signoff/pending` empty. It took 58.6 minutes wall and
-306.1 CPU minutes, nearly all of it ngspice, which is over CI's budget of 45 minutes and
+`signoff/isetta_core.toml`, with `signoff/pending` empty. It took 101.8 minutes wall and
+563.7 CPU minutes, nearly all of it ngspice, which is far over CI's budget of 45 minutes and
 240 CPU minutes (below). The core is extracted (capacitance only) in every bench, and the other
 blocks are schematics with junction areas and estimated wire loads, fed from the board through
 an estimated package and grid. The input floor is a schematic without estimated wire loads on
 its own nets yet. In the mixed benches the logic runs as XSPICE gates made from the RTL
-(`flow/synth_gates.ys`), and in `supply` as its routed kit cells at transistor level with
-OpenRCX's wire capacitance. `doc/datasheet.md` is generated from the same run and gives every
-figure by corner. After 3133110 only documents changed. A second clean-clone run, of a7147dd
-(3133110 with these documents), ended the same way, exit 0 and SIGNOFF PASS for both
-configurations, in 55.7 minutes wall and 287.7 CPU minutes, also over the budget.
+(`flow/synth_gates.ys`), and in `supply` as its routed kit cells with OpenRCX's wire
+capacitance. In `supply` every kit cell is the cell as Magic extracts it from the kit's layout,
+while the other benches take the kit's plain cell netlists, which carry no junction areas.
+`doc/datasheet.md` is generated from the same run and gives every figure by corner, with the
+Schreier figure of merit of 148.3 dB (the model's SNDR at typical and the transistor-level
+active current). After 7d199f4 only documents and one comment in `signoff/isetta.toml` changed.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
 | differential span | 16.27 MHz (worst 14.06 MHz at ff, 85 C) | at least 12 MHz | every corner | extracted core | `vf` |
-| nonlinearity, % of span, near-zero points included | 0.045% (worst 0.057% at ff, −40 C) | at most 0.2% | every corner | extracted core | `vf` |
-| nonlinearity of the core alone | 0.027% (worst 0.048% at ff, 85 C) | at most 0.2% | every corner | extracted core | `core_vf` |
-| nonlinearity under mismatch | 0.041% worst of 8 seeds | at most 0.35% | typical | extracted core | `vf` |
-| even bow, % of span | 0.009% (0.031% worst mismatch seed) | 0.13% (design target) | every corner | extracted core | `vf` |
-| offset at zero input | −0.016% (worst −0.016% at typical) | within ±0.1% | every corner | extracted core | `vf` |
-| offset under mismatch, one sigma | 0.83% | none (reported before trim) | typical | extracted core | `vf` |
+| nonlinearity, % of span, near-zero points included | 0.043% (worst 0.044% at ff, −40 C) | at most 0.2% | every corner | extracted core | `vf` |
+| nonlinearity of the core alone | 0.027% (worst 0.045% at ff, 85 C) | at most 0.2% | every corner | extracted core | `core_vf` |
+| nonlinearity under mismatch | 0.043% worst of 8 seeds | at most 0.35% | typical | extracted core | `vf` |
+| even bow, % of span | 0.002% (0.029% worst mismatch seed) | 0.13% (design target) | every corner | extracted core | `vf` |
+| offset at zero input | −0.008% (worst +0.014% at ff, 85 C) | within ±0.1% | every corner | extracted core | `vf` |
+| offset under mismatch, one sigma | 0.76% | none (reported before trim) | typical | extracted core | `vf` |
 | fastest ring over full scale | 31.9 MHz (worst 42.9 MHz at ff, −40 C) | at most 45 MHz | every corner | extracted core | `vf` |
 | shortest restored high or low time | 15.2 ns (worst 11.2 ns at ff, 85 C) | at least 10.3 ns (project row) | every corner | extracted core | `vf` |
-| smallest gap between restored transitions, T/14 | 0.78 (worst 0.70 at ff, 85 C) | 0.8 (design target) | every corner | extracted core | `vf` |
+| smallest gap between restored transitions, T/14 | 0.77 (worst 0.69 at ff, 85 C) | 0.8 (design target) | every corner | extracted core | `vf` |
 | fastest ring with one pin at vss or vdd, the other at 0.6 V | 33.8 MHz (worst 44.0 MHz at ff, −40 C) | at most 45 MHz (project row) | every corner | extracted core | `vf` |
-| largest fall of the mean code as one pin moves from 0.45 V to vss | −0.008 counts at ff, −40 C and at ff, 85 C (the code rises) | at most 0 (project row) | ff, both temperatures | extracted core, logic as XSPICE gates | `overrange` |
+| largest fall of the mean code as one pin moves from 0.45 V to vss | −0.0071 counts (inn at ff, −40 C) and −0.0074 counts (inp at ff, 85 C), so the code rises | at most 0 (project rows) | ff, both temperatures | extracted core, logic as XSPICE gates | `overrange`, `overrange_low` |
 | restorer margin over the highest ring low level | 0.70 V (least 0.53 V at ss, −40 C) | above zero | every corner | schematic restorer | `vf` |
-| fd per volt of vdd at +0.8 and −0.8 of full scale | −3.50 and +3.46 MHz/V (gain −54% per volt; 1.1 mV of in-band ripple costs 1 dB at ff, 85 C) | none (datasheet) | every corner | extracted core | `vf` |
-| active supply current, mid-scale, in steady conversion | 243.2 µA | at most 280 µA (252 µA target) | typical | extracted core, logic as routed cells with wires | `supply` |
-| power-down supply current, clock running | 6.8 nA | at most 100 nA | typical | extracted core, logic as routed cells with wires | `supply` |
-| input pin current in power-down, pins at 0.45 and 0.75 V | 0.011 nA (worst 0.15 nA at ss, −40 C) | at most 10 nA | every corner | extracted core | `supply` |
-| wake-up to valid codes, +0.8 and −0.8 of full scale | 642.8 ns (worst 643.0 ns at ss, −40 C) | at most 1000 ns | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
-| fd settled before `valid`, +0.8 and −0.8 of full scale | 346.6 ns (least 162.9 ns at ss, −40 C) | at least 0 (project rows) | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
-| ring start-up | 174.2 ns (worst 245.6 ns at ss, −40 C) | at most 300 ns | every corner | extracted core, logic as XSPICE gates | `wake` |
+| fd per volt of vdd at +0.8 and −0.8 of full scale | −3.50 and +3.51 MHz/V (gain −54% per volt; 1.2 mV of in-band ripple costs 1 dB at ff, 85 C) | none (datasheet) | every corner | extracted core | `vf` |
+| active supply current, mid-scale, in steady conversion | 257.1 µA | at most 280 µA (252 µA target) | typical | extracted core, every kit cell extracted from its layout, logic routed with wires | `supply` |
+| power-down supply current, clock running | 14.7 nA (16.6 nA in the earlier window, not settled) | at most 100 nA | typical | extracted core, every kit cell extracted from its layout, logic routed with wires | `supply` |
+| input pin current in power-down, pins at 0.45 and 0.75 V | 0.006 nA (worst 0.15 nA at ss, −40 C) | at most 10 nA | every corner | extracted core | `supply` |
+| wake-up to valid codes, +0.8 and −0.8 of full scale | 642.7 ns (worst 643.1 ns at ss, −40 C) | at most 1000 ns | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
+| fd settled before `valid`, +0.8 and −0.8 of full scale | 346.6 ns (least 161.3 ns at ss, −40 C) | at least 0 (project rows) | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
+| ring start-up | 174.2 ns (worst 247.3 ns at ss, −40 C) | at most 300 ns | every corner | extracted core, logic as XSPICE gates | `wake` |
 | count error after wake, +0.8 and −0.8 of full scale | 0% at every corner | at most 1% | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
-| code range over full scale, from +0.8 and −0.8 | 2.28 and 2.28 counts (least 1.98 at ff, 85 C) | at least 1.68 counts (project rows) | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
+| code range over full scale, from +0.8 and −0.8 | 2.30 and 2.30 counts (least 2.00 at ff, 85 C) | at least 1.68 counts (project rows) | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
 | count error over the staircase | 0% | at most 1% | typical | extracted core, logic as XSPICE gates | `top` |
 | code range over the staircase | 2.28 counts | at least 1.68 counts (project row) | typical | extracted core, logic as XSPICE gates | `top` |
-| SNDR, −1 dBFS sine, 500 kHz band | 58.3 dB (worst 58.3 dB at typical) | at least 46 dB | every corner | model, jitter estimated | `model` |
-| SFDR | 66.7 dB | at least 56 dB (stretch) | typical | model, jitter estimated | `model` |
-| model's mean code at +0.8 of full scale against 300 transistor words | 0.018% (worst 0.18% at ff, −40 C) | at most 1% of the code range | every corner | model against extracted core | `model` |
+| SNDR, −1 dBFS sine, 500 kHz band | 58.0 dB (worst 58.0 dB at typical) | at least 46 dB | every corner | model, jitter estimated | `model` |
+| SFDR | 65.1 dB | at least 56 dB (stretch) | typical | model, jitter estimated | `model` |
+| model's mean code at +0.8 of full scale against 300 transistor words | 0.107% (worst 0.341% at ff, 85 C) | at most 1% of the code range | every corner | model against extracted core | `model` |
 | unknown outputs and failed register checks after reset | 0 and 0 | 0 | none (Icarus) | RTL | `fdc_reset` |
 | failed checks of the logic's testbench | 0 of 18416 words | 0 | none (Verilator) | RTL with the model | `fdc_bench` |
-| routing violations, setup and hold slack of the logic | 0, 2.77 ns, 0.149 ns | 0, at least 0, at least 0 | slow and fast Liberty, 5% derate | routed gates | `fdc_flow` |
+| routing violations, setup and hold slack of the logic | 0, 1.50 ns, 0.117 ns | 0, at least 0, at least 0 | slow and fast Liberty, 5% derate | routed gates | `fdc_flow` |
 
 The active current by block comes from the same `supply` run at typical, in which each block
 draws vdd through a meter of its own in the bench's copy of the two top levels (`make blocks`
-repeats it). The table is in the datasheet. The logic, with no clock tree and no port buffers,
-and with its synchroniser, blanking counter and `valid` behind their own clock gate, draws
-about 87 µA of the 243 µA, the samplers about 34 µA, the control with its clock buffer about
-35 µA and the input floors 0.99 µA. The clock gate took the logic from 93.4 µA and the control
-from 38.3 µA in the run of ee25744, 9.1 µA in all, and the current is now 8.8 µA under the
-project's 252 µA target. The power-down runs start from the state that `en` falling leaves
-(the synchroniser and the hold latch cleared, every sampler holding the restorers' high level),
-because an operating point left to itself set the synchroniser and let two clock pulses pump
-floating nodes of the logic. The operating point then converges for both pin orders at every
-corner but ss, −40 C, and at typical the two windows agree within 0.01%. At ss, −40 C ngspice
-reaches it for the first pin order only through its transient fallback, and the two windows
-that follow read 0.147 and 0.151 nA at the pins, so that figure is not shown settled (design
-review G4).
+repeats it). Every kit cell in it, in the samplers and the control as in the logic, is the
+cell as Magic extracts it from the kit's layout. The table is in the datasheet. Of the
+257.1 µA, the rings draw 72.9 µA, the two sampler banks with their bank select and bank clock
+gates 92.9 µA, the logic (no clock tree, no port buffers, its held registers behind their own
+clock gate) 47.6 µA, the control with its clkbuf_4 27.4 µA, the restorers 15.4 µA and the
+input floors 0.99 µA. That is 22.9 µA under the row and 5.1 µA over the project's 252 µA
+target. The power-down runs start from the state that `en` falling leaves (the synchroniser,
+the hold latch and the bank select cleared, every sampler holding the restorers' high level).
+Their operating point converges at typical, but there the two windows read 16.60 and 14.73 nA,
+so the figure is not shown settled, and at ss, −40 C the first pin order needs ngspice's
+transient fallback (design review G4).
 
 ## Time that each bench costs
 
-CI's time is a budget like current, and it is not met. The run above took 58.6 minutes wall on 8
-cores and 306.1 CPU minutes, against 45 and 240, so a 2-core machine needs about two and a half
-hours. The run of ee25744 took 50.9 and 267.3 with a wake bench half as long again, but the
-machine of this run ran the same decks slower. A run of 34705bc, whose `vf` deck equals that of
-ee25744, took 6.1 to 9.7 minutes for each `vf` run where ee25744 took at most 4.7, and ended at
-65.4 minutes and 379.7 CPU minutes (it also failed at ff through a looser tolerance in the
-whole-circuit runs, see the failure notes). KLU in place of Sparse 1.3, for every run except the
-stage noise and the power-down operating points, took each `vf` run down to at most 6.9 minutes.
-The table gives the wall time of each bench's runs in the run above, taken from its run folders.
-Every ngspice run has one thread and the machine ran at most 8 at a time, so this stands close
-to their CPU time. It adds up to 287 minutes, and the rest is the build, the unit tests and the
-four planted faults. The runs start in the order of the rows, so `top` and `overrange`, whose
-rows come late, start 22 to 23 minutes into the macro's sign-off, and the over-range run at ff,
-−40 C sets its end at 44.5 minutes.
+CI's time is a budget like current, and it is not met. The run above took 101.8 minutes wall on
+8 cores and 563.7 CPU minutes, against 45 and 240, so a 2-core machine would need over four and
+a half hours. The run of 3133110 took 58.6 and 306.1. The second sampler bank makes every whole-circuit run about 1.7 times as costly per time
+point: its fourteen flops bring the samplers to two thirds of the transistors, and device
+evaluation takes about 69% of a run. The whole-circuit runs (`wake`, `wake_low`, `top`,
+`overrange`, `overrange_low` and the model's transistor run) now set ngspice's device bypass
+once the operating point is found, which took 16% off a scratch run. The over-range runs are
+one for each side (`overrange` and `overrange_low`), so that the longest is half as long. The table gives the wall time
+of each bench's runs in the run above, taken from its run folders. Every ngspice run has one
+thread and the machine ran at most 8 at a time, so this stands close to their CPU time. It adds
+up to 525 minutes, and the rest is the build, the unit tests and the four planted faults. The
+runs start in the order of the rows, so `top`, whose row comes after the locked rows of `vf`,
+`supply`, `wake` and `model`, starts 37 minutes into the macro's sign-off and ends its runs at
+71 minutes, with the last `wake_low` run, whose rows are the project's and come last.
 
 | bench | runs | minutes in all | longest run | what the runs need |
 |---|---|---|---|---|
-| `vf` | 13 | 69.7 | 6.9 | five corners and eight mismatch seeds at typical |
-| `model` | 5 | 68.1 | 19.0 | V-F sweep, noise, 300-cycle transistor run and the model at each corner |
-| `overrange` | 2 | 36.2 | 21.7 | one pin from 0.45 V to vss on each side, at ff and both temperatures |
-| `wake` | 5 | 33.4 | 9.8 | wake at +0.8 of full scale with 100 words after `valid` |
-| `wake_low` | 5 | 29.2 | 9.1 | wake at −0.8 of full scale with 100 words after `valid` |
-| `supply` | 5 | 28.2 | 16.2 | power-down at every corner, the active run with the routed logic at typical only |
-| `top` | 1 | 16.3 | 16.3 | the staircase at typical |
-| `vf` of the core | 5 | 3.9 | 1.0 | the core alone at five corners, with DRC, LVS and extraction |
-| `fdc_flow`, `fdc_bench`, `fdc_reset` | 3 | 1.8 | 1.7 | the logic's flow, testbench and reset test |
+| `model` | 5 | 131.4 | 36.8 | V-F sweep, noise, 300-cycle transistor run and the model at each corner |
+| `vf` | 13 | 111.3 | 10.9 | five corners and eight mismatch seeds at typical |
+| `wake` | 5 | 60.8 | 17.2 | wake at +0.8 of full scale with 100 words after `valid` |
+| `wake_low` | 5 | 59.0 | 15.9 | wake at −0.8 of full scale with 100 words after `valid` |
+| `supply` | 5 | 42.5 | 19.7 | power-down at every corner, the active run with the routed logic at typical only |
+| `overrange` | 2 | 37.1 | 22.2 | inn from 0.45 V to vss, at ff and both temperatures |
+| `overrange_low` | 2 | 36.3 | 21.6 | inp from 0.45 V to vss, at ff and both temperatures |
+| `top` | 1 | 33.8 | 33.8 | the staircase at typical |
+| `vf` of the core | 5 | 9.4 | 2.3 | the core alone at five corners, with DRC, LVS and extraction |
+| `fdc_flow`, `fdc_bench`, `fdc_reset` | 3 | 3.7 | 3.5 | the logic's flow, testbench and reset test |
 
 The crossed-phases fault reruns the model at typical only, and the copied-pin fault the short
 wake at −0.8 of full scale at typical, through rows held at typical for that purpose. The
-faults took 10.1 minutes of the run's wall time.
+faults ran side by side after the other runs and took 22.3 minutes of the run's wall time, set by
+the model's run at typical.
 
 `signoff run signoff/isetta_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules)
 and LVS on the drawn core, and holds the nonlinearity row on its extracted netlist. The planted
 faults are all caught in the same run: the layout fault (one strap via left out of a resistor
 leg) by LVS; the first circuit fault (phase 3 of the two rings crossed on the way to the samplers)
-by the model's agreement at typical (11.1%), since the whole circuit's mean code falls while the
+by the model's agreement at typical (11.3%), since the whole circuit's mean code falls while the
 model's does not; the second circuit fault (one sampler's D pin copied from the line above) by
-the count error of the short wake at −0.8 of full scale (8.6%); and the logic fault (a
+the count error of the short wake at −0.8 of full scale (22.1%); and the logic fault (a
 carry-save popcount that adds zero in place of the seventh phase) by the logic's testbench (9264
 failures).
 
@@ -201,7 +202,9 @@ the gated clock were reviewed by hand before they were built (M1 to M5).
 What was not run: the whole-circuit benches at the crossings, the core's bench at the crossings
 since the rail ties, the recorded runs at every corner and since the input floor, the logic's
 clock gate and the sampler banks, the 4096-clock sine of the whole circuit since the sampler
-banks, the other benches with the kit cells extracted as in `supply`, a loop-gain
+banks, the other benches with the kit cells extracted as in `supply`, the whole-circuit benches
+without device bypass since it was set (it was held against a run without it only on the first
+1.2 µs of `top` at typical), a loop-gain
 run of the floor, and mismatch on anything but `vf` and the floor alone. The model's SNDR
 carries noise estimated from `.noise`, since ngspice devices are silent in transient.
 

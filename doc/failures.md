@@ -664,7 +664,7 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   carry-save tree that the flow maps to the kit's full adders. The gated clock's buffer is a
   clkbuf_4. In the scratch runs the tree took 36 µA off the logic and the banks 34 µA more, and
   ABC's area script, tried first, raised the logic from 162 to 195 µA. `supply` at typical then
-  gave 257.1 µA (signoff sim of the change before its clean-clone run).
+  gave 257.1 µA, in a signoff sim and in the clean-clone run of 7d199f4.
 
 ## Bank select half-way in the power-down operating point
 
@@ -674,7 +674,9 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
   nanoseconds of the transient it flipped, which raised one bank's clock, clocked its flops with
   `en` low, and left their inner stack nodes relaxing over microseconds.
 - Fix: the power-down deck's `.nodeset` puts the bank select at one of its states, as `en`
-  falling leaves it. At typical the two windows then read 12.095 and 12.098 nA in a scratch run.
+  falling leaves it. At typical the two windows then read 12.095 and 12.098 nA in a scratch run,
+  but 16.60 and 14.73 nA in the clean-clone run of 7d199f4 with the same deck. The cause of
+  that difference is not placed, so the power-down figure at typical is not shown settled.
 
 ## Power-down current that follows the time step
 
@@ -702,6 +704,8 @@ named here are scratch sweeps of one ring at the named corner unless a bench is 
 - Fix: the whole-circuit runs use ngspice's device bypass once the operating point is found,
   which took 16% off the scratch run and moved the rings' frequencies by about 0.1%. Set for the
   operating point too, it made dynamic gmin stepping fail at ff, -40 C, and true gmin stepping
-  then left gclk and both bank clocks near 0.7 V. The over-range bench is two runs, one for each
-  side, and the benches are listed longest first. Gear integration took 29% more time points
-  and 23% more time, and a looser abstol or vntol changed neither.
+  then left gclk and both bank clocks near 0.7 V. The over-range bench is two benches, one for
+  each side, so that its longest run is half as long. The runs start in the order of the rows,
+  not of the benches, so the over-range runs, whose rows are the project's, still start late.
+  Gear integration took 29% more time points and 23% more time, and a looser abstol or vntol
+  changed neither.

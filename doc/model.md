@@ -38,7 +38,12 @@ in its own run folder, so it shares no result with another bench.
 |---|---|---|
 | `noise.sp` | one stage of the ring (`isetta_stage`) with its network (`isetta_rnet`), input and output held at the trip point; a self-biased copy loaded by the next stage and a restorer; one network leg alone | trip point, node capacitance, current-noise spectrum, the legs' noise against 4kTR |
 | `sweep.sp` | the front end (`isetta_front`) with the extracted core, 500 Ω sources and the package estimate; seven steps over full scale, 300 ns windows | each ring's frequency, pin voltage, edge fractions, slew at the trip point |
-| `agreement.sp` | the whole circuit (`isetta_top` with the logic as XSPICE gates) at +0.8 of full scale | the mean of 300 words after `valid` |
+| `agreement.sp` | the whole circuit (`isetta_top` with the logic as XSPICE gates) at +0.8 of full scale, with ngspice's device bypass once the operating point is found | the mean of 300 words after `valid` |
+
+Device bypass, which the other whole-circuit benches use too, takes about 16% off the run and
+moves each ring's frequency by about 0.1% against the sweep, which is run without it. In a
+scratch run at typical, with bypass set for the operating point as well, the agreement moved
+from 0.039% to 0.107% of the code range.
 
 The polynomial order is 3, or 4 where the largest residual of the third order over the seven
 points is over 0.03% of span, the scatter of a fitted frequency from edge timing. A second-order
@@ -86,34 +91,30 @@ are left out, and the record must be coherent (nothing of the sine two bins away
 `tools/spectrum.py` holds this measurement, with its tests in `tests/test_spectrum.py`.
 
 ## Results
-These come from the clean-clone CI run of commit cf4d9b7. The model's figures are model figures,
+These come from the clean-clone CI run of commit 7d199f4. The model's figures are model figures,
 its rings fitted from schematic benches around the extracted core, and every figure that carries
-the jitter is an estimate. That run swept eleven points over full scale with orders up to 6 and
-ran the transistors to 3.9 µs; later commits sweep seven points with orders up to 4 and stop the
-transistor run at 3.75 µs, which still holds the 300 words.
+the jitter is an estimate. The transistor run sets device bypass once its operating point is
+found, as described above.
 
 | corner | SNDR | without jitter | SFDR | noise floor | agreement | order A, B | period jitter | flicker corner | in-band fd noise |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 59.0 dB | 59.4 dB | 66.1 dB | −59.9 dBFS | 0.039% | 2, 2 | 5.6 ps | 299 kHz | 2.2 kHz |
-| ss, 1.62 V, −40 C | 60.8 dB | 62.0 dB | 65.4 dB | −62.5 dBFS | 0.029% | 2, 2 | 5.0 ps | 91 kHz | 0.6 kHz |
-| ss, 1.62 V, 85 C | 59.0 dB | 60.3 dB | 66.5 dB | −60.1 dBFS | 0.002% | 2, 2 | 9.4 ps | 135 kHz | 1.7 kHz |
-| ff, 1.98 V, −40 C | 60.9 dB | 61.6 dB | 70.1 dB | −62.2 dBFS | 0.157% | 6, 2 | 3.4 ps | 664 kHz | 3.0 kHz |
-| ff, 1.98 V, 85 C | 60.6 dB | 62.8 dB | 69.3 dB | −61.5 dBFS | 0.002% | 2, 2 | 4.3 ps | 383 kHz | 3.1 kHz |
+| tt, 1.80 V, 27 C | 58.0 dB | 59.5 dB | 65.1 dB | −59.3 dBFS | 0.107% | 3, 3 | 5.6 ps | 299 kHz | 2.2 kHz |
+| ss, 1.62 V, −40 C | 59.2 dB | 61.8 dB | 65.0 dB | −60.3 dBFS | 0.111% | 3, 3 | 5.0 ps | 91 kHz | 0.6 kHz |
+| ss, 1.62 V, 85 C | 58.9 dB | 59.4 dB | 66.4 dB | −59.9 dBFS | 0.002% | 3, 3 | 9.4 ps | 135 kHz | 1.7 kHz |
+| ff, 1.98 V, −40 C | 59.5 dB | 61.1 dB | 67.5 dB | −61.4 dBFS | 0.023% | 3, 4 | 3.4 ps | 664 kHz | 3.0 kHz |
+| ff, 1.98 V, 85 C | 60.0 dB | 61.0 dB | 65.5 dB | −62.2 dBFS | 0.341% | 3, 3 | 4.3 ps | 383 kHz | 3.1 kHz |
 
-- The worst SNDR, 59.0 dB at typical and at ss and 85 C, is 13 dB over the specification's 46 dB.
-  Without jitter the model gives 59.4 to 62.8 dB, so the phase quantiser with the uneven
-  transition spacing of design review D11 sets the floor, and the estimated jitter takes at most
-  2.2 dB off it.
+- The worst SNDR, 58.0 dB at typical, is 12 dB over the specification's 46 dB. Without jitter
+  the model gives 59.4 to 61.8 dB, so the phase quantiser with the uneven transition spacing of
+  design review D11 sets the floor, and the estimated jitter takes at most 2.7 dB off it.
 - The in-band fd noise of both rings, at most 3.1 kHz rms, is inside the plan's 4 kHz budget.
 - The stage's trip point lies between 1.11 and 1.50 V and its node between 118 and 125 fF over the
   corners. The res_high_po legs make 1.00 times the noise of 4kTR at every corner.
-- The model's mean code at +0.8 of full scale agrees with 300 transistor words within 0.16% of the
+- The model's mean code at +0.8 of full scale agrees with 300 transistor words within 0.34% of the
   code range. The transistor mean is quantised to 1/300 of a count, 0.15% of the code range.
-- The crossed-phases fault reads 11.2 to 11.7% here, because the whole circuit's mean code falls
+- The crossed-phases fault reads 11.3% at typical, because the whole circuit's mean code falls
   to five sevenths while the model's, built from the front end, does not.
 
-The clean-clone CI run of commit ba0fe23, with the seven-point sweep, gave a worst SNDR of
-57.8 dB at ss and 85 C (58.8 dB at typical), SFDR 66.9 dB at typical and agreement at most 0.16%.
 The SNDR moves by about 1 dB between sweeps, because the fitted tuning curve and edge fractions
 move with the timestep noise of the transistor run.
 
