@@ -7,7 +7,7 @@ circuit was reviewed from its netlists, benches and a clean-clone sign-off run (
 the changed ring load was reviewed by hand before it was built (C1 to C4). The corner work added
 E1 to E5, two proposed rail clamps were reviewed by hand (P1 to P8, Q1 to Q7), and the model, the
 logic's flow and the package added F1 to F3. The rail tie was reviewed by hand before it was built
-(H1 to H6), the review of the built macro added G1 to G8, and the input floor was reviewed by
+(H1 to H6), the review of the built macro added G1 to G9, and the input floor was reviewed by
 hand before it was built (K1 to K13). The sampler banks were reviewed by hand before they were
 built (M1 to M5). Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. The status column says whether that
@@ -804,6 +804,14 @@ below give each finding with the work that answers it.
        gives each bench's cost.
      - clean-clone ``.ci/run``, README
      - open
+   * - G9
+     - The datasheet gave ``vf``'s nonlinearity, taken with the clock stopped, as the
+       converter's, and over-range saturation without the floor's closing, ramps, or a ring
+       stalling or restarting.
+     - minor
+     - Both statements now name their conditions.
+     - datasheet, README
+     - run
 
 Review of the input floor
 -------------------------

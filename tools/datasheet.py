@@ -79,16 +79,17 @@ FIGURE_VIEWS = {
 }
 
 PARAMETERS = {
-    ("isetta", "nl"): "Nonlinearity, % of span",
+    ("isetta", "nl"): "Nonlinearity, % of span, clock stopped",
     ("isetta_core", "nl"): "Nonlinearity of the core alone, % of span",
-    ("isetta", "nl_mismatch"): "Nonlinearity under mismatch, % of span",
+    ("isetta", "nl_mismatch"): "Nonlinearity under mismatch, % of span, clock stopped",
     ("isetta", "span"): "Differential frequency span",
     ("isetta", "idd_active"): "Active supply current, mid-scale",
     ("isetta", "idd_pd"): "Power-down supply current, clock running",
     ("isetta", "wake"): "Wake-up to valid codes",
     ("isetta", "sndr"): "SNDR, -1 dBFS sine, 500 kHz band",
     ("isetta", "ring_fmax"): "Fastest ring over full scale",
-    ("isetta", "ring_fmax_pin"): "Fastest ring with one pin at vss or vdd, the other at 0.6 V",
+    ("isetta", "ring_fmax_pin"): "Fastest ring with one pin at vss or vdd, the other at 0.6 V, "
+                                  "once the floor has closed",
     ("isetta", "overrange_fall"): "Largest fall of the mean code as inn moves out to vss",
     ("isetta", "overrange_fall_low"): "Largest fall of the mean code as inp moves out to vss",
     ("isetta", "zero_offset"): "Offset at zero input, % of span",
@@ -104,7 +105,7 @@ PARAMETERS = {
     ("isetta", "fdc_setup"): "Setup slack of the logic",
     ("isetta", "fdc_hold"): "Hold slack of the logic",
     ("isetta", "sfdr"): "SFDR, -1 dBFS sine",
-    ("isetta", "nl_stretch"): "Nonlinearity, stretch",
+    ("isetta", "nl_stretch"): "Nonlinearity, stretch, clock stopped",
     ("isetta", "offset_mismatch"): "Offset under mismatch, one sigma",
     ("isetta", "pulse_min"): "Shortest restored high or low time",
     ("isetta", "code_range"): "Full-scale code range after wake-up",
@@ -981,11 +982,12 @@ def rail_note(macro, limit):
     over = [corner for corner in corner_names(macro)
             if macro.figure("vf", corner, "fmax_rail_mhz") > limit]
     if not over:
-        return (f"The fastest ring with one pin at a rail and the other at 0.6 V stays below "
-                f"{with_unit(limit, 'MHz')} at every corner, so an over-range input saturates the "
-                "code.")
+        return (f"Once the floor has closed, the fastest ring with one pin at a rail and the other "
+                f"at 0.6 V stays below {with_unit(limit, 'MHz')} at every corner, so an over-range "
+                "input then saturates the code.")
     names = " and at ".join(macro.corner_label(corner) for corner in over)
-    return (f"The fastest ring with one pin at a rail and the other at 0.6 V runs above "
+    return (f"Once the floor has closed, the fastest ring with one pin at a rail and the other "
+            f"at 0.6 V still runs above "
             f"{with_unit(limit, 'MHz')} at "
             f"{names}. There an input driven well beyond full scale towards vss "
             "can make a phase toggle twice in one clock, and the code is then wrong, so the "

@@ -22,8 +22,9 @@ ring runs from its own rail behind a stacked high-Vt header. In power-down the h
 node goes to vss and the rail is tied to the ring's own input pin, so the rail, the stage nodes
 and the source nodes rest at the pin's voltage and the pins draw only leakage.
 Each pin has a floor at 0.22 vdd. Below it a comparator turns on a drive from vdd that holds
-the pin node against its 500 Ω source, so that a ring stays under 45 MHz with its pin driven to
-vss and an input beyond full scale saturates the code instead of folding it back.
+the pin node against its 500 Ω source, so that, once the floor has closed, a ring stays under
+45 MHz with its pin driven to vss and an input beyond full scale saturates the code instead of
+folding it back.
 
 The core (both rings and both networks) is drawn by a klayout.db script and every bench runs its
 extracted netlist. It measures 175 × 118 µm.
@@ -83,21 +84,22 @@ capacitance. In `supply` every kit cell is the cell as Magic extracts it from th
 while the other benches take the kit's plain cell netlists, which carry no junction areas.
 `doc/datasheet.md` is generated from the same run and gives every figure by corner, with the
 Schreier figure of merit of 148.3 dB (the model's SNDR at typical and the transistor-level
-active current). After 7d199f4 only documents and one comment in `signoff/isetta.toml` changed.
+active current). After 7d199f4 only documents, the datasheet's generator and one comment in
+`signoff/isetta.toml` changed.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
 | differential span | 16.27 MHz (worst 14.06 MHz at ff, 85 C) | at least 12 MHz | every corner | extracted core | `vf` |
-| nonlinearity, % of span, near-zero points included | 0.043% (worst 0.044% at ff, −40 C) | at most 0.2% | every corner | extracted core | `vf` |
+| nonlinearity, % of span, near-zero points included, clock stopped once the clock gate has opened | 0.043% (worst 0.044% at ff, −40 C) | at most 0.2% | every corner | extracted core | `vf` |
 | nonlinearity of the core alone | 0.027% (worst 0.045% at ff, 85 C) | at most 0.2% | every corner | extracted core | `core_vf` |
-| nonlinearity under mismatch | 0.043% worst of 8 seeds | at most 0.35% | typical | extracted core | `vf` |
+| nonlinearity under mismatch, clock stopped once the clock gate has opened | 0.043% worst of 8 seeds | at most 0.35% | typical | extracted core | `vf` |
 | even bow, % of span | 0.002% (0.029% worst mismatch seed) | 0.13% (design target) | every corner | extracted core | `vf` |
 | offset at zero input | −0.008% (worst +0.014% at ff, 85 C) | within ±0.1% | every corner | extracted core | `vf` |
 | offset under mismatch, one sigma | 0.76% | none (reported before trim) | typical | extracted core | `vf` |
 | fastest ring over full scale | 31.9 MHz (worst 42.9 MHz at ff, −40 C) | at most 45 MHz | every corner | extracted core | `vf` |
 | shortest restored high or low time | 15.2 ns (worst 11.2 ns at ff, 85 C) | at least 10.3 ns (project row) | every corner | extracted core | `vf` |
 | smallest gap between restored transitions, T/14 | 0.77 (worst 0.69 at ff, 85 C) | 0.8 (design target) | every corner | extracted core | `vf` |
-| fastest ring with one pin at vss or vdd, the other at 0.6 V | 33.8 MHz (worst 44.0 MHz at ff, −40 C) | at most 45 MHz (project row) | every corner | extracted core | `vf` |
+| fastest ring with one pin at vss or vdd, the other at 0.6 V, once the floor has closed | 33.8 MHz (worst 44.0 MHz at ff, −40 C) | at most 45 MHz (project row) | every corner | extracted core | `vf` |
 | largest fall of the mean code as one pin moves from 0.45 V to vss | −0.0071 counts (inn at ff, −40 C) and −0.0074 counts (inp at ff, 85 C), so the code rises | at most 0 (project rows) | ff, both temperatures | extracted core, logic as XSPICE gates | `overrange`, `overrange_low` |
 | restorer margin over the highest ring low level | 0.70 V (least 0.53 V at ss, −40 C) | above zero | every corner | schematic restorer | `vf` |
 | fd per volt of vdd at +0.8 and −0.8 of full scale | −3.50 and +3.51 MHz/V (gain −54% per volt; 1.2 mV of in-band ripple costs 1 dB at ff, 85 C) | none (datasheet) | every corner | extracted core | `vf` |

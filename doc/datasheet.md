@@ -68,13 +68,14 @@ The table follows the summary form of the open SKY130 IP family. The limits are 
 specification's, except for the project rows. The typical value is taken at tt, 1.80 V and
 27 °C, and for the mismatch rows it is the mean of the samples. The worst value is the one
 nearest its limit over the corners. Failing rows are shown as failing with their reason from the
-pending list. Stretch rows gate nothing.
+pending list. Stretch rows gate nothing. Rows marked "clock stopped" are taken with the clock
+stopped once the clock gate has opened, so without the ripple of conversion on vdd.
 
 | Parameter | Bench (tool) | View | Min limit | Typical | Max limit | Worst | Status |
 |---|---|---|---|---|---|---|---|
-| Nonlinearity, % of span | `vf` (ngspice) | extracted core, other blocks schematic | none | 0.04308% | 0.2% | 0.04411% at ff -40 °C | met |
+| Nonlinearity, % of span, clock stopped | `vf` (ngspice) | extracted core, other blocks schematic | none | 0.04308% | 0.2% | 0.04411% at ff -40 °C | met |
 | Nonlinearity of the core alone, % of span | `vf` of the core (ngspice) | extracted core, other blocks schematic | none | 0.02669% | 0.2% | 0.04486% at ff 85 °C | met |
-| Nonlinearity under mismatch, % of span | `vf` (ngspice) | extracted core, other blocks schematic | none | mean 0.03872% | 0.35% | 0.04254% at tt 27 °C, sample 3 | met |
+| Nonlinearity under mismatch, % of span, clock stopped | `vf` (ngspice) | extracted core, other blocks schematic | none | mean 0.03872% | 0.35% | 0.04254% at tt 27 °C, sample 3 | met |
 | Differential frequency span | `vf` (ngspice) | extracted core, other blocks schematic | 12 MHz | 16.27 MHz | none | 14.06 MHz at ff 85 °C | met |
 | Active supply current, mid-scale | `supply` (ngspice) | extracted core, other blocks schematic | none | 257.1 µA | 280 µA | 257.1 µA at tt 27 °C | met |
 | Power-down supply current, clock running | `supply` (ngspice) | extracted core, other blocks schematic | none | 14.73 nA | 100 nA | 14.73 nA at tt 27 °C | met |
@@ -93,10 +94,10 @@ pending list. Stretch rows gate nothing.
 | Setup slack of the logic | `fdc_flow` (OpenROAD) | gate level | 0 ns | 1.497 ns | none | 1.497 ns at tt 27 °C | met |
 | Hold slack of the logic | `fdc_flow` (OpenROAD) | gate level | 0 ns | 0.1171 ns | none | 0.1171 ns at tt 27 °C | met |
 | SFDR, -1 dBFS sine | `model` (Verilator, ngspice) | model, jitter estimated | 56 dB | 65.08 dB | none | 65.08 dB at tt 27 °C | met, stretch |
-| Nonlinearity, stretch | `vf` (ngspice) | extracted core, other blocks schematic | none | 0.04308% | 0.1% | 0.04411% at ff -40 °C | met, stretch |
+| Nonlinearity, stretch, clock stopped | `vf` (ngspice) | extracted core, other blocks schematic | none | 0.04308% | 0.1% | 0.04411% at ff -40 °C | met, stretch |
 | Offset under mismatch, one sigma | `vf` (ngspice) | extracted core, other blocks schematic | none | 0.7643% | none | 0.7643% at tt 27 °C, sigma of 8 samples | reported, stretch |
 | Shortest restored high or low time (project row) | `vf` (ngspice) | extracted core, other blocks schematic | 10.3 ns | 15.15 ns | none | 11.22 ns at ff 85 °C | met |
-| Fastest ring with one pin at vss or vdd, the other at 0.6 V (project row) | `vf` (ngspice) | extracted core, other blocks schematic | none | 33.82 MHz | 45 MHz | 44.04 MHz at ff -40 °C | met |
+| Fastest ring with one pin at vss or vdd, the other at 0.6 V, once the floor has closed (project row) | `vf` (ngspice) | extracted core, other blocks schematic | none | 33.82 MHz | 45 MHz | 44.04 MHz at ff -40 °C | met |
 | Largest fall of the mean code as inn moves out to vss (project row) | `overrange` (ngspice) | extracted core, other blocks schematic | none | not run at typical | 0 counts | -0.007132 counts at ff -40 °C | met |
 | Largest fall of the mean code as inp moves out to vss (project row) | `overrange_low` (ngspice) | extracted core, other blocks schematic | none | not run at typical | 0 counts | -0.007379 counts at ff 85 °C | met |
 | Full-scale code range after wake-up (project row) | `wake` (ngspice) | extracted core, other blocks schematic | 1.68 counts | 2.298 counts | none | 1.996 counts at ff 85 °C | met |
@@ -115,7 +116,7 @@ No binding row fails.
 ## Mismatch
 
 Nonlinearity and offset were run with 8 fixed mismatch seeds at typical, with
-no trim. Offset is reported before trim, and its one-sigma spread is 0.7643% of span.
+no trim and with the clock stopped once the clock gate has opened. Offset is reported before trim, and its one-sigma spread is 0.7643% of span.
 
 | Sample | Nonlinearity | Offset at zero input | Even bow | Span |
 |---|---|---|---|---|
@@ -183,9 +184,10 @@ From `wake` and `wake_low` (extracted core, other blocks schematic).
 The input pins work from 0.45 to 0.75 V, which gives vid = ±0.3 V around a 0.6 V common mode.
 A pin driven towards vdd slows its ring until it stalls, and a pin driven towards vss speeds its
 ring up. Each pin therefore has a floor at 0.22 vdd (0.44 V at 1.98 V). Below it, a comparator
-turns on a drive from vdd that holds the pin node at the floor against the source, so that the
-faster ring stays below 45 MHz, where a phase could otherwise toggle twice in one clock.
-An input beyond full scale then saturates the code rather than folding it back. The floor sits
+turns on a drive from vdd that holds the pin node at the floor against the source, so that,
+once the floor has closed, the faster ring stays below 45 MHz, where a phase could
+otherwise toggle twice in one clock. An input beyond full scale then saturates the code rather
+than folding it back. The floor sits
 below the pin node's level at the edge of the range at every corner and draws nothing from the
 pin in range. The `vf` bench drives each pin to vss and to vdd, with the other at 0.6 V, at every
 corner, and measures 150 ns after the step, once the floor has closed.
@@ -193,8 +195,9 @@ corner, and measures 150 ns after the step, once the floor has closed.
 The floor works against the source impedance, so the integration must drive each pin through
 the specified 500 Ω or more. With the driver at vss the floor sources about 0.9 mA from vdd
 into the source at ff. A much stiffer source overrides the drive, and the ring then runs as
-fast as without the floor. For up to 150 ns after a step into over-range at ff (300 ns at ss),
-until the floor has closed, the ring runs faster and a few words can be wrong. When the driver
+fast as without the floor. Until the floor has closed after a pin steps or ramps below it (up
+to 150 ns after a step at ff, 300 ns at ss), and while a ring stalls with its pin at vdd or
+restarts as the pin returns, a phase can toggle twice in a clock and a few words can be wrong. When the driver
 returns into the range, the pin node overshoots it by up to about 0.26 V for 45 to 160 ns while
 the drive turns off. The floor is off in power-down and rises to its level from below within 0.6 µs of `en`
 rising, so it never acts in range during wake-up. It is designed for the corners of this
@@ -211,7 +214,7 @@ at ff and −40 °C. The model holds inside the input range only.
 
 From `vf` (extracted core, other blocks schematic).
 
-The fastest ring with one pin at a rail and the other at 0.6 V stays below 45 MHz at every corner, so an over-range input saturates the code.
+Once the floor has closed, the fastest ring with one pin at a rail and the other at 0.6 V stays below 45 MHz at every corner, so an over-range input then saturates the code.
 
 The `overrange` and `overrange_low` benches move one pin from the edge of the range to vss, inn and inp in turn, with the other at 0.6 V, through the whole circuit and its logic. The largest fall of the mean code as the pin moves further out is -0.008171 counts at ff, 1.98 V, 85 °C and -0.007132 counts at ff, 1.98 V, -40 °C as inn moves (row overrange_fall, at most 0), and -0.007379 counts at ff, 1.98 V, 85 °C and -0.007436 counts at ff, 1.98 V, -40 °C as inp moves (row overrange_fall_low, at most 0).
 
@@ -235,7 +238,9 @@ From `vf` and `wake` (extracted core, other blocks schematic).
 
 ![V-F curves of both rings and of fd at the five corners](isetta_vf.png)
 
-The nonlinearity is the deviation of fd from its best-fit line over full scale, in % of span.
+The nonlinearity is the deviation of fd from its best-fit line over full scale, in % of span,
+taken with the clock stopped once the clock gate has opened, so without the ripple that the
+clock, the samplers and the logic put on vdd in conversion, which pulls the rings.
 The points near zero input (±0.5 to ±10 mV) are included.
 
 ![Nonlinearity at the five corners](isetta_nonlinearity.png)

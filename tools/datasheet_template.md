@@ -68,7 +68,8 @@ The table follows the summary form of the open SKY130 IP family. The limits are 
 specification's, except for the project rows. The typical value is taken at tt, 1.80 V and
 27 °C, and for the mismatch rows it is the mean of the samples. The worst value is the one
 nearest its limit over the corners. Failing rows are shown as failing with their reason from the
-pending list. Stretch rows gate nothing.
+pending list. Stretch rows gate nothing. Rows marked "clock stopped" are taken with the clock
+stopped once the clock gate has opened, so without the ripple of conversion on vdd.
 
 ${results_table}
 
@@ -77,7 +78,8 @@ ${failing_rows}
 ## Mismatch
 
 Nonlinearity and offset were run with ${mismatch_samples} fixed mismatch seeds at typical, with
-no trim. Offset is reported before trim, and its one-sigma spread is ${offset_sigma} of span.
+no trim and with the clock stopped once the clock gate has opened. Offset is reported before
+trim, and its one-sigma spread is ${offset_sigma} of span.
 
 ${mismatch_table}
 
@@ -119,26 +121,28 @@ ${wake_table}
 
 ### Input range and over-range
 
-The input pins work from 0.45 to 0.75 V, which gives vid = ±0.3 V around a 0.6 V common mode.
-A pin driven towards vdd slows its ring until it stalls, and a pin driven towards vss speeds its
+The input pins work from 0.45 to 0.75 V, which gives vid = ±0.3 V around a 0.6 V common mode. A
+pin driven towards vdd slows its ring until it stalls, and a pin driven towards vss speeds its
 ring up. Each pin therefore has a floor at 0.22 vdd (0.44 V at 1.98 V). Below it, a comparator
-turns on a drive from vdd that holds the pin node at the floor against the source, so that the
-faster ring stays below ${ring_limit}, where a phase could otherwise toggle twice in one clock.
-An input beyond full scale then saturates the code rather than folding it back. The floor sits
-below the pin node's level at the edge of the range at every corner and draws nothing from the
-pin in range. The `vf` bench drives each pin to vss and to vdd, with the other at 0.6 V, at every
-corner, and measures 150 ns after the step, once the floor has closed.
+turns on a drive from vdd that holds the pin node at the floor against the source, so that, once
+the floor has closed, the faster ring stays below ${ring_limit}, where a phase could otherwise
+toggle twice in one clock. An input beyond full scale then saturates the code rather than
+folding it back. The floor sits below the pin node's level at the edge of the range at every
+corner and draws nothing from the pin in range. The `vf` bench drives each pin to vss and to
+vdd, with the other at 0.6 V, at every corner, and measures 150 ns after the step, once the
+floor has closed.
 
-The floor works against the source impedance, so the integration must drive each pin through
-the specified 500 Ω or more. With the driver at vss the floor sources about 0.9 mA from vdd
-into the source at ff. A much stiffer source overrides the drive, and the ring then runs as
-fast as without the floor. For up to 150 ns after a step into over-range at ff (300 ns at ss),
-until the floor has closed, the ring runs faster and a few words can be wrong. When the driver
-returns into the range, the pin node overshoots it by up to about 0.26 V for 45 to 160 ns while
-the drive turns off. The floor is off in power-down and rises to its level from below within 0.6 µs of `en`
-rising, so it never acts in range during wake-up. It is designed for the corners of this
-datasheet, where ff runs at 1.98 V. Its offset is about 9 mV sigma, against a window of 67 mV
-at ff and −40 °C. The model holds inside the input range only.
+The floor works against the source impedance, so the integration must drive each pin through the
+specified 500 Ω or more. With the driver at vss the floor sources about 0.9 mA from vdd into the
+source at ff. A much stiffer source overrides the drive, and the ring then runs as fast as
+without the floor. Until the floor has closed after a pin steps or ramps below it (up to 150 ns
+after a step at ff, 300 ns at ss), and while a ring stalls with its pin at vdd or restarts as
+the pin returns, a phase can toggle twice in a clock and a few words can be wrong. When the
+driver returns into the range, the pin node overshoots it by up to about 0.26 V for 45 to 160 ns
+while the drive turns off. The floor is off in power-down and rises to its level from below
+within 0.6 µs of `en` rising, so it never acts in range during wake-up. It is designed for the
+corners of this datasheet, where ff runs at 1.98 V. Its offset is about 9 mV sigma, against a
+window of 67 mV at ff and −40 °C. The model holds inside the input range only.
 
 ${range_table}
 
@@ -158,7 +162,9 @@ ${code_table}
 
 ![V-F curves of both rings and of fd at the five corners](${plot_vf})
 
-The nonlinearity is the deviation of fd from its best-fit line over full scale, in % of span.
+The nonlinearity is the deviation of fd from its best-fit line over full scale, in % of span,
+taken with the clock stopped once the clock gate has opened, so without the ripple that the
+clock, the samplers and the logic put on vdd in conversion, which pulls the rings.
 The points near zero input (±0.5 to ±10 mV) are included.
 
 ![Nonlinearity at the five corners](${plot_nonlinearity})
