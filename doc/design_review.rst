@@ -800,7 +800,8 @@ below give each finding with the work that answers it.
        ``vf`` run by about half on the same machine. The second sampler bank made each
        whole-circuit run about 1.7 times as costly, so those runs use device bypass once the
        operating point is found, and the over-range bench runs each side apart. The clean-clone
-       run of 7d199f4 took 101.8 minutes and 563.7 CPU minutes against 45 and 240. The README
+       run of 7d199f4 took 101.8 minutes and 563.7 CPU minutes, and that of 55f1f35 97.5 and
+       532.6, against 45 and 240. The README
        gives each bench's cost.
      - clean-clone ``.ci/run``, README
      - open

@@ -73,19 +73,21 @@ rises. A positive vid speeds ring A and slows ring B, and fd = f_A − f_B.
 The figures below come from one clean-clone `bash .ci/run` of commit 7d199f4 on 8 cores, with
 shared/ beside the clone and an empty HOME. It ended with exit 0, SIGNOFF PASS for
 `signoff/isetta.toml` (every row met, every planted fault caught) and SIGNOFF PASS for
-`signoff/isetta_core.toml`, with `signoff/pending` empty. It took 101.8 minutes wall and
-563.7 CPU minutes, nearly all of it ngspice, which is far over CI's budget of 45 minutes and
-240 CPU minutes (below). The core is extracted (capacitance only) in every bench, and the other
-blocks are schematics with junction areas and estimated wire loads, fed from the board through
-an estimated package and grid. The input floor is a schematic without estimated wire loads on
-its own nets yet. In the mixed benches the logic runs as XSPICE gates made from the RTL
-(`flow/synth_gates.ys`), and in `supply` as its routed kit cells with OpenRCX's wire
-capacitance. In `supply` every kit cell is the cell as Magic extracts it from the kit's layout,
-while the other benches take the kit's plain cell netlists, which carry no junction areas.
-`doc/datasheet.md` is generated from the same run and gives every figure by corner, with the
-Schreier figure of merit of 148.3 dB (the model's SNDR at typical and the transistor-level
-active current). After 7d199f4 only documents, the datasheet's generator and one comment in
-`signoff/isetta.toml` changed.
+`signoff/isetta_core.toml`, with `signoff/pending` empty. It took 101.8 minutes wall and 563.7
+CPU minutes, nearly all of it ngspice, which is far over CI's budget of 45 minutes and 240 CPU
+minutes (below). The clean-clone run of 55f1f35, which changes only documents and the
+datasheet's generator, ended the same way with every figure of the sign-off report the same, in
+97.5 minutes wall and 532.6 CPU minutes. The core is extracted (capacitance only) in every
+bench, and the other blocks are schematics with junction areas and estimated wire loads, fed
+from the board through an estimated package and grid. The input floor is a schematic without
+estimated wire loads on its own nets yet. In the mixed benches the logic runs as XSPICE gates
+made from the RTL (`flow/synth_gates.ys`), and in `supply` as its routed kit cells with
+OpenRCX's wire capacitance. In `supply` every kit cell is the cell as Magic extracts it from the
+kit's layout, while the other benches take the kit's plain cell netlists, which carry no
+junction areas. `doc/datasheet.md` is generated from the run of 55f1f35 and gives every figure
+by corner, with the Schreier figure of merit of 148.3 dB (the model's SNDR at typical and the
+transistor-level active current). After 7d199f4 only documents, the datasheet's generator and
+one comment in `signoff/isetta.toml` changed.
 
 | figure | value | limit | corner | view | bench |
 |---|---|---|---|---|---|
@@ -105,7 +107,7 @@ active current). After 7d199f4 only documents, the datasheet's generator and one
 | fd per volt of vdd at +0.8 and −0.8 of full scale | −3.50 and +3.51 MHz/V (gain −54% per volt; 1.2 mV of in-band ripple costs 1 dB at ff, 85 C) | none (datasheet) | every corner | extracted core | `vf` |
 | active supply current, mid-scale, in steady conversion | 257.1 µA | at most 280 µA (252 µA target) | typical | extracted core, every kit cell extracted from its layout, logic routed with wires | `supply` |
 | power-down supply current, clock running | 14.7 nA (16.6 nA in the earlier window, not settled) | at most 100 nA | typical | extracted core, every kit cell extracted from its layout, logic routed with wires | `supply` |
-| input pin current in power-down, pins at 0.45 and 0.75 V | 0.006 nA (worst 0.15 nA at ss, −40 C) | at most 10 nA | every corner | extracted core | `supply` |
+| input pin current in power-down, pins at 0.45 and 0.75 V | 0.006 nA (worst 0.15 nA at ss, −40 C, after the transient fallback, both windows alike) | at most 10 nA | every corner | extracted core | `supply` |
 | wake-up to valid codes, +0.8 and −0.8 of full scale | 642.7 ns (worst 643.1 ns at ss, −40 C) | at most 1000 ns | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
 | fd settled before `valid`, +0.8 and −0.8 of full scale | 346.6 ns (least 161.3 ns at ss, −40 C) | at least 0 (project rows) | every corner | extracted core, logic as XSPICE gates | `wake`, `wake_low` |
 | ring start-up | 174.2 ns (worst 247.3 ns at ss, −40 C) | at most 300 ns | every corner | extracted core, logic as XSPICE gates | `wake` |
@@ -136,20 +138,22 @@ transient fallback (design review G4).
 
 ## Time that each bench costs
 
-CI's time is a budget like current, and it is not met. The run above took 101.8 minutes wall on
-8 cores and 563.7 CPU minutes, against 45 and 240, so a 2-core machine would need over four and
-a half hours. The run of 3133110 took 58.6 and 306.1. The second sampler bank makes every whole-circuit run about 1.7 times as costly per time
+CI's time is a budget like current, and it is not met. The run of 7d199f4 took 101.8 minutes
+wall on 8 cores and 563.7 CPU minutes, and that of 55f1f35 97.5 and 532.6, against 45 and 240,
+so a 2-core machine would need over four and a half hours. The run of 3133110 took 58.6 and
+306.1. The second sampler bank makes every whole-circuit run about 1.7 times as costly per time
 point: its fourteen flops bring the samplers to two thirds of the transistors, and device
 evaluation takes about 69% of a run. The whole-circuit runs (`wake`, `wake_low`, `top`,
 `overrange`, `overrange_low` and the model's transistor run) now set ngspice's device bypass
-once the operating point is found, which took 16% off a scratch run. The over-range runs are
-one for each side (`overrange` and `overrange_low`), so that the longest is half as long. The table gives the wall time
-of each bench's runs in the run above, taken from its run folders. Every ngspice run has one
-thread and the machine ran at most 8 at a time, so this stands close to their CPU time. It adds
-up to 525 minutes, and the rest is the build, the unit tests and the four planted faults. The
-runs start in the order of the rows, so `top`, whose row comes after the locked rows of `vf`,
-`supply`, `wake` and `model`, starts 37 minutes into the macro's sign-off and ends its runs at
-71 minutes, with the last `wake_low` run, whose rows are the project's and come last.
+once the operating point is found, which took 16% off a scratch run. The over-range runs are one
+for each side (`overrange` and `overrange_low`), so that the longest is half as long. The table
+gives the wall time of each bench's runs in the run of 7d199f4, taken from its run folders.
+Every ngspice run has one thread and the machine ran at most 8 at a time, so this stands close
+to their CPU time. It adds up to 525 minutes, and the rest is the build, the unit tests and the
+four planted faults. The runs start in the order of the rows, so `top`, whose row comes after
+the locked rows of `vf`, `supply`, `wake` and `model`, starts 37 minutes into the macro's
+sign-off and ends its runs at 71 minutes, with the last `wake_low` run, whose rows are the
+project's and come last.
 
 | bench | runs | minutes in all | longest run | what the runs need |
 |---|---|---|---|---|
